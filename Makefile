@@ -1,0 +1,33 @@
+# pisgrid
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+.PHONY: setup lock build gds test dac clean
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+build: gds
+
+gds: $(STAMP)
+	$(PY) -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
+
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+dac: build
+	signoff run signoff/dac.toml
+
+clean:
+	rm -rf build
