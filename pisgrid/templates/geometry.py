@@ -1,0 +1,71 @@
+# Shape lists shared by the templates
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from pisgrid.tech import on_grid
+
+
+class Shapes:
+    def __init__(self):
+        self.rects = []
+        self.pins = {}
+
+    def add(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        box = (int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)), int(max(y0, y1)))
+        for value in box:
+            if not on_grid(value):
+                raise ValueError(f"{layer} corner {value} nm is off the 5 nm grid")
+        if box[2] <= box[0] or box[3] <= box[1]:
+            raise ValueError(f"empty {layer} shape {box}")
+        self.rects.append((layer, purpose, box))
+        return box
+
+    def pin(self, name, layer, box, netname=None):
+        self.pins[name] = (layer, tuple(int(v) for v in box), netname or name)
+
+    def bbox(self, exclude=("NWell", "pSD", "nSD")):
+        boxes = [box for layer, _, box in self.rects if layer not in exclude]
+        if not boxes:
+            return np.array([[0, 0], [0, 0]])
+        boxes = np.array(boxes)
+        return np.array([[boxes[:, 0].min(), boxes[:, 1].min()], [boxes[:, 2].max(), boxes[:, 3].max()]])
+
+    def mirrored_y(self, axis2):
+        # mirror about y = axis2 / 2 so that every corner stays on the grid
+        other = Shapes()
+        for layer, purpose, (x0, y0, x1, y1) in self.rects:
+            other.rects.append((layer, purpose, (x0, axis2 - y1, x1, axis2 - y0)))
+        for name, (layer, (x0, y0, x1, y1), net) in self.pins.items():
+            other.pins[name] = (layer, (x0, axis2 - y1, x1, axis2 - y0), net)
+        return other
+
+    def elements(self):
+        result = {}
+        for index, (layer, purpose, (x0, y0, x1, y1)) in enumerate(self.rects):
+            result[f"r{index}"] = Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose])
+        return result
+
+    def pin_objects(self):
+        return {name: Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "pin"], netname=net)
+                for name, (layer, box, net) in self.pins.items()}
+
+
+def shapes_template(name, build):
+    """laygo2 template whose shapes come from build(params) -> Shapes."""
+
+    def bbox(params):
+        return build(params or {}).bbox()
+
+    def pins(params):
+        return build(params or {}).pin_objects()
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        shapes = build(params or {})
+        return VirtualInstance(name=name, libname="pisgrid", cellname=name or "shapes", xy=np.array([0, 0]),
+                               native_elements=shapes.elements(), shape=shape, pitch=pitch,
+                               transform=transform, unit_size=np.array([0, 0]),
+                               pins=shapes.pin_objects(), params=params)
+
+    return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
