@@ -1,0 +1,112 @@
+# Template tests
+
+import klayout.db as kdb
+import pytest
+
+from pisgrid.primitives.guard_ring import build_guard_ring, guard_ring_template
+from pisgrid.templates.mos import build_mos, mos_template, stripe_roles
+from pisgrid.templates.tap import build_tap, tap_template
+from pisgrid.tech import on_grid
+
+
+def region(shapes, layer):
+    result = kdb.Region()
+    for name, _, box in shapes.rects:
+        if name == layer:
+            result.insert(kdb.Box(*box))
+    return result.merged()
+
+
+def count(shapes, layer):
+    return sum(1 for name, _, _ in shapes.rects if name == layer)
+
+
+@pytest.mark.parametrize("w, l, nf, contacts", [(500, 130, 1, 1 * 2 + 1), (2000, 500, 4, 5 * 6 + 4)])
+def test_mos_fingers_and_contacts(w, l, nf, contacts):
+    print(f"drawing a {nf}-finger {w} x {l} nm PMOS")
+    shapes = build_mos({"kind": "pmos", "w": w, "l": l, "nf": nf})
+    gates = region(shapes, "GatPoly") & region(shapes, "Activ")
+    assert gates.count() == nf
+    assert count(shapes, "Cont") == contacts
+    assert count(shapes, "pSD") == 1 and count(shapes, "NWell") == 1
+    for _, _, box in shapes.rects:
+        assert all(on_grid(value) for value in box)
+
+
+def test_nmos_has_no_implant_and_dummies_tie_to_source():
+    shapes = build_mos({"kind": "nmos", "w": 1000, "l": 200, "nf": 2, "dummies": 1})
+    assert count(shapes, "pSD") == 0 and count(shapes, "NWell") == 0
+    gates = region(shapes, "GatPoly") & region(shapes, "Activ")
+    assert gates.count() == 4
+    assert stripe_roles(2, 1) == ["S", "S", "D", "S", "S"]
+
+
+def test_straps_connect_source_and_drain():
+    shapes = build_mos({"kind": "pmos", "w": 2000, "l": 130, "nf": 4, "straps": True})
+    assert set(shapes.pins) >= {"S", "D", "G"}
+    assert count(shapes, "Via1") == 5
+
+
+def test_gate_strap_on_top_mirrors():
+    bottom = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1})
+    top = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1, "gate": "top"})
+    assert bottom.pins["G"][1][3] < 0 < 500 < top.pins["G"][1][1]
+
+
+@pytest.mark.parametrize("params", [
+    {"kind": "pmos", "w": 1000, "l": 130, "nf": 0},
+    {"kind": "pmos", "w": 1000, "l": 130, "nf": 1.5},
+    {"kind": "pmos", "w": 1000, "l": 100, "nf": 1},
+    {"kind": "pmos", "w": 250, "l": 130, "nf": 1},
+    {"kind": "pmos", "w": 1002, "l": 130, "nf": 1},
+    {"kind": "pmos", "w": 1000, "l": 130, "nf": 3, "dummies": 1},
+    {"kind": "pmos", "w": 500, "l": 130, "nf": 2, "straps": True},
+    {"kind": "pmos", "w": 1000, "l": 130, "nf": 1, "gate": "left"},
+    {"kind": "cmos", "w": 1000, "l": 130, "nf": 1},
+    {"kind": "pmos", "w": "1u", "l": 130, "nf": 1},
+])
+def test_bad_mos_parameters_fail(params):
+    with pytest.raises(ValueError):
+        build_mos(params)
+
+
+def test_unknown_template_names_fail():
+    with pytest.raises(ValueError):
+        mos_template("nokit_nmos")
+    with pytest.raises(ValueError):
+        tap_template("nwell")
+    with pytest.raises(ValueError):
+        guard_ring_template("dtap")
+
+
+def test_taps():
+    for kind, implant in (("ntap", "NWell"), ("ptap", "pSD")):
+        shapes = build_tap({"kind": kind, "length": 2000})
+        assert count(shapes, "Cont") == 6
+        assert count(shapes, implant) == 1
+    with pytest.raises(ValueError):
+        build_tap({"kind": "ntap", "length": 200})
+    with pytest.raises(ValueError):
+        build_tap({"kind": "ntap", "length": 2003})
+
+
+@pytest.mark.parametrize("kind", ["ntap", "ptap"])
+@pytest.mark.parametrize("box", [(0, 0, 3000, 2000), (0, 0, 12000, 9000)])
+def test_guard_ring_is_closed(kind, box):
+    print(f"drawing a {kind} ring around {box}")
+    shapes = build_guard_ring({"kind": kind, "box": box})
+    activ = region(shapes, "Activ")
+    assert activ.count() == 1
+    polygon = [p.dup() for p in activ.each()][0]
+    assert polygon.holes() == 1
+    hole = kdb.Polygon([point.dup() for point in polygon.each_point_hole(0)]).bbox()
+    assert (hole.left, hole.bottom, hole.right, hole.top) == box
+    metal = region(shapes, "Metal1")
+    assert [p.dup() for p in metal.each()][0].holes() == 1
+
+
+def test_guard_ring_needs_a_box():
+    with pytest.raises(ValueError):
+        build_guard_ring({"kind": "ntap"})
+    with pytest.raises(ValueError):
+        build_guard_ring({"kind": "ntap", "box": (0, 0, 100, 100)})
