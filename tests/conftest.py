@@ -1,0 +1,3 @@
+"""pytest set-up of pisgrid"""
+
+pytest_plugins = ("pytester", "pisgrid.testing.misses")
