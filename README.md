@@ -1,0 +1,107 @@
+# pisgrid
+
+pisgrid is a Python library of layout primitives on laygo2 for the IHP SG13G2 1.2 V CMOS process, and the blocks that are drawn with it. Devices, taps and vias are laygo2 templates that pisgrid draws itself from the SG13G2 layout rules, so every dimension sits on the placement and routing grids and every matched device has the same surroundings. No kit PCell is instantiated in a product layout and no kit cell is copied.
+
+The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging—mismatch shaping. The unit cell `dac_unit` is the first cell taken through layout and sign-off.
+
+## Requirements
+
+You need the following on your machine:
+
+- ngspice, Magic, netgen and KLayout on PATH.
+- The IHP SG13G2 kit under `PDK_ROOT`, so that `$PDK_ROOT/ihp-sg13g2` exists.
+- `signoff` on PATH. The project needs this tool for its sign-off and never re-implements its checks.
+- Python 3.11 or later with the venv module, and make.
+
+The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on `signoff/pending`, and the run exits 0. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2, a configuration that cannot be read) must be fixed before you submit.
+
+## Commands
+
+You need two commands, both run from the root of the repository:
+
+```
+make dac     # build the DAC and sign it off
+make test    # run the tests
+```
+
+Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
+
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build` and `make test`, runs the DAC sign-off whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the test and sign-off stages are kept in `build/ci/`.
+
+## The unit cell
+
+`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 2.5 um, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode gated by vbc holds the drain of the segments steady, and a PMOS switch pair steers the current into `outp` or `outn`. Two inverters make the switch gates from `sel`. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.2 V, 1.08 V to 1.32 V over the corners |
+| vss | supply | ground of the switch drivers and the substrate |
+| vbp | input | gate bias of the source segments |
+| vbc | input | gate bias of the cascode |
+| sel | input | select, CMOS level (1 steers the current into outp) |
+| outp | output | current output, selected with sel at 1 |
+| outn | output | current output, selected with sel at 0 |
+
+The ports are in this order in the schematic and in `signoff/dac.toml`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| README.md | this guide |
+| Makefile | setup, build, test and dac |
+| pyproject.toml | package pisgrid and its dependencies |
+| .ci/run | the CI script |
+| pisgrid/tech | laygo2 technology for SG13G2 |
+| pisgrid/templates | MOS, tap and via templates |
+| pisgrid/primitives | mirror, matched pair, unit array, guard ring |
+| pisgrid/blocks | the DAC and later blocks |
+| pisgrid/loop | NTF, continuous-time equivalence, jitter, element selection, SNDR |
+| pisgrid/checks | the layout check |
+| pisgrid/testing | the pytest plugin that marks listed misses |
+| schematics | SPICE schematics of every signed-off cell |
+| rtl, synth | DWA logic, behavioural Verilog and synthesis script (added with the DWA logic) |
+| benches | ngspice decks and the SNDR command |
+| signoff | sign-off configurations, locked copies of the limits and the pending list |
+| tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and fault patches in tests/faults |
+| docs | datasheet, review table and short reports |
+| build | build output, never committed |
+
+GDS, waveforms and extraction output are never committed.
+
+## The pending list
+
+`signoff/pending` lists everything that is not met or not built yet. Each row is a key, white space and a reason, and `#` starts a comment line. The list starts from the locked copy, and your copy may only drop or narrow rows, or add rows whose reason starts with `tool:`. The wildcards of the locked list (such as `dac:spec:*`) only grant permission. Name each failing item by the finest key that `report.json` gives (`dac:spec:settling`, not `dac:spec:*`), because a wildcard over a met item would hide its regression under SIGNOFF OPEN. A row is dropped as soon as its item passes, and signoff fails a row under which nothing fails.
+
+Rows under `unbuilt:` name parts that do not exist yet, such as `unbuilt:dac8:layout`.
+
+Rows under `tool:` are for a fault of signoff itself. The reason must start with `tool:` and say what was seen, and the smallest own check of the project stands in for the check that signoff cannot run.
+
+Rows under `miss:` name a test of the project that fails, by its pytest node id, with the reason:
+
+```
+miss:tests/test_measure_dc.py::test_compliance_edge   why the case fails, in a few words
+```
+
+A failing test stays in the suite and is listed in this way, never replaced by one that passes. The plugin `pisgrid.testing.misses`, loaded by `tests/conftest.py`, reads the list at the start of every pytest run and behaves as follows:
+
+| Case | Result |
+|---|---|
+| listed test fails with AssertionError | expected failure (XFAIL), and the run passes |
+| listed test passes | failure (strict XPASS) until you remove the row |
+| listed test raises another exception (FileNotFoundError from a missing tool) | failure |
+| listed test is skipped | failure, because a skip would hide the miss |
+| unlisted test fails | failure |
+| row names no collected test in a whole run | the run stops with an error that names the row and its line |
+| `signoff/pending` is missing, or a line cannot be parsed | the run stops with an error that names the file and line |
+
+A node id must be written in full, with its parameters (`tests/test_a.py::test_b[tt]`), and a `miss:` key must not hold a wildcard. The bare row `miss:*` of the locked list is a permission and marks no test.
+
+A whole run is one whose arguments cover every path in `testpaths` (`pytest`, `pytest tests` or `make test`). Tests deselected with `-k`, `-m` or `--deselect` still count as collected, so a whole run with a filter still checks every row. A run of a subset (`pytest tests/test_misses.py`, a node id, or `--lf`) checks the rows of the files it collects whole and the rows whose file does not exist, and prints the other rows under "listed misses" as not checked. You can point a run at another list with `--pending PATH`, which the plugin's own tests use.
+
+## Results
+
+| Check or figure | Corner | Value | Run |
+|---|---|---|---|
+
+No figure is recorded yet. The rows will be filled from the first whole `make dac` run with the `dac_unit` layout in place, and each row will name that run (command, signoff version, commit and date).
