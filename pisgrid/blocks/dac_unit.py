@@ -13,18 +13,21 @@ from pisgrid.templates.mos import mos_template
 from pisgrid.tech import load_grids, load_templates
 
 # device sizes in nm, drawn to match schematics/dac_unit.spice
+# the four source segments of two fingers each sit in two rows
 DEVICES = {
-    "source": dict(kind="pmos", w=2500, l=2500, nf=4, dummies=1, straps=True),
-    "cascode": dict(kind="pmos", w=2000, l=500, nf=4, straps=True),
-    "switch_p": dict(kind="pmos", w=2000, l=130, nf=2, straps=True),
-    "switch_n": dict(kind="pmos", w=2000, l=130, nf=2, straps=True),
+    "source": dict(kind="pmos", w=5000, l=2500, nf=4, dummies=1, straps=True),
+    "cascode": dict(kind="pmos", w=8000, l=500, nf=8, straps=True),
+    "switch_p": dict(kind="pmos", w=4000, l=130, nf=2, straps=True),
+    "switch_n": dict(kind="pmos", w=4000, l=130, nf=2, straps=True),
     "inv1_p": dict(kind="pmos", w=1000, l=130, nf=1),
     "inv2_p": dict(kind="pmos", w=1000, l=130, nf=1),
     "inv1_n": dict(kind="nmos", w=500, l=130, nf=1, gate="top"),
     "inv2_n": dict(kind="nmos", w=500, l=130, nf=1, gate="top"),
 }
 
+SOURCE_ROWS = 2
 RING = 300
+ROW_GAP = 850
 INPUT_OFFSET = 500
 
 
@@ -42,8 +45,8 @@ class UnitLayout:
 
     # placement
 
-    def place(self, name, x, y):
-        params = dict(self.devices[name])
+    def place(self, name, x, y, device=None):
+        params = dict(self.devices[device or name])
         kind = params.pop("kind")
         template = self.templates[kind]
         instance = template.generate(name=name, params=params)
@@ -92,10 +95,16 @@ def build(devices=DEVICES):
     # rows inside the NWell, bottom to top
     src_len = unit.length("source")
     mid = src_len // 2
-    y_inv, y_sw, y_cas, y_src = 650, 2500, 5350, 8200
+    y_inv = 650
+    y_sw = y_inv + devices["inv1_p"]["w"] + ROW_GAP
+    y_cas = y_sw + devices["switch_p"]["w"] + ROW_GAP
+    y_src = [y_cas + devices["cascode"]["w"] + ROW_GAP]
+    for _ in range(SOURCE_ROWS - 1):
+        y_src.append(y_src[-1] + devices["source"]["w"] + ROW_GAP)
     swp_x = mid - 900 - unit.length("switch_p") // 2
     swn_x = mid + 900 - unit.length("switch_n") // 2
-    src = unit.place("source", 0, y_src)
+    sources = [unit.place(f"source{row}", 0, y, "source") for row, y in enumerate(y_src)]
+    src = sources[-1]
     cas = unit.place("cascode", mid - unit.length("cascode") // 2, y_cas)
     swp = unit.place("switch_p", swp_x, y_sw)
     swn = unit.place("switch_n", swn_x, y_sw)
@@ -106,7 +115,7 @@ def build(devices=DEVICES):
 
     # well, implant and rings
     shapes = Shapes()
-    inner = (-400, 0, src_len + 400, y_src + devices["source"]["w"] + 650)
+    inner = (-400, 0, src_len + 400, y_src[-1] + devices["source"]["w"] + 650)
     ntap = add_guard_ring(shapes, "ntap", *inner, width=RING)
     shapes.add("NWell", ntap[0] - 240, ntap[1] - 240, ntap[2] + 240, ntap[3] + 240)
     shapes.add("pSD", inner[0] + 30, inner[1] + 30, inner[2] - 30, inner[3] - 30)
@@ -117,19 +126,28 @@ def build(devices=DEVICES):
     ring_y = -RING // 2
 
     # vdd from the source straps to the ring sides
-    strap = src["S"]
-    y = centre(strap)[1]
-    unit.horizontal("Metal2", y, inner[0] - RING // 2, inner[2] + RING // 2)
-    unit.via("Metal1", "Metal2", inner[0] - RING // 2, y, "square/h")
-    unit.via("Metal1", "Metal2", inner[2] + RING // 2, y, "square/h")
+    for row in sources:
+        y = centre(row["S"])[1]
+        unit.horizontal("Metal2", y, inner[0] - RING // 2, inner[2] + RING // 2)
+        unit.via("Metal1", "Metal2", inner[0] - RING // 2, y, "square/h")
+        unit.via("Metal1", "Metal2", inner[2] + RING // 2, y, "square/h")
 
     # nsrc and ncas trunks on Metal3
-    for upper, lower, x in ((src["D"], cas["S"], mid - 1190), (cas["D"], swp["S"], mid)):
-        top, bottom = centre(upper)[1], centre(lower)[1]
-        unit.vertical("Metal3", x, bottom, top)
-        unit.via("Metal2", "Metal3", x, top, "h/v")
-        unit.via("Metal2", "Metal3", x, bottom, "h/v")
+    trunks = ((src["D"], cas["S"], mid - 1190, [row["D"] for row in sources]),
+              (cas["D"], swp["S"], mid, [cas["D"], swp["S"]]))
+    for upper, lower, x, taps in trunks:
+        unit.vertical("Metal3", x, centre(lower)[1], centre(upper)[1])
+        for box in taps + [lower]:
+            unit.via("Metal2", "Metal3", x, centre(box)[1], "h/v")
     unit.horizontal("Metal2", centre(swp["S"])[1], int(swp["S"][1][0]) - 145, int(swn["S"][0][0]) + 145)
+
+    # vbp joins the gate straps of the source rows
+    bars = [centre(row["G"])[1] for row in sources]
+    unit.vertical("Metal3", mid + 1190, bars[0], bars[-1])
+    for y in bars:
+        unit.via("Metal1", "Metal2", mid + 1190, y, "h/square")
+        unit.via("Metal2", "Metal3", mid + 1190, y, "square/v")
+        unit.rect("Metal2", mid + 1190 - 200, y - 200, mid + 1190 + 200, y + 200)
 
     # drivers
     for p, n, switch in ((inv1p, inv1n, swp), (inv2p, inv2n, swn)):
