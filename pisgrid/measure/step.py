@@ -1,0 +1,80 @@
+"""Step response figures"""
+
+import math
+from pathlib import Path
+
+from pisgrid.measure.dc import MeasureError
+
+
+def read_table(path, columns):
+    """Return {name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header, rows = lines[0], lines[1:]
+    if missing := [name for name in columns if name not in header]:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    table = {name: [] for name in header}
+    for number, words in enumerate(rows, 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} columns, found {len(words)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        for name, value in zip(header, values):
+            table[name].append(value)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows")
+    return table
+
+
+def crossing(times, values, level, start, stop):
+    """Return the first time in [start, stop] at which values cross level, interpolated."""
+    for index in range(1, len(times)):
+        if times[index] < start or times[index - 1] > stop:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        if before == 0:
+            return times[index - 1]
+        if before * after < 0:
+            return times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+    raise MeasureError(f"no crossing of {level:g} between {start:g} s and {stop:g} s")
+
+
+def settling(times, values, edge, stop, band=0.005, tail=10e-9):
+    """Return (settling time in s from edge, step) for the step that starts at edge.
+
+    The levels before and after the step are the means over tail before edge and before stop.
+    """
+    def mean(low, high):
+        chosen = [value for time, value in zip(times, values) if low <= time <= high]
+        if not chosen:
+            raise MeasureError(f"no samples between {low:g} s and {high:g} s")
+        return sum(chosen) / len(chosen)
+
+    if edge - tail < times[0] or stop > times[-1] or stop - tail <= edge:
+        raise MeasureError(f"the window {edge:g} s to {stop:g} s does not fit the run and its {tail:g} s tails")
+    initial, final = mean(edge - tail, edge), mean(stop - tail, stop)
+    step = final - initial
+    if step == 0:
+        raise MeasureError("the step is zero")
+    limit = band * abs(step)
+
+    # Find the last sample outside the band, then where the signal enters it.
+    inside = [(time, value) for time, value in zip(times, values) if edge <= time <= stop]
+    outside = [index for index, (_, value) in enumerate(inside) if abs(value - final) > limit]
+    if not outside:
+        return 0.0, step
+    last = outside[-1]
+    if last == len(inside) - 1:
+        raise MeasureError("the signal is outside the band at the end of the window")
+    (time_out, value_out), (time_in, value_in) = inside[last], inside[last + 1]
+    error_out, error_in = abs(value_out - final) - limit, abs(value_in - final) - limit
+    entered = time_out + (time_in - time_out) * error_out / (error_out - error_in)
+    return entered - edge, step
