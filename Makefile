@@ -31,3 +31,7 @@ dac: build
 
 clean:
 	rm -rf build
+
+.PHONY: sizing
+sizing: $(STAMP)
+	$(PY) benches/sizing/run.py

@@ -1,5 +1,5 @@
 * dac_unit step response
-* conditions.spi holds the corner, the cascode gate tie and the integration method
+* conditions.spi holds the corner, the cascode gate tie, the integration method and the time steps
 .include conditions.spi
 .include dac_unit.spice
 .include unit_bias.spi
@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(sel) i(vp) i(vn) v(vbp) v(vbc) v(xdut.nsrc) v(xdut.ncas) @n.xdut.xp.nsg13_lv_pmos[ide] @n.xdut.xn.nsg13_lv_pmos[ide]
-tran 10p 420n 0 50p
+tran $&tran_step 420n 0 $&tran_max
 wrdata step.txt v(sel) i(vp) i(vn) @n.xdut.xp.nsg13_lv_pmos[ide] @n.xdut.xn.nsg13_lv_pmos[ide] v(vbp) v(vbc) v(xdut.nsrc) v(xdut.ncas)
 .endc
 .end
