@@ -155,7 +155,7 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     sizes = schematic_sizes()
 
-    # Operating points, with the cascode working and opened
+    # Simulate the operating points with the cascode working and opened
     jobs, keys = [], []
     for corner in CORNERS:
         for vout in OUTPUTS:
@@ -171,7 +171,7 @@ def main():
             point[quantity] = {name: device(found, name, kind, quantity, run) for name, kind, _ in DEVICES}
         points[key] = point
 
-    # Compliance sweeps
+    # Sweep the output for compliance
     jobs = [(Run(f"dc_{corner}" + "_opened" * opened, "compliance.sp", BUILD / (f"dc_{corner}" + "_opened" * opened)),
              corner_lines(corner) + [cascode_tie(opened)]) for corner in CORNERS for opened in (False, True)]
     compliance = {}
@@ -183,7 +183,7 @@ def main():
         compliance[(corner, "opened" in run.name)] = {
             "run": run, "current": held, "pct": (max(amps) - min(amps)) / held * 100, "gate": max(table["v(dut_vbc)"])}
 
-    # Draft and final source as single devices
+    # Simulate the draft and the final source alone
     draft, final = (2.5e-6, 2.5e-6, 1, 4), tuple(
         [micro(sizes["xs1"][1]["w"]), micro(sizes["xs1"][1]["l"]), int(sizes["xs1"][1]["ng"]), 4])
     jobs = []
@@ -199,7 +199,7 @@ def main():
         _, label, corner = run.name.split("_", 2)
         single[(label, corner)] = get | {"run": run}
 
-    # Finite-difference gm of one segment at the operating point with the output at 0.6 V
+    # Check gm of one segment by finite difference at its operating point
     jobs = []
     for corner in CORNERS:
         point = points[(corner, 0.6, False)]
@@ -212,7 +212,7 @@ def main():
         low, high, centre = found["i(vdl)"], found["i(vdh)"], found["i(vd0)"]
         finite[run.name[3:]] = {"run": run, "gm_id": (high - low) / 0.002 / centre, "gm_model": found["@n.xm0.nsg13_lv_pmos[gm]"] / centre}
 
-    # Monte Carlo at tt with fixed seeds
+    # Draw the Monte Carlo samples at tt with fixed seeds
     jobs = [(Run(f"mc_{seed:02d}", "mc.sp", BUILD / f"mc_{seed:02d}"),
              corner_lines("tt", mismatch=True) + [f".option seed={seed}", cascode_tie(False)]) for seed in SEEDS]
     samples = [values(run)["i(vp)"] for run in run_all(jobs)]
@@ -220,7 +220,7 @@ def main():
         raise SystemExit("error: Monte Carlo samples repeat, so the seeds did not reach the mismatch models")
     mc_runs = [job[0] for job in jobs]
 
-    # Step response at ss_hot, trapezoidal and Gear integration
+    # Step the unit at ss_hot under both integration methods
     variants = (("trap", "trap", "50p"), ("gear", "gear", "50p"), ("gear_fine", "gear", "10p"))
     jobs = [(Run(f"step_ss_hot_{name}", "step.sp", BUILD / f"step_ss_hot_{name}"),
              corner_lines("ss_hot") + [cascode_tie(False), f".option method={method}", ".csparam tran_step=10p",
@@ -304,7 +304,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         "You can repeat any single run with its command after `make sizing` has written its folder.")
     add("")
 
-    # sizes
+    # Write the sizes
     add("## Sizes")
     add("")
     add("| Device | Role | W | L | ng | Gate area (um^2) |")
@@ -334,7 +334,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
                 f"{entry['gm'] / entry['ids']:.2f} | {entry['run'].name} |")
     add("")
 
-    # bias
+    # Describe the bias
     add("## Testbench bias")
     add("")
     add("The benches bias the unit from benches/unit_bias.spi, which is part of no signed-off cell. An ideal 10 uA "
@@ -345,7 +345,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         "saturation margin.")
     add("")
 
-    # operating points
+    # Tabulate the operating points
     add("## Operating point")
     add("")
     add("Each table holds one corner and one output voltage, with sel high so that outp carries the current and outn "
@@ -372,7 +372,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
                     f"{point['vds'][name] - point['vdss'][name]:+.3f} | {shown} |")
             add("")
 
-    # headroom summary
+    # Summarise the headroom
     add("## Headroom")
     add("")
     add("The smallest saturation margins over the output range are the ones that matter.")
@@ -390,7 +390,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         "slower source.")
     add("")
 
-    # compliance
+    # Tabulate the compliance
     add("## Compliance")
     add("")
     add("The compliance is (max - min) / I(0.6 V) x 100 of the current into outp over outp swept from 0.5 V to 0.7 V, "
@@ -412,7 +412,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
            "An opened-cascode fault whose gate settles near vss is caught by the compliance row."))
     add("")
 
-    # mismatch
+    # Compare the mismatch figures
     add("## Mismatch")
     add("")
     add(f"The hand calculation takes the kit's PMOS parameters, {AVT_MV_UM} mV and {ABETA_PCT_UM} % over the root of the "
@@ -437,7 +437,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         f"{len(samples)} samples. Both figures are below the design target of 0.35 % and the 0.5 % that the mismatch row allows.")
     add("")
 
-    # step
+    # Report the step response
     add("## Step response at ss_hot")
     add("")
     add("One unit switches with both outputs held at 0.6 V by voltage sources. sel is driven by two kit inverters from "
@@ -498,7 +498,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         "wiring capacitance, so the step bench of the extracted array must repeat this measurement.")
     add("")
 
-    # cross-checks
+    # List the cross-checks
     add("## Cross-checks")
     add("")
     add("Each kind of figure on this page is compared once with a hand calculation or a second simulation. The ratio "
@@ -536,7 +536,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
         "roughly where the conductance changes across the sweep. It is still well inside a factor of 2.")
     add("")
 
-    # runs
+    # List the runs
     add("## Runs")
     add("")
     add(f"Every run used {version} with one thread, started by `make sizing`.")
