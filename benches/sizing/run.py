@@ -316,11 +316,14 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     add("")
     draft_ss, final_ss = single[("draft", "ss_hot")], single[("final", "ss_hot")]
     cascode_ss = min(points[("ss_hot", vout, False)]["vdss"]["xc"] for vout in OUTPUTS)
+    switch_ss = points[("ss_hot", 0.7, False)]["vds"]["xp"]
     add(f"The draft source (four segments of 2.5u/2.5u, 10u/2.5u in all) runs at gm/Id = "
         f"{single[('draft', 'tt')]['gm'] / single[('draft', 'tt')]['ids']:.1f} /V at tt and needs "
         f"Vdsat = {draft_ss['vdss']:.3f} V at ss_hot (run {draft_ss['run'].name}). The cascode cannot saturate below "
-        f"about {cascode_ss:.3f} V at ss_hot even in weak inversion, and the switch drops about 10 mV, so the draft "
-        f"source leaves the cascode in the triode region at 0.7 V. The source was therefore widened to W/L = 16 at the "
+        f"about {cascode_ss:.3f} V at ss_hot even in weak inversion, and the switch drops {switch_ss * 1000:.0f} mV "
+        f"(runs op_ss_hot_0.5 to op_ss_hot_0.7). Together that is {draft_ss['vdss'] + cascode_ss + switch_ss:.3f} V "
+        "against 0.38 V, so the draft source leaves the cascode in the triode region at 0.7 V. "
+        f"The source was therefore widened to W/L = 16 at the "
         f"same L = 2.5 um, which lowers its Vdsat to {final_ss['vdss']:.3f} V at ss_hot (run {final_ss['run'].name}). "
         f"L was kept, so the opened-cascode figures below are not changed by a shorter channel. The higher gm/Id costs "
         f"matching, so the gate area was raised from 25 um^2 to {area:.0f} um^2 to hold sigma(I)/I near 0.3 %.")
