@@ -57,7 +57,11 @@ The case holds for the plan. The unit bench now measures both outputs: the
 unit current with outp at 0.6 V and ``sel`` at 1, and again with outn at 0.6 V
 and ``sel`` at 0, and the compliance sweep on each output. Both are printed
 under the same figure names, so the project's rows ``unit_cell_current`` and
-``unit_cell_compliance`` hold both outputs to the same limits. The dc, mismatch
+``unit_cell_compliance`` hold both outputs to the same limits. The fault
+``outn_gate_on_selb`` of ``signoff/dac.toml`` wires the gate of the outn switch
+onto ``selb`` in both the schematic and the layout. LVS still passes on that
+copy, and the row ``unit_cell_current`` catches it, because the current into
+outn with ``sel`` at 0 drops from 10 uA to below 1 nA. The dc, mismatch
 and SNDR benches of ``dac8`` are not built yet, and their open items on
 ``signoff/pending`` carry the same rule: measure every unit at outn with its
 ``sel`` at 0, hold it to the same limits, and use both currents in the loop.

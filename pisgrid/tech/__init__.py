@@ -13,7 +13,7 @@ LAYERMAP_FILE = os.path.join(os.path.dirname(__file__), "sg13g2.layermap")
 # database unit is 1 nm, manufacturing grid 5 nm
 RESOLUTION_NM = 5
 
-# layout rules in nm, from SG13G2_os_layout_rules
+# layout rules in nm, from the SG13G2 Layout Rules (rev. 0.4), by rule name
 RULES = {
     "activ_width": 150,           # Act.a
     "activ_space": 210,           # Act.b

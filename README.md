@@ -2,7 +2,7 @@
 
 pisgrid is a Python library of layout primitives on laygo2 for the IHP SG13G2 1.2 V CMOS process, and the blocks that are drawn with it. Devices, taps and vias are laygo2 templates that pisgrid draws itself from the SG13G2 layout rules, so every dimension sits on the placement and routing grids and every matched device has the same surroundings. No kit PCell is instantiated in a product layout and no kit cell is copied.
 
-The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging—mismatch shaping. The unit cell `dac_unit` is the first cell taken through layout and sign-off.
+The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging. The unit cell `dac_unit` is the first cell taken through layout and sign-off.
 
 ## Requirements
 
@@ -26,11 +26,11 @@ make test    # run the tests
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build` and `make test`, runs the DAC sign-off whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
-`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 2.5 um, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode gated by vbc holds the drain of the segments steady, and a PMOS switch pair steers the current into `outp` or `outn`. Two inverters make the switch gates from `sel`. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
+`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. Two inverters make the switch gates from `sel`. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -43,6 +43,8 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 | outn | output | current output, selected with sel at 0 |
 
 The ports are in this order in the schematic and in `signoff/dac.toml`.
+
+The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the drivers sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the drivers sit below that ring, and a ptap ring on vss surrounds the whole cell. The nets between the rows run on Metal2 straps and Metal3 trunks. The sizing study in `docs/sizing.md` gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
 
 ## Repository
 
