@@ -1,6 +1,8 @@
 """Step response figures"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 from pisgrid.measure.dc import MeasureError
@@ -78,3 +80,50 @@ def settling(times, values, edge, stop, band=0.005, tail=10e-9):
     error_out, error_in = abs(value_out - final) - limit, abs(value_in - final) - limit
     entered = time_out + (time_in - time_out) * error_out / (error_out - error_in)
     return entered - edge, step
+
+
+# bench edges, in s
+RISING_EDGE = 20e-9
+FALLING_EDGE = 220e-9
+RUN_END = 420e-9
+EDGE_SEARCH = 5e-9
+MIN_CLOCK_SWING = 0.5
+
+
+def unit_step(folder, name="unit_step.txt", band=0.005):
+    """Return [(output, edge, settle_ns)] of the unit step bench's run folder."""
+    table = read_table(Path(folder) / name, ["v(clk)", "i(vp)", "i(vn)"])
+    if "time" not in table:
+        raise MeasureError(f"{name}: no time column")
+    times, clock = table["time"], table["v(clk)"]
+    if max(clock) - min(clock) < MIN_CLOCK_SWING:
+        raise MeasureError(f"{name}: the clock swings {max(clock) - min(clock):g} V, so it has no edge")
+    half = (max(clock) + min(clock)) / 2
+    found = []
+    for edge, stop, label in ((RISING_EDGE, FALLING_EDGE, "rising"), (FALLING_EDGE, RUN_END, "falling")):
+        launched = crossing(times, clock, half, edge - EDGE_SEARCH, edge + EDGE_SEARCH)
+        for output, column in (("outp", "i(vp)"), ("outn", "i(vn)")):
+            settle, _ = settling(times, table[column], launched, stop, band=band)
+            found.append((output, label, settle * 1e9))
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("error: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = unit_step(folder)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    for output, label, settle in found:
+        print(f"unit_step: {output}, {label} clock edge")
+        print(f"settle_ns = {settle:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+# Unit step bench figures
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pisgrid.measure import step
+
+CASES = Path(__file__).parent / "cases"
+UNIT = 10e-6
+
+
+def write_run(folder, tau_p, tau_n, sample=0.1e-9):
+    # clock edges at 20 ns and 220 ns, outp on between them and outn off
+    lines = ["time v(clk) i(vp) i(vn)"]
+    count = int(round(step.RUN_END / sample))
+    for index in range(count + 1):
+        time = index * sample
+        on = step.RISING_EDGE <= time < step.FALLING_EDGE
+        clock = 1.2 if on else 0.0
+        if time < step.RISING_EDGE:
+            outp, outn = 0.0, UNIT
+        elif on:
+            outp = UNIT * (1 - math.exp(-(time - step.RISING_EDGE) / tau_p))
+            outn = UNIT * math.exp(-(time - step.RISING_EDGE) / tau_n)
+        else:
+            outp = UNIT * math.exp(-(time - step.FALLING_EDGE) / tau_p)
+            outn = UNIT * (1 - math.exp(-(time - step.FALLING_EDGE) / tau_n))
+        lines.append(f"{time:.6e} {clock} {outp:.9e} {outn:.9e}")
+    Path(folder, "unit_step.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(folder):
+    return {(output, edge): settle for output, edge, settle in step.unit_step(folder)}
+
+
+# a step just past the 30 ns row is reported as such, on the output that has it
+@pytest.mark.parametrize("slow", ["outp", "outn"])
+def test_slow_output_is_reported_on_its_own_name(tmp_path, slow):
+    tau = 30.5e-9 / math.log(200)
+    fast = 1e-9
+    write_run(tmp_path, tau if slow == "outp" else fast, tau if slow == "outn" else fast)
+    found = figures(tmp_path)
+    print(f"{slow} slow: {found}")
+    for (output, edge), settle in found.items():
+        expected = 30.5 if output == slow else fast * math.log(200) * 1e9
+        assert settle == pytest.approx(expected, abs=0.1), (output, edge)
+
+
+def test_main_prints_four_figures(tmp_path, capsys):
+    write_run(tmp_path, 1e-9, 2e-9)
+    assert step.main([str(tmp_path)]) == 0
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns = ")]
+    assert len(printed) == 4
+
+
+# bad input
+def test_missing_run_folder_or_file_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert step.main([]) == 2
+    assert step.main([str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("case", ["step_no_outn.txt", "step_garbled.txt"])
+def test_garbled_table_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "unit_step.txt")
+    assert step.main([str(tmp_path)]) == 1
+
+
+def test_clock_without_an_edge_fails(tmp_path):
+    write_run(tmp_path, 1e-9, 1e-9)
+    text = (tmp_path / "unit_step.txt").read_text().splitlines()
+    flat = [text[0]] + [" ".join([words[0], "0"] + words[2:]) for words in (line.split() for line in text[1:])]
+    (tmp_path / "unit_step.txt").write_text("\n".join(flat) + "\n")
+    assert step.main([str(tmp_path)]) == 1
