@@ -103,7 +103,17 @@ A whole run is one whose arguments cover every path in `testpaths` (`pytest`, `p
 
 ## Results
 
-| Check or figure | Corner | Value | Run |
-|---|---|---|---|
+Every figure below was made by one run, `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit 8620a53 on 2026-12-22, on the extracted netlist of `dac_unit`. The bench feeds the unit from a bias of kit devices on an ideal 10 uA reference. Each unit row holds both outputs, outp with `sel` at 1 and outn with `sel` at 0, and the table gives the worst of them at each corner.
 
-No figure is recorded yet. The rows will be filled from the first whole `make dac` run with the `dac_unit` layout in place, and each row will name that run (command, signoff version, commit and date).
+| Check or figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| drc of dac_unit, the kit's KLayout deck | no violation | pass | | |
+| lvs of dac_unit, with sizes | match | 11 devices and 7 ports match | | |
+| pex of dac_unit, wiring capacitance | | 43.3 fF | | |
+| dac_unit.area_um2 | | 643.4 um^2 | | |
+| unit_cell_current (uA) | 9 to 11 | 10.0026 | 10.0013 | 10.0064 |
+| unit_cell_compliance (%) | at most 1 | 0.0293 | 0.0631 | 0.0279 |
+| unit_cell_settling (ns), rising and falling | at most 30 | 0.694 | 0.920 | 0.462 |
+| fault outn_gate_on_selb | must fail unit_cell_current | caught (outn carries 5.8e-5 uA at ff_cold) | | |
+
+The rows of the DAC's own specification stay open on `signoff/pending` until `dac8` is laid out and measured. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
