@@ -13,7 +13,7 @@ The design review of the plan raised ten findings (R1 to R10), each with a faili
 | R7 | A check for one closed tap ring passes with the ntap ring deleted, because the ptap ring still encloses the array. | the layout check, which checks each ring by kind and net (ntap on vdd, ptap on vss), with one fault entry for each ring | planned, step 5 |
 | R8 | With DWA on, one unit cut by 20 % stays above the 75 dB row of sndr_mc, so the width-cut fault cannot fail that row. | the width-cut fault on sndr_mc, planted and listed as a miss with its figure, and an entry on sndr_stretch where signoff judges a stretch row under a fault | planned, step 7 |
 | R9 | The first order of work put the technology, templates, CI and the unit cell into one step, far more than one issue. | the order of work in the plan, now twelve steps, each with one result and its own signoff check | covered now by the plan |
-| R10 | A rough pre-layout step bench at ss_hot settled to 0.5 % only after about 155 ns against the 30 ns row, and its cause was not found. | docs/sizing.md, section "Step response at ss_hot". With ngspice's default trapezoidal integration the current of the source that holds the output rings from one time point to the next and never settles within 0.5 %, while every node of the unit is back within 3 uV 20 ns after the edge. With Gear integration the unit settles in 0.73 ns rising and 0.36 ns falling (0.81 ns and 0.43 ns at a 10 ps step). Every step bench that measures a source current must therefore use Gear integration. The settling row of the DAC follows with the step bench of the extracted array. | cause found and unit simulated now (step 1), settling row planned for step 4 |
+| R10 | A rough pre-layout step bench at ss_hot settled to 0.5 % only after about 155 ns against the 30 ns row, and its cause was not found. | docs/sizing.md, section "Step response at ss_hot". With ngspice's default trapezoidal integration the current of the source that holds the output rings from one time point to the next and never settles within 0.5 %, while every node of the unit is back within 3 uV 20 ns after the edge. With Gear integration the unit settles in 0.73 ns rising and 0.36 ns falling (0.81 ns and 0.43 ns at a 10 ps step). Every step bench that measures a source current must therefore use Gear integration. The project's row unit_cell_settling holds the extracted unit to 30 ns at every corner with such a bench (benches/unit_step.sp), and the settling row of the DAC follows with the step bench of the extracted array. | cause found, unit row covered now (step 1), DAC settling row planned for step 4 |
 
 Note that R4 and R10 rest on the sizing study, which is written in this step alongside the unit cell. A finding whose cover is planned stays open until its step lands, and the listed misses that R4 and R8 may leave block a release.
 
