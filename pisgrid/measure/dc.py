@@ -1,9 +1,10 @@
 """dac_unit dc figures"""
 
 import math
-import os
 import sys
 from pathlib import Path
+
+from pisgrid.measure import MeasureError, run_post
 
 SWEEP_START = 0.5
 SWEEP_STOP = 0.7
@@ -15,8 +16,6 @@ MIN_POINTS = 21
 OUTPUTS = (("outp", "unit_dc_outp.txt", "sel high"), ("outn", "unit_dc_outn.txt", "sel low"))
 
 
-class MeasureError(Exception):
-    pass
 
 
 def read_sweep(path):
@@ -76,23 +75,15 @@ def measure(folder):
     return found
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("error: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = measure(folder)
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
-
+def report(found):
     for output, label, current, compliance in found:
         print(f"unit_dc: {output} under test with {label}")
         print(f"i_unit_ua = {current:.6g}")
         print(f"compliance_pct = {compliance:.6g}")
-    return 0
+
+
+def main(argv=None):
+    return run_post(argv, measure, report)
 
 
 if __name__ == "__main__":

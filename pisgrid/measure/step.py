@@ -1,11 +1,10 @@
 """Step response figures"""
 
 import math
-import os
 import sys
 from pathlib import Path
 
-from pisgrid.measure.dc import MeasureError
+from pisgrid.measure import MeasureError, run_post
 
 
 def read_table(path, columns):
@@ -108,21 +107,14 @@ def unit_step(folder, name="unit_step.txt", band=0.005):
     return found
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("error: give the run folder as an argument or in SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = unit_step(folder)
-    except MeasureError as error:
-        print(f"error: {error}")
-        return 1
+def report(found):
     for output, label, settle in found:
         print(f"unit_step: {output}, {label} clock edge")
         print(f"settle_ns = {settle:.6g}")
-    return 0
+
+
+def main(argv=None):
+    return run_post(argv, unit_step, report)
 
 
 if __name__ == "__main__":
