@@ -59,7 +59,7 @@ class UnitLayout:
     def length(self, name):
         params = dict(self.devices[name])
         template = self.templates[params.pop("kind")]
-        return int(template.bbox(params=params)[1][0] - 0)
+        return int(template.bbox(params=params)[1][0])
 
     # wiring
 
@@ -150,6 +150,7 @@ def build(devices=DEVICES):
         unit.rect("Metal2", mid + 1190 - 200, y - 200, mid + 1190 + 200, y + 200)
 
     # drivers
+    inputs, outputs = [], []
     for p, n, switch in ((inv1p, inv1n, swp), (inv2p, inv2n, swn)):
         source_x, drain_x = centre(p["S0"])[0], centre(p["D1"])[0]
         input_x = source_x - INPUT_OFFSET
@@ -176,12 +177,11 @@ def build(devices=DEVICES):
             unit.rect("Metal1", input_x - 145, int(box[0][1]), int(box[0][0]) + 5, int(box[1][1]))
             unit.via("Metal1", "Metal2", input_x, y, "h/v")
         unit.vertical("Metal2", input_x, centre(p["G"])[1], centre(n["G"])[1])
-        unit.pins.setdefault("inputs", []).append(input_x)
-        unit.pins.setdefault("outputs", []).append(drain_x)
+        inputs.append(input_x)
+        outputs.append(drain_x)
 
     # selb from the first driver into the second
-    first_out, second_in = unit.pins["outputs"][0], unit.pins["inputs"][1]
-    unit.horizontal("Metal2", ring_y, first_out, second_in)
+    unit.horizontal("Metal2", ring_y, outputs[0], inputs[1])
 
     # port labels
     unit.label("vdd", "Metal1", (ntap[0], inner[3], ntap[2], ntap[3]))
@@ -190,7 +190,7 @@ def build(devices=DEVICES):
     unit.label("vbc", "Metal1", (cas["G"][0][0], cas["G"][0][1], cas["G"][1][0], cas["G"][1][1]))
     unit.label("outp", "Metal2", (swp["D"][0][0], swp["D"][0][1], swp["D"][1][0], swp["D"][1][1]))
     unit.label("outn", "Metal2", (swn["D"][0][0], swn["D"][0][1], swn["D"][1][0], swn["D"][1][1]))
-    sel_x = unit.pins["inputs"][0]
+    sel_x = inputs[0]
     sel_y = (centre(inv1p["G"])[1] + centre(inv1n["G"])[1]) // 2
     unit.label("sel", "Metal2", (sel_x - 100, sel_y - 100, sel_x + 100, sel_y + 100))
 
