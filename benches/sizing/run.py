@@ -16,8 +16,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pisgrid.measure import step  # noqa: E402
-from pisgrid.measure.dc import MeasureError  # noqa: E402
+from scipy.stats import chi2  # noqa: E402
+
+from pisgrid.measure import MeasureError, step  # noqa: E402
+from pisgrid.measure.dc import figures as dc_figures  # noqa: E402
 
 DECKS = ROOT / "benches" / "sizing"
 BUILD = ROOT / "build" / "sizing"
@@ -177,11 +179,10 @@ def main():
     compliance = {}
     for run in run_all(jobs):
         table = step.read_table(run.folder / "compliance.txt", ["v-sweep", "i(vp)", "v(dut_vbc)"])
-        volts, amps = table["v-sweep"], table["i(vp)"]
-        held = amps[min(range(len(volts)), key=lambda index: abs(volts[index] - 0.6))]
+        current, pct = dc_figures(table["v-sweep"], table["i(vp)"])
         corner = run.name.split("_", 1)[1].replace("_opened", "")
         compliance[(corner, "opened" in run.name)] = {
-            "run": run, "current": held, "pct": (max(amps) - min(amps)) / held * 100, "gate": max(table["v(dut_vbc)"])}
+            "run": run, "current": current * 1e-6, "pct": pct, "gate": max(table["v(dut_vbc)"])}
 
     # Simulate the draft and the final source alone
     draft, final = (2.5e-6, 2.5e-6, 1, 4), tuple(
@@ -265,25 +266,38 @@ def fmt(value, digits=3):
     return f"{value:.{digits}f}"
 
 
+def hand_sigma(gm_id, area_um2):
+    """Return (gm/Id x sigma(Vth), sigma(beta), sigma(I)/I) in % from the kit's mismatch parameters."""
+    if gm_id <= 0 or area_um2 <= 0:
+        raise ValueError(f"gm/Id {gm_id} and gate area {area_um2} um^2 must be positive")
+    threshold = gm_id * AVT_MV_UM * 1e-3 / math.sqrt(area_um2) * 100
+    beta = ABETA_PCT_UM / math.sqrt(area_um2)
+    return threshold, beta, math.hypot(threshold, beta)
+
+
+def worst_margin(points, corners, devices, outputs=OUTPUTS):
+    """Return (Vds - Vdsat, corner, output, device) of the smallest saturation margin."""
+    found = [(points[(corner, vout, False)]["vds"][name] - points[(corner, vout, False)]["vdss"][name], corner, vout, name)
+             for corner in corners for vout in outputs for name in devices]
+    if not found:
+        raise ValueError("no operating point to judge")
+    return min(found)
+
+
 def write_report(version, sizes, points, compliance, single, finite, samples, mc_runs, steps):
     tt = points[("tt", 0.6, False)]
     gm_id_tt = sum(tt["gm"][name] for name in SOURCES) / sum(tt["ids"][name] for name in SOURCES)
     width, length = micro(sizes["xs1"][1]["w"]), micro(sizes["xs1"][1]["l"])
     area = len(SOURCES) * width * length * 1e12
-    sigma_vt = gm_id_tt * AVT_MV_UM * 1e-3 / math.sqrt(area)
-    sigma_beta = ABETA_PCT_UM / 100 / math.sqrt(area)
-    sigma_hand = math.hypot(sigma_vt, sigma_beta) * 100
+    sigma_vt, sigma_beta, sigma_hand = hand_sigma(gm_id_tt, area)
+    sigma_vt, sigma_beta = sigma_vt / 100, sigma_beta / 100
     sigma_geometry = math.hypot(DW_M / width, DL_M / length) / math.sqrt(len(SOURCES)) * 100
     sigma_full = math.hypot(sigma_hand, sigma_geometry)
     mean = statistics.fmean(samples)
     sigma_mc = statistics.stdev(samples) / mean * 100
-    try:
-        from scipy.stats import chi2
-        count = len(samples) - 1
-        low, high = (math.sqrt(count / chi2.ppf(0.975, count)), math.sqrt(count / chi2.ppf(0.025, count)))
-        interval = f"{sigma_mc * low:.3f} % to {sigma_mc * high:.3f} %"
-    except ImportError:
-        interval = "not computed (scipy missing)"
+    count = len(samples) - 1
+    low, high = (math.sqrt(count / chi2.ppf(0.975, count)), math.sqrt(count / chi2.ppf(0.025, count)))
+    interval = f"{sigma_mc * low:.3f} % to {sigma_mc * high:.3f} %"
     first_run = min(run.date for run in [p["run"] for p in points.values()])
     out = []
     add = out.append
@@ -383,13 +397,14 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     add("| Corner | Source margin (V) | At outp (V) | Cascode margin (V) | At outp (V) | Runs |")
     add("|---|---|---|---|---|---|")
     for corner in CORNERS:
-        source = min((points[(corner, vout, False)]["vds"]["xs1"] - points[(corner, vout, False)]["vdss"]["xs1"], vout) for vout in OUTPUTS)
-        cascode = min((points[(corner, vout, False)]["vds"]["xc"] - points[(corner, vout, False)]["vdss"]["xc"], vout) for vout in OUTPUTS)
-        add(f"| {corner} | {source[0]:+.3f} | {source[1]:.1f} | {cascode[0]:+.3f} | {cascode[1]:.1f} | op_{corner}_0.5 to op_{corner}_0.7 |")
+        source = worst_margin(points, [corner], ["xs1"])
+        cascode = worst_margin(points, [corner], ["xc"])
+        add(f"| {corner} | {source[0]:+.3f} | {source[2]:.1f} | {cascode[0]:+.3f} | {cascode[2]:.1f} | op_{corner}_0.5 to op_{corner}_0.7 |")
     add("")
-    worst = min(points[(c, v, False)]["vds"][d] - points[(c, v, False)]["vdss"][d] for c in CORNERS for v in OUTPUTS for d in ("xs1", "xc"))
-    add(f"Both devices stay saturated at every corner over 0.5 V to 0.7 V, but the worst margin is only {worst * 1000:.0f} mV, "
-        "at ss_hot with the output at 0.7 V. There is no room left in that corner for a larger switch drop or a "
+    worst, corner, vout, _ = worst_margin(points, CORNERS, ["xs1", "xc"])
+    state = "stay saturated" if worst > 0 else "do not all stay saturated"
+    add(f"Both devices {state} at every corner over 0.5 V to 0.7 V, and the worst margin is {worst * 1000:.0f} mV, "
+        f"at {corner} with the output at {vout:.1f} V. There is no room left in that corner for a larger switch drop or a "
         "slower source.")
     add("")
 
