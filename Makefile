@@ -22,6 +22,8 @@ build: gds
 
 gds: $(STAMP)
 	$(PY) -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
+	$(PY) -m pisgrid.blocks.dac_array build/gds/dac_array.gds
+	$(PY) -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -34,6 +34,13 @@ def check_params(params):
         raise ValueError(f"finger width {w} nm leaves no room for source and drain straps")
     if params.get("gate", "bottom") not in ("bottom", "top"):
         raise ValueError("gate strap must be at the bottom or the top")
+    track = params.get("track")
+    if track is not None and (not isinstance(track, int) or isinstance(track, bool) or track < STRAP_HEIGHT + RULES["mx_space"]):
+        raise ValueError(f"strap track pitch must be an integer of at least {STRAP_HEIGHT + RULES['mx_space']} nm, got {track!r}")
+    if (track is not None or params.get("tied")) and not params.get("straps"):
+        raise ValueError("track and tied need the source and drain straps")
+    if params.get("tied") and (nf % 2 or dummies or params.get("gate", "bottom") != "bottom"):
+        raise ValueError("a tied segment needs an even finger count, no dummy fingers and its gate strap at the bottom")
 
 
 def stripe_roles(nf, dummies):
@@ -134,11 +141,24 @@ def build_mos(params):
             shapes.add("Metal1", outer - STRIPE_WIDTH // 2, m1_high - 5, outer + STRIPE_WIDTH // 2, y0 + STRIPE_WIDTH)
 
     # source and drain straps on Metal2
+    strap_boxes = {}
     if params.get("straps"):
         middle = w // 2
         offset = (STRAP_HEIGHT + RULES["mx_space"]) // 2 + 5
-        for role, centre_y in (("S", middle - offset), ("D", middle + offset)):
-            y0 = snap(centre_y - STRAP_HEIGHT / 2)
+        centres_y = {"S": middle - offset, "D": middle + offset}
+
+        # put the straps a whole number of tracks above the gate strap
+        track = params.get("track")
+        if track:
+            gate_y = contact_y + size // 2
+            source_y = gate_y + track * round((middle - offset - gate_y) / track)
+            centres_y = {"S": source_y, "D": source_y + track}
+            low = min(centres_y.values()) - STRAP_HEIGHT // 2
+            high = max(centres_y.values()) + STRAP_HEIGHT // 2
+            if low < m1_low + RULES["m1_endcap_via1"] or high > m1_high - RULES["m1_endcap_via1"]:
+                raise ValueError(f"finger width {w} nm leaves no room for straps on {track} nm tracks")
+        for role in ("S", "D"):
+            y0 = snap(centres_y[role] - STRAP_HEIGHT / 2)
             xs = [centres[i] for i, r in enumerate(roles) if r == role]
             for x in xs:
                 shapes.add("Via1", x - 95, y0 + 5, x + 95, y0 + 195)
@@ -149,6 +169,17 @@ def build_mos(params):
                 x0, x1 = x0 - grow, x1 + grow
             box = shapes.add("Metal2", x0, y0, x1, y0 + STRAP_HEIGHT)
             shapes.pin(role, "Metal2", box)
+            strap_boxes[role] = box
+
+    # dummy segment: gate, drain and source on one net
+    if params.get("tied"):
+        gate = shapes.pins["G"][1]
+        first, last = centres[0], centres[-1]
+        shapes.add("Metal1", first - STRIPE_WIDTH // 2, gate[1], last + STRIPE_WIDTH // 2, gate[3])
+        for x in (first, last):
+            shapes.add("Metal1", x - STRIPE_WIDTH // 2, gate[1], x + STRIPE_WIDTH // 2, m1_low + 5)
+        source, drain = strap_boxes["S"], strap_boxes["D"]
+        shapes.add("Metal2", drain[0], min(source[3], drain[3]) - 5, drain[2], max(source[1], drain[1]) + 5)
 
     if params.get("gate", "bottom") == "top":
         shapes = shapes.mirrored_y(w)
