@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: setup lock build gds test dac clean
+.PHONY: setup lock build gds antenna test dac clean
 
 setup: $(STAMP)
 
@@ -22,6 +22,9 @@ build: gds
 
 gds: $(STAMP)
 	$(PY) -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
+
+antenna: build
+	$(PY) -m pisgrid.checks.antenna build/gds/*.gds
 
 test: $(STAMP)
 	$(PY) -m pytest -q
