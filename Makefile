@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: setup lock build gds antenna test dac clean
+.PHONY: setup lock build gds antenna pictures test dac clean
 
 setup: $(STAMP)
 
@@ -25,6 +25,9 @@ gds: $(STAMP)
 
 antenna: build
 	$(PY) -m pisgrid.checks.antenna build/gds/*.gds
+
+pictures: build
+	$(PY) -m pisgrid.pictures docs/img build/gds/*.gds
 
 test: $(STAMP)
 	$(PY) -m pytest -q
