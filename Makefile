@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: setup lock build gds test dac clean
+.PHONY: setup lock build gds antenna pictures test dac clean
 
 setup: $(STAMP)
 
@@ -24,6 +24,12 @@ gds: $(STAMP)
 	$(PY) -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
 	$(PY) -m pisgrid.blocks.dac_array build/gds/dac_array.gds
 	$(PY) -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds
+
+antenna: build
+	$(PY) -m pisgrid.checks.antenna build/gds/*.gds
+
+pictures: build
+	$(PY) -m pisgrid.pictures docs/img build/gds/*.gds
 
 test: $(STAMP)
 	$(PY) -m pytest -q
