@@ -1,0 +1,76 @@
+"""dac_array dc figures"""
+
+import math
+import sys
+from pathlib import Path
+
+from pisgrid.measure import MeasureError, run_post
+
+DATA = "array_dc.txt"
+UNITS = tuple(f"d{index}" for index in range(8))
+
+
+def read_currents(path):
+    """Return {unit: current in A} in the order d0 to d7 from the file that array_dc.sp writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # parse one unit a line
+    currents = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: expected a unit and a current, found {line.strip()!r}")
+        unit, text = words
+        if unit not in UNITS:
+            raise MeasureError(f"{path}:{number}: unknown unit {unit!r}, expected d0 to d7")
+        if unit in currents:
+            raise MeasureError(f"{path}:{number}: unit {unit} given twice")
+        try:
+            amps = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
+        if not math.isfinite(amps):
+            raise MeasureError(f"{path}:{number}: not a finite number: {text!r}")
+        if amps <= 0:
+            raise MeasureError(f"{path}:{number}: the current of {unit} is {amps:g} A, not positive")
+        currents[unit] = amps
+
+    # check that every unit is there
+    if not currents:
+        raise MeasureError(f"{path}: empty")
+    if missing := [unit for unit in UNITS if unit not in currents]:
+        raise MeasureError(f"{path}: {len(currents)} units, {len(UNITS)} needed, no {', '.join(missing)}")
+    return {unit: currents[unit] for unit in UNITS}
+
+
+def figures(currents):
+    """Return ({unit: current in uA}, spread in %) of the eight unit currents in A."""
+    values = list(currents.values())
+    mean = sum(values) / len(values)
+    spread = (max(values) - min(values)) / mean * 100.0
+    return {unit: amps * 1e6 for unit, amps in currents.items()}, spread
+
+
+def measure(folder):
+    return figures(read_currents(Path(folder) / DATA))
+
+
+def report(found):
+    currents, spread = found
+    for unit, current in currents.items():
+        print(f"array_dc: {unit}")
+        print(f"i_unit_ua = {current:.6g}")
+    print("array_dc: all units")
+    print(f"spread_pct = {spread:.4f}")
+
+
+def main(argv=None):
+    return run_post(argv, measure, report)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
