@@ -47,6 +47,31 @@ def test_straps_connect_source_and_drain():
     assert count(shapes, "Via1") == 5
 
 
+@pytest.mark.parametrize("w, l", [(5000, 2500), (2000, 1000)])
+def test_straps_sit_on_tracks_above_the_gate_strap(w, l):
+    shapes = build_mos({"kind": "pmos", "w": w, "l": l, "nf": 2, "straps": True, "track": 420})
+    middle = {name: (box[1] + box[3]) // 2 for name, (_, box, _) in shapes.pins.items()}
+    print(f"{w} x {l} nm: gate {middle['G']}, source {middle['S']}, drain {middle['D']} nm")
+    assert (middle["S"] - middle["G"]) % 420 == 0
+    assert middle["D"] - middle["S"] == 420
+
+
+def test_tied_segment_joins_gate_source_and_drain():
+    params = {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420}
+    plain, tied = build_mos(params), build_mos({**params, "tied": True})
+    assert count(tied, "Metal1") == count(plain, "Metal1") + 3
+    assert count(tied, "Metal2") == count(plain, "Metal2") + 1
+
+    # one Metal1 shape holds the gate strap and both outer source stripes
+    metal1 = region(tied, "Metal1")
+    gate = tied.pins["G"][1]
+    joined = metal1.interacting(kdb.Region(kdb.Box(*gate)))
+    assert joined.count() == 1
+    assert joined.bbox().top >= plain.pins["S"][1][3]
+    metal2 = region(tied, "Metal2")
+    assert metal2.count() == 1
+
+
 def test_gate_strap_on_top_mirrors():
     bottom = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1})
     top = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1, "gate": "top"})
@@ -64,6 +89,11 @@ def test_gate_strap_on_top_mirrors():
     {"kind": "pmos", "w": 1000, "l": 130, "nf": 1, "gate": "left"},
     {"kind": "cmos", "w": 1000, "l": 130, "nf": 1},
     {"kind": "pmos", "w": "1u", "l": 130, "nf": 1},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "track": 420},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 200},
+    {"kind": "pmos", "w": 1000, "l": 1000, "nf": 2, "straps": True, "track": 420},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 1, "straps": True, "tied": True},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "tied": True},
 ])
 def test_bad_mos_parameters_fail(params):
     with pytest.raises(ValueError):

@@ -95,6 +95,7 @@ class UnitArray:
         self.m23 = grids["route_metal2_metal3"]
         self.m34 = grids["route_metal3_metal4"]
         self.shapes = Shapes()
+        self.segments = []
         self._measure()
 
     # template in track units
@@ -157,6 +158,9 @@ class UnitArray:
         instance = self.template.generate(name=f"{'dummy' if dummy else 'segment'}_{row}_{column}", params=params)
         origin = np.array([x - self.length // 2, y - self.gate_y])
         self.design.place(instance, grid=self.placement, mn=self.placement.mn(origin))
+        unit = None if dummy else self.grid[row - 1][column - 1]
+        self.segments.append((row, column, unit, (int(origin[0]), int(origin[1]), int(origin[0]) + self.length,
+                                                   int(origin[1]) + self.width)))
 
     def column_track(self, column):
         return self.first_column + column * self.column_tracks
