@@ -15,7 +15,7 @@ def report(name):
     return antenna.read_report(CASES / name, "dac_unit")
 
 
-# reports written by hand after the deck's own
+# reports modelled on the deck's own
 def test_clean_report_passes():
     assert report("antenna_clean.lyrdb") == {}
 
