@@ -2,7 +2,7 @@
 
 pisgrid is a Python library of layout primitives on laygo2 for the IHP SG13G2 1.2 V CMOS process, and the blocks that are drawn with it. Devices, taps and vias are laygo2 templates that pisgrid draws itself from the SG13G2 layout rules, so every dimension sits on the placement and routing grids and every matched device has the same surroundings. No kit PCell is instantiated in a product layout and no kit cell is copied.
 
-The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging. The unit cell `dac_unit` is the first cell taken through layout and sign-off.
+The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging. The unit cell `dac_unit` was the first cell taken through layout and sign-off, and the source array `dac_array` is the second.
 
 ## Requirements
 
@@ -12,6 +12,7 @@ You need the following on your machine:
 - The IHP SG13G2 kit under `PDK_ROOT`, so that `$PDK_ROOT/ihp-sg13g2` exists.
 - `signoff` on PATH. The project needs this tool for its sign-off and never re-implements its checks.
 - Python 3.11 or later with the venv module, and make.
+- `PYTHON_EXE` naming a Python that has the klayout module, which the kit's DRC runner needs for `make antenna`.
 
 The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed on `signoff/pending`, and the run exits 0. SIGNOFF FAIL (exit 1) and SIGNOFF ERROR (exit 2, a configuration that cannot be read) must be fixed before you submit.
 
@@ -24,9 +25,18 @@ make dac     # build the DAC and sign it off
 make test    # run the tests
 ```
 
+A few more targets serve the design work:
+
+| Target | What it does |
+|---|---|
+| `make antenna` | runs the kit's antenna deck on every layout in `build/gds/` and fails on any violation |
+| `make pictures` | draws every built layout into `docs/img/` |
+| `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
+| `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
+
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build`, `make antenna` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
@@ -46,6 +56,23 @@ The ports are in this order in the schematic and in `signoff/dac.toml`.
 
 The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the drivers sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the drivers sit below that ring, and a ptap ring on vss surrounds the whole cell. The nets between the rows run on Metal2 straps and Metal3 trunks. The sizing study in `docs/sizing.md` gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
 
+## The source array
+
+`dac_array` holds the source segments of the eight units in one common-centroid array. Each unit has four segments of 10 um / 2.5 um in two fingers, the size of the segments of `dac_unit`, and the 32 segments sit in 4 rows of 8. Every segment is paired with its mirror image through the centre of the array, and each unit holds two such pairs, so the gate-area centroid of every unit lies exactly on the centre in database units. Each unit has one segment in every row. A ring of 28 dummy segments of the same device and orientation surrounds the active segments, with gate, source and drain on vdd. An ntap ring on vdd inside the NWell encloses every segment and dummy, and a ptap ring on vss outside the NWell encloses the well.
+
+![dac_array](docs/img/dac_array.png)
+
+The sources of every row run on a Metal2 line that is tied to a Metal3 mesh over every column and to Metal3 rails on both sides, and Metal4 rails join the mesh at the top and the bottom, so vdd is fed from both sides of the array. The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | sources, dummies and the ntap ring |
+| vss | supply | the ptap ring |
+| vbp | input | gate bias of every segment |
+| d0 to d7 | output | drain of unit 0 to unit 7, to be held by that unit's cascode |
+
+The schematic `schematics/dac_array.spice` lists every segment and every dummy as its own instance. The array is extracted with wire resistance (`parasitics = "rc"`), because 80 uA flows in the shared vdd rail. The array bench `benches/array_dc.sp` holds each drain through a kit cascode of the unit's size at 0.6 V and prints the eight unit currents and their spread, the difference of the largest and the smallest over the mean. The rail drop and the comparison with the schematic are in `docs/array.md`.
+
 ## Repository
 
 | Path | Contents |
@@ -56,10 +83,10 @@ The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
 | .ci/run | the CI script |
 | pisgrid/tech | laygo2 technology for SG13G2 |
 | pisgrid/templates | MOS, tap and via templates |
-| pisgrid/primitives | mirror, matched pair, unit array, guard ring |
+| pisgrid/primitives | unit array and guard ring, with the mirror and matched pair to come |
 | pisgrid/blocks | the DAC and later blocks |
 | pisgrid/loop | NTF, continuous-time equivalence, jitter, element selection, SNDR |
-| pisgrid/checks | the layout check |
+| pisgrid/checks | the antenna check, and the layout check to come |
 | pisgrid/testing | the pytest plugin that marks listed misses |
 | schematics | SPICE schematics of every signed-off cell |
 | rtl, synth | DWA logic, behavioural Verilog and synthesis script (added with the DWA logic) |
@@ -67,6 +94,7 @@ The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
 | signoff | sign-off configurations, locked copies of the limits and the pending list |
 | tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and fault patches in tests/faults |
 | docs | datasheet, review table and short reports |
+| docs/img | pictures of the built layouts, drawn by `make pictures` |
 | build | build output, never committed |
 
 GDS, waveforms and extraction output are never committed.

@@ -1,8 +1,8 @@
 # Feedback DAC
 
-`dac8` is the 9-level feedback DAC of the continuous-time delta-sigma audio ADC (fs = 3.072 MHz, OSR 64). It is built from eight unit cells `dac_unit`, a bias mirror, a common-centroid array of source segments with its dummy ring, and two guard rings. Each unit sources 10 uA from vdd and steers it into `outp` when its select line is at 1 and into `outn` when it is at 0. The select lines come from the DWA registers on the falling clock edge after the sample, so the DAC pulse runs from Ts/2 to 3Ts/2.
+`dac8` is the 9-level feedback DAC of the continuous-time delta-sigma audio ADC (fs = 3.072 MHz, OSR 64). It is built from the source array `dac_array` (the eight units' source segments in a common-centroid pattern with a dummy ring and two guard rings), eight slices `dac_slice` that each hold one unit's cascode, switch pair and switch drivers, and a bias mirror. The single unit `dac_unit` is the unit's characterisation cell and is not part of `dac8`. Each unit sources 10 uA from vdd and steers it into `outp` when its select line is at 1 and into `outn` when it is at 0. The select lines come from the DWA registers on the falling clock edge after the sample, so the DAC pulse runs from Ts/2 to 3Ts/2.
 
-Only `dac_unit` is drawn so far. The whole DAC, its bias mirror and the array are open items on `signoff/pending`.
+`dac_unit` and `dac_array` are drawn and signed off so far. The slices, the bias mirror and the whole DAC are open items on `signoff/pending`.
 
 ## Ports of dac8
 
