@@ -43,3 +43,7 @@ clean:
 .PHONY: sizing
 sizing: $(STAMP)
 	$(PY) benches/sizing/run.py
+
+.PHONY: array-drop
+array-drop: build
+	$(PY) benches/array_drop.py
