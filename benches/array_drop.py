@@ -305,8 +305,8 @@ def main():
     predicted = predicted_pct(gm_id, drops["mean"])
     ratio, within = judge(measured, predicted)
     units = drops["units"]
-    extracted_currents = read_currents(extracted / DATA).values()
-    spread = (max(extracted_currents) - min(extracted_currents)) / after * 100.0
+    currents = read_currents(extracted / DATA)
+    spread = (max(currents.values()) - min(currents.values())) / after * 100.0
     spread_predicted = gm_id * (max(units.values()) - min(units.values())) * 100.0
 
     print(f"mean current, schematic (uA) = {before * 1e6:.5f}")
@@ -317,6 +317,8 @@ def main():
     print(f"source drop, largest (uV) = {drops['largest'] * 1e6:.1f}")
     for unit, drop in units.items():
         print(f"source drop, {unit} (uV) = {drop * 1e6:.1f}")
+    for unit, current in currents.items():
+        print(f"current, {unit}, extracted (uA) = {current * 1e6:.5f}")
     print(f"gm/Id (1/V) = {gm_id:.3f}")
     print(f"(gm + gds)/Id (1/V) = {both_id:.3f}")
     print(f"predicted difference (%) = {predicted:.4f}")
