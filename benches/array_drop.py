@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pisgrid.measure import MeasureError  # noqa: E402
+from pisgrid.measure import MeasureError, ngspice_version  # noqa: E402
 from pisgrid.measure.array import DATA, UNITS, read_currents  # noqa: E402
 
 BENCH = ROOT / "benches" / "array_dc.sp"
@@ -170,14 +170,6 @@ def kit():
     if missing := [str(path) for path in needed if not path.is_file()]:
         raise SystemExit(f"error: the kit is missing {', '.join(missing)}")
     return folder
-
-
-def ngspice_version():
-    text = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    found = re.search(r"ngspice-\S+", text)
-    if not found:
-        raise SystemExit(f"error: cannot read the ngspice version from: {text[:200]!r}")
-    return found[0]
 
 
 def commit():

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from scipy.stats import chi2  # noqa: E402
 
-from pisgrid.measure import MeasureError, step  # noqa: E402
+from pisgrid.measure import MeasureError, ngspice_version, step  # noqa: E402
 from pisgrid.measure.dc import figures as dc_figures  # noqa: E402
 
 DECKS = ROOT / "benches" / "sizing"
@@ -62,14 +62,6 @@ class Run:
     @property
     def command(self):
         return f"cd build/sizing/{self.name} && ngspice -b {self.deck}"
-
-
-def ngspice_version():
-    text = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    found = re.search(r"ngspice-\S+", text)
-    if not found:
-        raise SystemExit(f"error: cannot read the ngspice version from: {text[:200]!r}")
-    return found[0]
 
 
 def corner_lines(corner, mismatch=False, vout=None):

@@ -1,6 +1,8 @@
 """Figures computed from the data that the benches write."""
 
 import os
+import re
+import subprocess
 import sys
 
 
@@ -22,3 +24,12 @@ def run_post(argv, measure, report):
         return 1
     report(found)
     return 0
+
+
+def ngspice_version():
+    """Return the version word of the ngspice on PATH, such as ngspice-45."""
+    text = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    found = re.search(r"ngspice-\S+", text)
+    if not found:
+        raise SystemExit(f"error: cannot read the ngspice version from: {text[:200]!r}")
+    return found[0]
