@@ -26,6 +26,18 @@ The extracted array delivers 0.229 % less current than the schematic. The vdd wi
 
 The mean drop of the units spans 1.5 uV, from 162.4 uV for d3 and d4 to 163.9 uV for d1 and d6. Multiplied by gm/Id this gives a systematic spread of 0.0020 % of the unit current, against the 0.0028 % between the largest and the smallest extracted current. The currents follow the drops unit by unit. d3 and d4, with the least drop, carry the most current (9.97980 uA and 9.97981 uA), and d1 and d6 the least (9.97954 uA and 9.97953 uA). The remaining 0.0008 % is not explained by the source drop, and the study probes neither the drain wiring nor the well. The whole systematic spread is far below the 0.2 % that the array_spread row allows.
 
+## Figures at the corners
+
+The sign-off run `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit f28dc62 on 2026-12-22 measured the extracted array at every corner with the same bench, without mismatch.
+
+| Corner | Least and greatest unit current | Spread | Row array_unit_current (9 to 11 uA) | Row array_spread (at most 0.2 %) |
+|---|---|---|---|---|
+| tt | 9.9795 uA to 9.9798 uA | 0.0028 % | met | met |
+| ss_hot | 9.9818 uA to 9.9820 uA | 0.0023 % | met | met |
+| ff_cold | 9.9790 uA to 9.9793 uA | 0.0033 % | met | met |
+
+The spread is a systematic figure of the layout. The random spread of the segments is the mismatch row's concern and is measured on `dac8` in Monte Carlo.
+
 ## Running the study
 
 You can repeat the study with `make array-drop`. It builds the layouts, runs the extraction and both simulations in `build/array_drop/` (folders `schematic` and `extracted`, each with its deck, `.spiceinit` and log) and takes about 10 seconds. It stops with an error when signoff, ngspice, the kit or the extracted netlist is missing, or when a run fails or a file it wrote cannot be read. The arithmetic is tested in `tests/test_array_drop.py`.
