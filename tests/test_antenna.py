@@ -53,3 +53,20 @@ def test_deck_on_dac_unit(tmp_path):
     assert dac_unit.main([str(gds)]) == 0
     print("running the antenna deck")
     assert antenna.check_layout(gds, tmp_path / "antenna") == {}
+
+
+# verdict of the command line on each outcome of the deck
+@pytest.mark.parametrize("outcome, status", [
+    ({}, 0),
+    ({"Ant.b_Metal1": 1}, 1),
+    (antenna.AntennaError("no report"), 1),
+])
+def test_verdict_follows_the_report(monkeypatch, capsys, outcome, status):
+    def fake(gds, run_root):
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(antenna, "check_layout", fake)
+    assert antenna.main(["build/gds/dac_unit.gds"]) == status
+    print(capsys.readouterr().out)

@@ -10,7 +10,7 @@ from laygo2.object.physical import Rect
 from pisgrid.export import export_gds
 from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import Shapes
-from pisgrid.templates.mos import mos_template
+from pisgrid.templates.mos import STRIPE_WIDTH, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES, load_grids, load_templates
 
@@ -127,7 +127,7 @@ class UnitArray:
         activ_top = self.width - self.gate_y
         self.top_clearance = math.ceil((activ_top + RULES["psd_enc_pgate"] + RULES["psd_to_nactiv_nwell"]
                                         + TAP_WIDTH // 2) / TRACK)
-        self.bottom_clearance = math.ceil((RULES["m1_width"] // 2 + 25 + RULES["m1_space"] + TAP_WIDTH // 2) / TRACK)
+        self.bottom_clearance = math.ceil((STRIPE_WIDTH // 2 + RULES["m1_space"] + TAP_WIDTH // 2) / TRACK)
 
         # tracks of each column, counted from its centre
         taken = {0, -(self.half - 1), self.half - 1}
