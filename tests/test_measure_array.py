@@ -1,21 +1,13 @@
 """Tests of the array_dc figures"""
 
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from pisgrid.measure import array
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-
-
-def limits(name):
-    rows = tomllib.loads((ROOT / "signoff" / "dac.toml").read_text())["spec"]
-    row = next(row for row in rows if row["name"] == name)
-    return row.get("min"), row.get("max")
 
 
 def case(path):
@@ -24,14 +16,14 @@ def case(path):
 
 
 # current limits
-def test_current_just_under_minimum_is_reported():
+def test_current_just_under_minimum_is_reported(limits):
     low, _ = limits("array_unit_current")
     currents, _ = case(CASES / "array_current_low.txt")
     assert currents["d3"] == pytest.approx(8.99)
     assert min(currents.values()) < low
 
 
-def test_current_just_over_maximum_is_reported():
+def test_current_just_over_maximum_is_reported(limits):
     _, high = limits("array_unit_current")
     currents, _ = case(CASES / "array_current_high.txt")
     assert currents["d5"] == pytest.approx(11.01)
@@ -40,7 +32,7 @@ def test_current_just_over_maximum_is_reported():
 
 # spread limit, extremes in both orders
 @pytest.mark.parametrize("name", ["array_largest_first.txt", "array_smallest_first.txt"])
-def test_spread_just_over_limit_in_either_order(name):
+def test_spread_just_over_limit_in_either_order(name, limits):
     _, high = limits("array_spread")
     currents, spread = case(CASES / name)
     assert list(currents) == list(array.UNITS)

@@ -1,21 +1,13 @@
 """Tests of the unit_dc figures"""
 
 import shutil
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from pisgrid.measure import dc
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-
-
-def limits(name):
-    rows = tomllib.loads((ROOT / "signoff" / "dac.toml").read_text())["spec"]
-    row = next(row for row in rows if row["name"] == name)
-    return row.get("min"), row.get("max")
 
 
 def case(name):
@@ -24,7 +16,7 @@ def case(name):
 
 
 # compliance limit
-def test_compliance_just_under_limit():
+def test_compliance_just_under_limit(limits):
     _, high = limits("unit_cell_compliance")
     current, compliance = case("dc_compliance_under.txt")
     assert current == pytest.approx(10.0)
@@ -32,7 +24,7 @@ def test_compliance_just_under_limit():
     assert compliance <= high
 
 
-def test_compliance_just_over_limit():
+def test_compliance_just_over_limit(limits):
     _, high = limits("unit_cell_compliance")
     _, compliance = case("dc_compliance_over.txt")
     assert compliance == pytest.approx(1.01)
@@ -40,7 +32,7 @@ def test_compliance_just_over_limit():
 
 
 # current limits
-def test_current_just_under_minimum_is_reported():
+def test_current_just_under_minimum_is_reported(limits):
     low, _ = limits("unit_cell_current")
     current, compliance = case("dc_current_low.txt")
     assert current == pytest.approx(8.99)
@@ -48,7 +40,7 @@ def test_current_just_under_minimum_is_reported():
     assert compliance == pytest.approx(0.0)
 
 
-def test_current_just_over_maximum_is_reported():
+def test_current_just_over_maximum_is_reported(limits):
     _, high = limits("unit_cell_current")
     current, _ = case("dc_current_high.txt")
     assert current == pytest.approx(11.01)
