@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pisgrid.measure import MeasureError, ngspice_version  # noqa: E402
+from pisgrid.measure import MeasureError, finite_number, ngspice_version, records  # noqa: E402
 from pisgrid.measure.array import DATA, UNITS, read_currents  # noqa: E402
 
 BENCH = ROOT / "benches" / "array_dc.sp"
@@ -72,19 +72,11 @@ def active_sources(text):
 def read_values(path, names):
     """Return {name: value} from lines of a name and a number."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasureError(f"{path}:{number}: expected a name and a number, found {line.strip()!r}")
-        name, text = words
+    for number, (name, text) in records(path, 2, "a name and a number"):
         if name in found:
             raise MeasureError(f"{path}:{number}: {name} given twice")
-        found[name] = number_of(text, path, number)
+        found[name] = finite_number(text, path, number)
     if missing := [name for name in names if name not in found]:
         raise MeasureError(f"{path}: no {', '.join(missing)}")
     return {name: found[name] for name in names}
@@ -93,37 +85,19 @@ def read_values(path, names):
 def read_sources(path):
     """Return {device: (unit, volts)} from lines of a device, its unit and the voltage of its source."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3:
-            raise MeasureError(f"{path}:{number}: expected a device, a unit and a voltage, found {line.strip()!r}")
-        device, unit, text = words
+    for number, (device, unit, text) in records(path, 3, "a device, a unit and a voltage"):
         if unit not in UNITS:
             raise MeasureError(f"{path}:{number}: unknown unit {unit!r}, expected d0 to d7")
         if device in found:
             raise MeasureError(f"{path}:{number}: device {device} given twice")
-        found[device] = (unit, number_of(text, path, number))
+        found[device] = (unit, finite_number(text, path, number))
     if not found:
         raise MeasureError(f"{path}: empty")
     present = {unit for unit, _ in found.values()}
     if missing := [unit for unit in UNITS if unit not in present]:
         raise MeasureError(f"{path}: no source of {', '.join(missing)}")
     return found
-
-
-def number_of(text, path, number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: not a finite number: {text!r}")
-    return value
 
 
 # arithmetic

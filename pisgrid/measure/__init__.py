@@ -1,9 +1,11 @@
 """Figures computed from the data that the benches write."""
 
+import math
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 
 class MeasureError(Exception):
@@ -33,3 +35,28 @@ def ngspice_version():
     if not found:
         raise SystemExit(f"error: cannot read the ngspice version from: {text[:200]!r}")
     return found[0]
+
+
+def records(path, columns, what):
+    """Yield (line number, words) of every line of a text file that is not blank, each of columns words."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: expected {what}, found {line.strip()!r}")
+        yield number, words
+
+
+def finite_number(text, path, number):
+    """Return text as a finite float, or fail naming the file and line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: not a finite number: {text!r}")
+    return value

@@ -1,10 +1,9 @@
 """dac_array dc figures"""
 
-import math
 import sys
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, run_post
+from pisgrid.measure import MeasureError, finite_number, records, run_post
 
 DATA = "array_dc.txt"
 UNITS = tuple(f"d{index}" for index in range(8))
@@ -13,28 +12,13 @@ UNITS = tuple(f"d{index}" for index in range(8))
 def read_currents(path):
     """Return {unit: current in A} in the order d0 to d7 from the file that array_dc.sp writes."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-
-    # parse one unit a line
     currents = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise MeasureError(f"{path}:{number}: expected a unit and a current, found {line.strip()!r}")
-        unit, text = words
+    for number, (unit, text) in records(path, 2, "a unit and a current"):
         if unit not in UNITS:
             raise MeasureError(f"{path}:{number}: unknown unit {unit!r}, expected d0 to d7")
         if unit in currents:
             raise MeasureError(f"{path}:{number}: unit {unit} given twice")
-        try:
-            amps = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {text!r}") from None
-        if not math.isfinite(amps):
-            raise MeasureError(f"{path}:{number}: not a finite number: {text!r}")
+        amps = finite_number(text, path, number)
         if amps <= 0:
             raise MeasureError(f"{path}:{number}: the current of {unit} is {amps:g} A, not positive")
         currents[unit] = amps
