@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: setup lock build gds antenna pictures test dac clean
+.PHONY: setup lock build gds antenna layout-check pictures test dac clean
 
 setup: $(STAMP)
 
@@ -27,6 +27,10 @@ gds: $(STAMP)
 
 antenna: build
 	$(PY) -m pisgrid.checks.antenna build/gds/*.gds
+
+layout-check: build
+	$(PY) -m pisgrid.checks.layout build/gds/dac_array.gds --cell dac_array --units 8 --segments 4
+	$(PY) -m pisgrid.checks.layout build/gds/unit_array_4x4.gds --cell unit_array_4x4 --units 4 --segments 4
 
 pictures: build
 	$(PY) -m pisgrid.pictures docs/img build/gds/*.gds

@@ -30,13 +30,14 @@ A few more targets serve the design work:
 | Target | What it does |
 |---|---|
 | `make antenna` | runs the kit's antenna deck on every layout in `build/gds/` and fails on any violation |
+| `make layout-check` | runs the layout check on `dac_array` and `unit_array_4x4` |
 | `make pictures` | draws every built layout into `docs/img/` |
 | `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build`, `make antenna` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
@@ -73,6 +74,30 @@ The sources of every row run on a Metal2 line that is tied to a Metal3 mesh over
 
 The schematic `schematics/dac_array.spice` lists every segment and every dummy as its own instance. The array is extracted with wire resistance (`parasitics = "rc"`), because 80 uA flows in the shared vdd rail. The array bench `benches/array_dc.sp` holds each drain through a kit cascode of the unit's size at 0.6 V and prints the eight unit currents and their spread, the difference of the largest and the smallest over the mean. The rail drop and the comparison with the schematic are in `docs/array.md`.
 
+## The layout check
+
+`pisgrid/checks/layout.py` proves from the built GDS alone that an array of current-source segments is common-centroid, that its dummy ring is complete and tied off, and that both guard rings are present. It reads the layout with klayout.db and traces the nets through the drawn layers (Activ, GatPoly, Cont, the metals and their vias) to the port labels, so it takes nothing from the generator. You run it on a built layout as follows:
+
+```
+.venv/bin/python -m pisgrid.checks.layout build/gds/dac_array.gds --cell dac_array --units 8 --segments 4
+```
+
+`make layout-check` runs it on `dac_array` and on `unit_array_4x4`, and CI runs that target. A PMOS segment is one Activ island under pSD in an NWell with gate poly across it. The array positions are the PMOS segments inside the closed ntap ring that lies in the NWell of the units, so a bias replica elsewhere in a block is never taken for a unit. A segment whose drain net carries a unit's label (d0 to d7) belongs to that unit, and every other array position is a dummy. The check must find exactly `--units` groups of `--segments` segments with equal gates, and it stops with the count it found when it does not. It then prints five figures, one a line as `name = value`:
+
+| Figure | Meaning | Row in signoff/dac.toml |
+|---|---|---|
+| centroid_offset_nm | largest distance of a unit's gate-area centroid from the gate-area centroid of all active segments, computed exactly in database units | layout_centroid, at most 0 |
+| dummy_gaps | active segments without a segment or dummy next to them on one of their four sides | layout_dummies, at most 0 |
+| dummies_untied | dummies with a gate, source or drain on any net but vdd | layout_dummies_tied, at most 0 |
+| ntap_ring | 1 when a closed ntap ring on vdd inside the array's NWell encloses every array segment and dummy | layout_ntap_ring, at least 1 |
+| ptap_ring | 1 when a closed ptap ring on vss outside that NWell encloses it | layout_ptap_ring, at least 1 |
+
+A segment counts as a neighbour when it overlaps at least half of the side it faces and the gap between them is smaller than the segment itself. A dummy at a corner of the ring touches no active segment on a side, so a missing corner dummy does not count as a gap. Each ring is judged by its own kind and net. An ntap ring is Activ in the NWell without pSD, and a ptap ring is Activ under pSD outside every NWell, so the ptap ring can never stand in for a deleted ntap ring. When no closed ntap ring is found, the check takes the PMOS segments of the NWell that holds the units as the array, so the other figures are still printed.
+
+The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the drain and supply ports there and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array`, and it is given signoff's extraction in `$SIGNOFF_NETLIST` in that way.
+
+Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command. `dummy_column_deleted` removes the leftmost column of dummies, `ntap_ring_deleted` removes the diffusion and contacts of the ntap ring, and `ptap_ring_deleted` those of the ptap ring. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
+
 ## Repository
 
 | Path | Contents |
@@ -86,7 +111,7 @@ The schematic `schematics/dac_array.spice` lists every segment and every dummy a
 | pisgrid/primitives | unit array and guard ring, with the mirror and matched pair to come |
 | pisgrid/blocks | the DAC and later blocks |
 | pisgrid/loop | NTF, continuous-time equivalence, jitter, element selection, SNDR |
-| pisgrid/checks | the antenna check, and the layout check to come |
+| pisgrid/checks | the antenna check and the layout check |
 | pisgrid/testing | the pytest plugin that marks listed misses |
 | schematics | SPICE schematics of every signed-off cell |
 | rtl, synth | DWA logic, behavioural Verilog and synthesis script (added with the DWA logic) |
