@@ -37,6 +37,14 @@ def test_segment_moved_one_grid_step(tmp_path):
     assert not result.passed and has(result, "centroid")
 
 
+def test_segment_moved_one_step_on_both_axes(tmp_path):
+    # The same move on x and on y: 1.25 nm on each axis, so sqrt(2) * 1.25 = 1.7678 nm
+    # as a distance, where a sum of the axes would give 2.5 nm.
+    result = run(tmp_path, cases.moved_diagonally)
+    assert result.figures["centroid_offset_nm"] == pytest.approx(1.25 * 2 ** 0.5, rel=1e-9)
+    assert has(result, "centroid")
+
+
 @pytest.mark.parametrize("line", [1, 2])
 def test_swapped_units(tmp_path, line):
     # Swapping the two units of one row leaves each unit in a column of its own, half a
@@ -97,6 +105,12 @@ def test_ring_on_another_net_fails(tmp_path, draw, net, ring, reason):
     assert has(result, reason)
 
 
+def test_ring_under_psd_in_the_well_is_no_ntap_ring(tmp_path):
+    result = run(tmp_path, cases.ntap_under_psd)
+    assert result.figures == dict(CLEAN, ntap_ring=0)
+    assert has(result, "no closed ntap ring on vdd")
+
+
 def test_ptap_ring_is_no_ntap_ring(tmp_path):
     result = run(tmp_path, cases.without_ntap)
     assert result.figures == dict(CLEAN, ntap_ring=0)
@@ -119,6 +133,11 @@ def test_replica_outside_the_ring_is_left_out(tmp_path):
 def test_third_unit_group(tmp_path):
     with pytest.raises(layout.LayoutError, match="found 3 unit groups"):
         run(tmp_path, cases.third_unit)
+
+
+def test_ninth_unit_group(tmp_path):
+    with pytest.raises(layout.LayoutError, match="found 9 unit groups, expected 8"):
+        run(tmp_path, cases.ninth_unit, units=8)
 
 
 def test_units_of_three_segments(tmp_path):

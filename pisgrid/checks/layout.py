@@ -317,6 +317,11 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
     gates = activ & poly
     nets = Nets(layout, top)
 
+    # PMOS segments
+    found = find_segments(activ, gates, psd, nwell, nets)
+    if not found:
+        raise LayoutError(f"no PMOS device (gate poly over Activ under pSD in NWell) in {top.name}")
+
     # drain labels of the units
     labels = nets.all_labels()
     for unit in range(units):
@@ -325,10 +330,7 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
     if nets.missed:
         raise LayoutError(f"labels {', '.join(sorted(set(nets.missed)))} sit on no drawn metal")
 
-    # PMOS segments and their units
-    found = find_segments(activ, gates, psd, nwell, nets)
-    if not found:
-        raise LayoutError(f"no PMOS device (gate poly over Activ under pSD in NWell) in {top.name}")
+    # units by drain label
     for segment in found:
         drains = set()
         for names in segment.diffusion_nets | segment.gate_nets:
@@ -340,6 +342,7 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
         if len(drains) > 1:
             raise LayoutError(f"segment at {segment.where(dbu)} joins drains {' and '.join(sorted(drains))}")
         segment.unit = drains.pop() if drains else None
+
     # the extracted netlist must be of this layout
     if netlist:
         ports, extracted = read_netlist(netlist, top.name)

@@ -152,10 +152,11 @@ def expand(box, margin):
 
 
 def array(path, grid=TWO_BY_TWO, moves=None, unlabelled=(), ntap="vdd", ntap_open=False,
-          ptap="vss", ptap_open=False, well_margin=400, replica=False):
+          ntap_implant=False, ptap="vss", ptap_open=False, well_margin=400, replica=False):
     """Draw a PMOS array with its dummy ring, guard rings and routing into path and return path.
 
-    moves shifts the first segment of each unit it names to the right by the given nm. A ring
+    moves shifts the first segment of each unit it names to the right by the given nm, or by
+    (right, up) when given a pair. ntap_implant puts pSD over the ntap ring. A ring
     on a net other than vdd or vss carries a label of that net and no other connection, and
     None leaves the ring out.
     """
@@ -172,13 +173,16 @@ def array(path, grid=TWO_BY_TWO, moves=None, unlabelled=(), ntap="vdd", ntap_ope
     gates = {}
     for line, text in enumerate(grid):
         row = rows - 1 - line
-        y = row * PITCH_Y
         for column, kind in enumerate(text):
             if kind == " ":
                 continue
             x = column * PITCH_X
+            y = row * PITCH_Y
             if kind.isdigit():
-                x += moves.pop(int(kind), 0)
+                shift = moves.pop(int(kind), 0)
+                right_shift, up_shift = shift if isinstance(shift, tuple) else (shift, 0)
+                x += right_shift
+                y += up_shift
             segment(sheet, x, y, kind)
             if kind.isdigit():
                 drain(sheet, x, y, row - 1, tracks[kind])
@@ -197,7 +201,10 @@ def array(path, grid=TWO_BY_TWO, moves=None, unlabelled=(), ntap="vdd", ntap_ope
     nwell = outer
     ring_sides = ["bottom", "left", "right"] + ([] if ntap_open else ["top"])
     if ntap:
-        ring(sheet, inner, ring_sides)
+        rectangles = ring(sheet, inner, ring_sides)
+        if ntap_implant:
+            for side in ring_sides:
+                sheet.box(PSD, *rectangles[side])
         if ntap != "vdd":
             sheet.label(METAL1, ntap, inner[0] - RING // 2, 0)
     tied = ntap == "vdd"
@@ -267,6 +274,10 @@ def moved_segment(path, steps=1):
     return array(path, moves={0: 5 * steps})
 
 
+def moved_diagonally(path):
+    return array(path, moves={0: (5, 5)})
+
+
 def swapped(path, line=1):
     grid = list(TWO_BY_TWO)
     grid[line] = grid[line][0] + grid[line][2] + grid[line][1] + grid[line][3]
@@ -306,6 +317,10 @@ def ptap_on(path, net):
     return array(path, ptap=net)
 
 
+def ntap_under_psd(path):
+    return array(path, ntap_implant=True)
+
+
 def without_ntap(path):
     return array(path, ntap=None)
 
@@ -322,6 +337,13 @@ def third_unit(path):
     return array(path, grid=(".....", ".210.", ".012.", "....."))
 
 
+def ninth_unit(path):
+    return array(path, grid=("...........",
+                             ".012345678.",
+                             ".876543210.",
+                             "..........."))
+
+
 def uneven_units(path):
     return array(path, grid=(".....", ".101.", ".010.", "....."))
 
@@ -331,16 +353,11 @@ def missing_label(path, unit):
 
 
 def metal_only(path):
-    # Label the drains too, so that the check gets past its label test to the devices.
     sheet = Sheet()
     sheet.box(METAL1, 0, 0, 4000, 600)
     sheet.cut(VIA1, 3700, 300, 190)
     sheet.box(METAL2, 3400, 0, 4000, 4000)
     sheet.label(METAL2, "vdd", 3700, 3000)
-    for unit in range(2):
-        y = 1000 + 1000 * unit
-        sheet.box(METAL2, 0, y, 2000, y + 300)
-        sheet.label(METAL2, f"d{unit}", 200, y + 150)
     return sheet.write(path)
 
 
