@@ -12,7 +12,7 @@ The design review of the plan raised ten findings in its first round (R1 to R10)
 | R4 | Whether the opened-cascode fault can fail the compliance row depends on the shunt on the opened gate. A shunt of 1e10 ohm pulls the gate low, the cascode conducts fully, and the source alone then stays under the 1 % row. docs/sizing.md, section "Compliance", prints the compliance of the unit with its cascode gate on vss: 0.631 % (tt), 0.743 % (ss_hot) and 0.631 % (ff_cold). That case is a shorted gate, not an opened one (R17). An opened gate floats on the gate leakage of the PSP models, and with no shunt, or one of 1e13 ohm or more, pre-layout runs give 133 % to 199 %, so the fault is expected to be caught. | the fault entry `cascode_gate_open` with no shunt or `.option rshunt` of at least 1e13 ohm, the printed voltage of the opened net, labelled in the top cell by the fault's patch, and a test that the figure holds when the shunt is raised tenfold | sizing study covered now (step 1), fault entry planned for step 5 |
 | R5 | A wildcard row such as `dac:spec:*` hides the regression of an item that was met, because signoff then ends OPEN with exit 0. | `signoff/pending` names every failing item by its finest key, and the locked list is narrowed at each review | covered now for the rows of the unit and the array, and checked again at every review |
 | R6 | A listed miss marked as an expected failure without a type counts a crash (FileNotFoundError from a missing tool) as the miss, and a renamed test leaves its row forever. | tests/test_misses.py, which runs the plugin `pisgrid.testing.misses` on listed, passing, crashing, skipped, unlisted and dangling cases and on a missing or garbled pending list | covered now |
-| R7 | A check for one closed tap ring passes with the ntap ring deleted, because the ptap ring still encloses the array. | the layout check, which checks each ring by kind and net (ntap on vdd, ptap on vss), with one fault entry for each ring | planned, step 3 |
+| R7 | A check for one closed tap ring passes with the ntap ring deleted, because the ptap ring still encloses the array. | `pisgrid/checks/layout.py` judges each ring by its kind and net (ntap ring on vdd in the NWell without pSD, ptap ring on vss under pSD outside every NWell). tests/test_layout_check.py covers it with test_ptap_ring_is_no_ntap_ring, test_ring_under_psd_in_the_well_is_no_ntap_ring, test_open_ring_fails and test_ring_on_another_net_fails, and tests/test_layout_built.py with test_deleted_ring_fails_on_its_own on both built arrays. The faults ntap_ring_deleted and ptap_ring_deleted in signoff/dac.toml are each caught by the check's own reason. | covered now on dac_array, and planned for dac8 in step 5 |
 | R8 | With DWA on, one unit cut by 20 % stays above the 75 dB row of sndr_mc, so the width-cut fault cannot fail that row. | the width-cut fault on sndr_mc, planted and kept on `signoff/pending` under its own key with its figure, and an entry on sndr_stretch where signoff judges a stretch row under a fault | planned, steps 7 and 9 |
 | R9 | The first order of work put the technology, templates, CI and the unit cell into one step, far more than one issue. | the order of work in the plan, now fourteen steps, each with one result and its own signoff check | covered now by the plan |
 | R10 | A rough pre-layout step bench at ss_hot settled to 0.5 % only after about 155 ns against the 30 ns row, and its cause was not found. | docs/sizing.md, section "Step response at ss_hot". With ngspice's default trapezoidal integration the current of the source that holds the output rings from one time point to the next and never settles within 0.5 %, while every node of the unit is back within 3 uV 20 ns after the edge. With Gear integration the unit settles in 0.73 ns rising and 0.36 ns falling. Every bench that measures a source current must therefore use Gear integration. The row unit_cell_settling holds the extracted unit to 30 ns at every corner with such a bench (benches/unit_step.sp). | cause found, unit row covered now (step 1), DAC settling row planned for step 6 |
@@ -24,8 +24,8 @@ The design review of the plan raised ten findings in its first round (R1 to R10)
 | R11 | The unit's turn-off edge comes about 100 ps after its turn-on edge, and the charge of both edges gives a pair skew of 114 ps to 131 ps. Under DWA the error follows the rectified signal, so the second harmonic of the -3 dBFS tone is near -76 dBc while every row passes. | an edge bench of `dac_unit` clocked by a kit flip-flop, the project row unit_cell_pair_skew (25 ps), the driver redesign and the skew-to-harmonic arithmetic in `pisgrid/loop` | planned, step 4 |
 | R12 | signoff gives every run its own folder, so the SNDR bench cannot read the edge charges of a step run, and the frozen-pointer fault would be lost as an error. | the sndr command, which measures every unit's edge charges itself in one transient, with the step bench as its second simulation | planned, step 9 |
 | R13 | Under a layout fault only nets labelled in the top cell survive, and ngspice reads a missing name as a new node at 0 V, so a probe of the opened cascode gate proves nothing. | the fault `cascode_gate_open`, whose patch labels the opened net in the top cell, with a post script that fails when the name is missing | planned, step 5 |
-| R14 | With either ring deleted the damaged array cannot match its schematic, so a bench tied to its extraction ends in an error, which is no catch. | the three layout faults, each running the layout check on the damaged GDS as its own command with the check's reason as the expected text | planned, step 3 |
-| R15 | A check that looks for a ring around the NWell fails a correct layout, because the ntap ring lies inside the NWell, and a bias replica in `dac8` would form a ninth group. | the layout check with cases for both. The generator of `dac_array` (pisgrid/primitives/unit_array.py) draws the ntap ring inside the NWell around every segment and dummy and the ptap ring outside it, as the check will expect. | layout planned for by this step (step 2), check planned for step 3 |
+| R14 | With either ring deleted the damaged array cannot match its schematic, so a bench tied to its extraction ends in an error, which is no catch. | the faults dummy_column_deleted, ntap_ring_deleted and ptap_ring_deleted, which damage signoff's copy of `dac_array` with the scripts in tests/faults/ and run the layout check on it as their own command. report.json of the run named in the README gives each as caught with exit 1 and the check's reason (dummy gap, no closed ntap ring on vdd, no closed ptap ring on vss), not as an error. | covered now on dac_array, and planned for dac8 in step 5 |
+| R15 | A check that looks for a ring around the NWell fails a correct layout, because the ntap ring lies inside the NWell, and a bias replica in `dac8` would form a ninth group. | the layout check, which takes the ntap ring inside the NWell and counts only segments inside it. tests/test_layout_check.py covers it with test_wide_nwell_passes, test_replica_outside_the_ring_is_left_out, test_ninth_unit_group and test_third_unit_group, and the check passes on the built `dac_array` and `unit_array_4x4` (test_built_array_passes_with_every_figure_at_its_limit). | covered now on dac_array, and planned for dac8 in step 5 |
 | R16 | A missed fault listed under `miss:` names no pytest node, so the plugin stops every test run. | a missed fault stands on `signoff/pending` under its own key (dac:faults:NAME) with its figure, and `miss:` rows name pytest cases only | planned with the first fault expected to miss, step 7 |
 | R17 | The sizing study tied the opened cascode gate to vss, which is a shorted gate. An opened gate floats on the PSP gate leakage and the fault is then caught (133 % to 199 % compliance). | R4 above is corrected. The fault entry leaves the gate unconnected with no shunt or one of at least 1e13 ohm. | review table corrected now, fault planned for step 5 |
 | R18 | signoff does not run the kit's antenna rules, but the claim of zero DRC errors is made against the full deck. | `make antenna` (pisgrid/checks/antenna.py), which runs the kit's `run_drc.py --antenna_only` on every layout that `make build` writes, each in its own run folder, and fails on a violation or an unreadable report. `.ci/run` runs it after the build. Its report reader is tested in tests/test_antenna.py. | covered now |
