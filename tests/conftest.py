@@ -5,6 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from pisgrid.blocks import dac_array
+from pisgrid.export import export_gds
+from pisgrid.primitives import unit_array
+
 pytest_plugins = ("pytester", "pisgrid.testing.misses")
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,3 +24,24 @@ def limits():
         return row.get("min"), row.get("max")
 
     return read
+
+
+@pytest.fixture(scope="session")
+def build_array(tmp_path_factory):
+    """Return a builder of dac_array or unit_array_4x4 into a temporary GDS, built once each."""
+    built = {}
+
+    def build(name):
+        if name not in built:
+            if name == "dac_array":
+                generator = unit_array.UnitArray(name, dac_array.UNITS, dac_array.SEGMENTS, dac_array.ROWS,
+                                                 dict(dac_array.SEGMENT))
+            else:
+                generator = unit_array.UnitArray(name, **unit_array.SIZES[name])
+            path = tmp_path_factory.mktemp("gds") / f"{name}.gds"
+            print(f"building {name} into {path}")
+            export_gds(generator.build(), str(path))
+            built[name] = generator, path
+        return built[name]
+
+    return build

@@ -8,10 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pisgrid.blocks import dac_array
 from pisgrid.checks import layout
-from pisgrid.export import export_gds
-from pisgrid.primitives import unit_array
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,17 +19,9 @@ SIZES = {"dac_array": (8, 4, 4), "unit_array_4x4": (4, 4, 4)}
 
 
 @pytest.fixture(scope="module", params=sorted(SIZES))
-def built(request, tmp_path_factory):
-    name = request.param
-    if name == "dac_array":
-        generator = unit_array.UnitArray(name, dac_array.UNITS, dac_array.SEGMENTS, dac_array.ROWS,
-                                         dict(dac_array.SEGMENT))
-    else:
-        generator = unit_array.UnitArray(name, **unit_array.SIZES[name])
-    path = tmp_path_factory.mktemp("gds") / f"{name}.gds"
-    print(f"building {name} into {path}")
-    export_gds(generator.build(), str(path))
-    return name, path
+def built(request, build_array):
+    _, path = build_array(request.param)
+    return request.param, path
 
 
 def damaged(built, tmp_path, fault):

@@ -6,7 +6,6 @@ import klayout.db as kdb
 import pytest
 
 from pisgrid.blocks import dac_array
-from pisgrid.export import export_gds
 from pisgrid.primitives import unit_array
 from pisgrid.tech import PITCH
 
@@ -63,16 +62,8 @@ def test_drain_names_must_match_the_units():
 
 # built layouts
 @pytest.fixture(scope="module", params=["dac_array", "unit_array_4x4"])
-def built(request, tmp_path_factory):
-    name = request.param
-    if name == "dac_array":
-        generator = unit_array.UnitArray(name, dac_array.UNITS, dac_array.SEGMENTS, dac_array.ROWS,
-                                         dict(dac_array.SEGMENT))
-    else:
-        generator = unit_array.UnitArray(name, **unit_array.SIZES[name])
-    path = tmp_path_factory.mktemp("gds") / f"{name}.gds"
-    print(f"building {name} into {path}")
-    export_gds(generator.build(), str(path))
+def built(request, build_array):
+    generator, path = build_array(request.param)
     layout = kdb.Layout()
     layout.read(str(path))
     return generator, layout
