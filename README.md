@@ -176,4 +176,20 @@ Every figure below was made by one run, `signoff run signoff/dac.toml -j 2` with
 
 `make antenna` at the same commit found no violation of the kit's antenna deck in `dac_unit`, `dac_array` and `unit_array_4x4`. `signoff run signoff/primitives.toml -j 2` at the same commit passed drc, lvs (36 devices and 7 ports) and pex (118.4 fF, 4976 resistors) on `unit_array_4x4`, whose rows stay open until the primitive library has its benches. The extracted array delivers 0.229 % less current than its schematic at tt, which the 163 uV drop of the source rail explains (`docs/array.md`).
 
+The layout check was added after that run. `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit ef3e9a2 on 2026-12-22 ran it as the bench `layout` on `dac_array`, and `make layout-check` at the same commit ran it on both built arrays:
+
+| Figure (row) | Limit | dac_array | unit_array_4x4 |
+|---|---|---|---|
+| array positions inside the ntap ring | | 60: 8 units of 4 segments and 28 dummies | 36: 4 units of 4 segments and 20 dummies |
+| centroid_offset_nm (layout_centroid) | at most 0 | 0 | 0 |
+| dummy_gaps (layout_dummies) | at most 0 | 0 | 0 |
+| dummies_untied (layout_dummies_tied) | at most 0 | 0 | 0 |
+| ntap_ring (layout_ntap_ring) | at least 1 | 1 | 1 |
+| ptap_ring (layout_ptap_ring) | at least 1 | 1 | 1 |
+| fault dummy_column_deleted | must fail the check | caught, exit 1 with "dummy gap" (4 active segments without their left neighbour) | |
+| fault ntap_ring_deleted | must fail the check | caught, exit 1 with "no closed ntap ring on vdd" | |
+| fault ptap_ring_deleted | must fail the check | caught, exit 1 with "no closed ptap ring on vss" | |
+
+The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make layout-check` judges that size. In the sign-off run the check also found 1500 um^2 of PMOS gate in the GDS of `dac_array` and in signoff's extraction of it. The run at the same commit of `signoff/primitives.toml` ended SIGNOFF OPEN with drc, lvs and pex of `unit_array_4x4` passing, as before.
+
 The rows of the DAC's own specification stay open on `signoff/pending` until `dac8` is laid out and measured. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
