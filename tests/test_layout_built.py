@@ -43,8 +43,9 @@ def test_built_array_passes_with_every_figure_at_its_limit(built):
                               "ntap_ring": 1, "ptap_ring": 1}
 
 
-# damaged copies, counted by hand: a lost dummy column leaves the outer active segment
-# of every active row without its left neighbour
+# damaged copies
+# A lost dummy column leaves the outer active segment of every active row without its
+# left neighbour, so the expected count is the number of active rows.
 def test_deleted_dummy_column_leaves_one_gap_per_active_row(built, tmp_path):
     result = damaged(built, tmp_path, "dummy_column_deleted")
     assert result.figures["dummy_gaps"] == SIZES[built[0]][2]
