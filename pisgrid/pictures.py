@@ -4,8 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
 import klayout.lay as lay
+
+from pisgrid.checks.layout import LayoutError, read_layout
 
 WIDTH = 1000
 MARGIN = 0.03
@@ -27,20 +28,12 @@ def find_layer_properties():
 def render(gds, png, properties=None, width=WIDTH):
     """Draw the cell named as the GDS file, all levels, into a PNG about width pixels wide."""
     gds = Path(gds)
-    if not gds.is_file():
-        raise PictureError(f"{gds}: no such layout")
-    if gds.stat().st_size == 0:
-        raise PictureError(f"{gds}: empty file")
-
-    # find the cell and its extent
-    layout = kdb.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"{gds}: not readable ({error})") from None
-    cell = layout.cell(gds.stem)
-    if cell is None:
-        raise PictureError(f"{gds}: no cell named {gds.stem}")
+        layout, cell = read_layout(gds, gds.stem)
+    except LayoutError as error:
+        raise PictureError(str(error)) from None
+
+    # extent of the cell
     box = cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise PictureError(f"{gds}: cell {gds.stem} holds no shapes")

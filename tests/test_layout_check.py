@@ -152,6 +152,7 @@ def test_missing_drain_label(tmp_path):
 
 @pytest.mark.parametrize("draw, message", [
     (None, "no such file"),
+    (cases.empty, "empty file"),
     (cases.garbled, "cannot read"),
     (cases.metal_only, "no PMOS"),
 ])

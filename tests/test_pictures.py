@@ -16,7 +16,7 @@ def png_size(path):
 
 # layouts that cannot be drawn
 def test_missing_layout_fails(tmp_path):
-    with pytest.raises(pictures.PictureError, match="no such layout"):
+    with pytest.raises(pictures.PictureError, match="no such file"):
         pictures.render(tmp_path / "dac_unit.gds", tmp_path / "dac_unit.png")
 
 

@@ -56,10 +56,13 @@ class Result:
 
 # Geometry helpers
 
-def read_layout(path, cell):
+def read_layout(path, cell=None):
+    """Return the layout of a GDS and its named cell, or its only top cell."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such file")
+    if path.stat().st_size == 0:
+        raise LayoutError(f"{path}: empty file")
     layout = db.Layout()
     try:
         layout.read(str(path))

@@ -361,6 +361,11 @@ def metal_only(path):
     return sheet.write(path)
 
 
+def empty(path):
+    path.write_bytes(b"")
+    return path
+
+
 def garbled(path):
     # Seed the text so that a failing file can be drawn again byte for byte.
     text = random.Random(13).choices("abcdefghijklmnopqrstuvwxyz0123456789 \n", k=4096)
