@@ -28,9 +28,15 @@ print @n.xdut.xs4.nsg13_lv_pmos[vgs] @n.xdut.xs4.nsg13_lv_pmos[vds] @n.xdut.xs4.
 print @n.xdut.xc.nsg13_lv_pmos[vgs] @n.xdut.xc.nsg13_lv_pmos[vds] @n.xdut.xc.nsg13_lv_pmos[vth] @n.xdut.xc.nsg13_lv_pmos[vdss] @n.xdut.xc.nsg13_lv_pmos[gm] @n.xdut.xc.nsg13_lv_pmos[gmb] @n.xdut.xc.nsg13_lv_pmos[gds] @n.xdut.xc.nsg13_lv_pmos[ids]
 print @n.xdut.xp.nsg13_lv_pmos[vgs] @n.xdut.xp.nsg13_lv_pmos[vds] @n.xdut.xp.nsg13_lv_pmos[vth] @n.xdut.xp.nsg13_lv_pmos[vdss] @n.xdut.xp.nsg13_lv_pmos[gm] @n.xdut.xp.nsg13_lv_pmos[gmb] @n.xdut.xp.nsg13_lv_pmos[gds] @n.xdut.xp.nsg13_lv_pmos[ids]
 print @n.xdut.xn.nsg13_lv_pmos[vgs] @n.xdut.xn.nsg13_lv_pmos[vds] @n.xdut.xn.nsg13_lv_pmos[vth] @n.xdut.xn.nsg13_lv_pmos[vdss] @n.xdut.xn.nsg13_lv_pmos[gm] @n.xdut.xn.nsg13_lv_pmos[gmb] @n.xdut.xn.nsg13_lv_pmos[gds] @n.xdut.xn.nsg13_lv_pmos[ids]
+print @n.xdut.xi0p.nsg13_lv_pmos[vgs] @n.xdut.xi0p.nsg13_lv_pmos[vds] @n.xdut.xi0p.nsg13_lv_pmos[vth] @n.xdut.xi0p.nsg13_lv_pmos[vdss] @n.xdut.xi0p.nsg13_lv_pmos[gm] @n.xdut.xi0p.nsg13_lv_pmos[gmb] @n.xdut.xi0p.nsg13_lv_pmos[gds] @n.xdut.xi0p.nsg13_lv_pmos[ids]
+print @n.xdut.xi0n.nsg13_lv_nmos[vgs] @n.xdut.xi0n.nsg13_lv_nmos[vds] @n.xdut.xi0n.nsg13_lv_nmos[vth] @n.xdut.xi0n.nsg13_lv_nmos[vdss] @n.xdut.xi0n.nsg13_lv_nmos[gm] @n.xdut.xi0n.nsg13_lv_nmos[gmb] @n.xdut.xi0n.nsg13_lv_nmos[gds] @n.xdut.xi0n.nsg13_lv_nmos[ids]
 print @n.xdut.xi1p.nsg13_lv_pmos[vgs] @n.xdut.xi1p.nsg13_lv_pmos[vds] @n.xdut.xi1p.nsg13_lv_pmos[vth] @n.xdut.xi1p.nsg13_lv_pmos[vdss] @n.xdut.xi1p.nsg13_lv_pmos[gm] @n.xdut.xi1p.nsg13_lv_pmos[gmb] @n.xdut.xi1p.nsg13_lv_pmos[gds] @n.xdut.xi1p.nsg13_lv_pmos[ids]
-print @n.xdut.xi2p.nsg13_lv_pmos[vgs] @n.xdut.xi2p.nsg13_lv_pmos[vds] @n.xdut.xi2p.nsg13_lv_pmos[vth] @n.xdut.xi2p.nsg13_lv_pmos[vdss] @n.xdut.xi2p.nsg13_lv_pmos[gm] @n.xdut.xi2p.nsg13_lv_pmos[gmb] @n.xdut.xi2p.nsg13_lv_pmos[gds] @n.xdut.xi2p.nsg13_lv_pmos[ids]
 print @n.xdut.xi1n.nsg13_lv_nmos[vgs] @n.xdut.xi1n.nsg13_lv_nmos[vds] @n.xdut.xi1n.nsg13_lv_nmos[vth] @n.xdut.xi1n.nsg13_lv_nmos[vdss] @n.xdut.xi1n.nsg13_lv_nmos[gm] @n.xdut.xi1n.nsg13_lv_nmos[gmb] @n.xdut.xi1n.nsg13_lv_nmos[gds] @n.xdut.xi1n.nsg13_lv_nmos[ids]
+print @n.xdut.xi2p.nsg13_lv_pmos[vgs] @n.xdut.xi2p.nsg13_lv_pmos[vds] @n.xdut.xi2p.nsg13_lv_pmos[vth] @n.xdut.xi2p.nsg13_lv_pmos[vdss] @n.xdut.xi2p.nsg13_lv_pmos[gm] @n.xdut.xi2p.nsg13_lv_pmos[gmb] @n.xdut.xi2p.nsg13_lv_pmos[gds] @n.xdut.xi2p.nsg13_lv_pmos[ids]
 print @n.xdut.xi2n.nsg13_lv_nmos[vgs] @n.xdut.xi2n.nsg13_lv_nmos[vds] @n.xdut.xi2n.nsg13_lv_nmos[vth] @n.xdut.xi2n.nsg13_lv_nmos[vdss] @n.xdut.xi2n.nsg13_lv_nmos[gm] @n.xdut.xi2n.nsg13_lv_nmos[gmb] @n.xdut.xi2n.nsg13_lv_nmos[gds] @n.xdut.xi2n.nsg13_lv_nmos[ids]
+print @n.xdut.xtp.nsg13_lv_pmos[vgs] @n.xdut.xtp.nsg13_lv_pmos[vds] @n.xdut.xtp.nsg13_lv_pmos[vth] @n.xdut.xtp.nsg13_lv_pmos[vdss] @n.xdut.xtp.nsg13_lv_pmos[gm] @n.xdut.xtp.nsg13_lv_pmos[gmb] @n.xdut.xtp.nsg13_lv_pmos[gds] @n.xdut.xtp.nsg13_lv_pmos[ids]
+print @n.xdut.xtn.nsg13_lv_nmos[vgs] @n.xdut.xtn.nsg13_lv_nmos[vds] @n.xdut.xtn.nsg13_lv_nmos[vth] @n.xdut.xtn.nsg13_lv_nmos[vdss] @n.xdut.xtn.nsg13_lv_nmos[gm] @n.xdut.xtn.nsg13_lv_nmos[gmb] @n.xdut.xtn.nsg13_lv_nmos[gds] @n.xdut.xtn.nsg13_lv_nmos[ids]
+print @n.xdut.xi3p.nsg13_lv_pmos[vgs] @n.xdut.xi3p.nsg13_lv_pmos[vds] @n.xdut.xi3p.nsg13_lv_pmos[vth] @n.xdut.xi3p.nsg13_lv_pmos[vdss] @n.xdut.xi3p.nsg13_lv_pmos[gm] @n.xdut.xi3p.nsg13_lv_pmos[gmb] @n.xdut.xi3p.nsg13_lv_pmos[gds] @n.xdut.xi3p.nsg13_lv_pmos[ids]
+print @n.xdut.xi3n.nsg13_lv_nmos[vgs] @n.xdut.xi3n.nsg13_lv_nmos[vds] @n.xdut.xi3n.nsg13_lv_nmos[vth] @n.xdut.xi3n.nsg13_lv_nmos[vdss] @n.xdut.xi3n.nsg13_lv_nmos[gm] @n.xdut.xi3n.nsg13_lv_nmos[gmb] @n.xdut.xi3n.nsg13_lv_nmos[gds] @n.xdut.xi3n.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -45,8 +45,11 @@ DEVICES = [
     ("xs1", "pmos", "source segment"), ("xs2", "pmos", "source segment"),
     ("xs3", "pmos", "source segment"), ("xs4", "pmos", "source segment"),
     ("xc", "pmos", "cascode"), ("xp", "pmos", "switch to outp, on"), ("xn", "pmos", "switch to outn, off"),
-    ("xi1p", "pmos", "driver 1 pull-up"), ("xi1n", "nmos", "driver 1 pull-down"),
-    ("xi2p", "pmos", "driver 2 pull-up"), ("xi2n", "nmos", "driver 2 pull-down"),
+    ("xi0p", "pmos", "input inverter pull-up"), ("xi0n", "nmos", "input inverter pull-down"),
+    ("xi1p", "pmos", "selb path inverter pull-up"), ("xi1n", "nmos", "selb path inverter pull-down"),
+    ("xi2p", "pmos", "selb driver pull-up"), ("xi2n", "nmos", "selb driver pull-down"),
+    ("xtp", "pmos", "seld path pass gate, PMOS"), ("xtn", "nmos", "seld path pass gate, NMOS"),
+    ("xi3p", "pmos", "seld driver pull-up"), ("xi3n", "nmos", "seld driver pull-down"),
 ]
 SOURCES = ("xs1", "xs2", "xs3", "xs4")
 
@@ -300,7 +303,7 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     add("# dac_unit sizing study")
     add("")
     add("The unit cell sources 10 uA from vdd through four equal PMOS source segments on vbp, one PMOS cascode on vbc "
-        "and a PMOS switch pair (gates selb and seld) into outp or outn. Two inverters make selb and seld from sel. "
+        "and a PMOS switch pair (gates selb and seld) into outp or outn. An input inverter and two matched paths, one of two inverters and one of a pass gate and an inverter, make selb and seld from sel. "
         "The outputs sit on virtual grounds between 0.5 V and 0.7 V, so at ss_hot (vdd = 1.08 V) the source, the cascode "
         "and the switch must share 0.38 V. This page gives the sizes, the operating point of every device at every corner, "
         "the compliance with and without the cascode, the current mismatch and the step response.")
