@@ -98,6 +98,36 @@ The check prints `layout: FAIL:` and the reason for each figure past its limit, 
 
 Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command. `dummy_column_deleted` removes the leftmost column of dummies, `ntap_ring_deleted` removes the diffusion and contacts of the ntap ring, and `ptap_ring_deleted` those of the ptap ring. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
 
+## Switching edges and the second harmonic
+
+Each unit's switching edges deliver a charge that differs from an ideal step at the clock edge. For each output the edge bench of `dac_unit` prints the charge that the turn-on edge delivers short of an ideal step (q_on_short) and the charge that the turn-off edge delivers beyond one (q_off_beyond), each over one sample, and the pair skew s = (q_off_beyond - q_on_short) / I_unit. Under DWA a sample of code v turns on about min(v, 8 - v) units and turns off as many, so the edge error follows the rectified signal. The second harmonic of outp - outn is then
+
+```
+H2 = 20 log10(4 / (3 pi) * |s_p - s_n| / (2 Ts))  dBc
+```
+
+where s_p and s_n are the pair skews of outp and outn. The amplitude of the tone cancels from the ratio. Gate feedthrough, which is equal and opposite at the two edges of a pulse, and the common-mode part of the two skews drop out. Because the unit current always flows into one of the outputs, s_n is close to -s_p, and a skew of 25 ps gives -89.7 dBc at Ts = 325.5 ns. The derivation is in `pisgrid/loop/edges.py`.
+
+| Function | Module | Result |
+|---|---|---|
+| second_harmonic_dbc(outp_skew, outn_skew, ts) | pisgrid.loop.edges | H2 in dBc, -inf for equal skews |
+| skew_for_dbc(dbc, ts) | pisgrid.loop.edges | the skew, opposite on the two outputs, that gives dbc |
+| selects(codes, start) | pisgrid.loop.dwa | sel of the eight units in each sample, from a pointer that advances by the code modulo 8 |
+| charges(sel, edges, ts) | pisgrid.loop.dwa | charge into outp and into outn in each sample, from the unit current and the four edge charges of every unit |
+| tone_codes(count, tone_bin, amplitude) | pisgrid.loop.modulator | codes 0 to 8 of a second-order error-feedback modulator, NTF (1 - 1/z)^2 |
+| harmonic_dbc, floor_dbc | pisgrid.loop.spectrum | readings of a Hann-windowed spectrum against its tone |
+
+The functions raise ValueError for a non-finite input, Ts <= 0, a skew longer than one sample, codes outside 0 to 8, and modulator inputs beyond 3 units, where the quantizer could overload. Each edge charge is added in the sample of its edge, because the bench measures it over one sample.
+
+`tests/test_loop_edges.py` compares the formula with the DWA model. The modulator takes 2^16 samples of a -3 dBFS tone (2.83 units peak) at bin 21 (984.4 Hz), and the model's H2 is read from the error of the skewed model against the same codes with ideal edges, which removes the tone's own spectrum. The edge charges are those of the edge bench of `dac_unit` (ngspice-45, kit models, largest step 5 ps) and were not simulated again for this table. The figures come from that test file at commit 9c61d41.
+
+| Edge charges | s_p, s_n | H2 predicted | H2 of the model |
+|---|---|---|---|
+| first driver, extracted, ss_hot | -46.4 ps, +46.1 ps | -84.40 dBc | -84.47 dBc |
+| new driver, schematic, tt | -2.54 ps, +2.62 ps | -109.47 dBc | -109.54 dBc |
+
+The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the error spectrum 3 to 16 bins from the harmonic lies at -145.1 dBc and -170.2 dBc for the two rows. Swapping q_on_short and q_off_beyond reverses the skews and leaves H2 unchanged, and equal skews on the two outputs leave the error at -255 dBc.
+
 ## Repository
 
 | Path | Contents |
