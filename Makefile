@@ -51,3 +51,7 @@ sizing: $(STAMP)
 .PHONY: array-drop
 array-drop: build
 	$(PY) benches/array_drop.py
+
+.PHONY: edges
+edges: $(STAMP)
+	$(PY) benches/edges/run.py

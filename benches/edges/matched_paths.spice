@@ -1,0 +1,23 @@
+* dac_unit, second driver: matched select paths without the input inverter
+.subckt dac_unit vdd vss vbp vbc sel outp outn
+* current source segments
+XS1 nsrc vbp vdd vdd sg13_lv_pmos w=10u l=2.5u ng=2
+XS2 nsrc vbp vdd vdd sg13_lv_pmos w=10u l=2.5u ng=2
+XS3 nsrc vbp vdd vdd sg13_lv_pmos w=10u l=2.5u ng=2
+XS4 nsrc vbp vdd vdd sg13_lv_pmos w=10u l=2.5u ng=2
+* cascode
+XC ncas vbc nsrc vdd sg13_lv_pmos w=64u l=0.5u ng=8
+* switch pair
+XP outp selb ncas vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XN outn seld ncas vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* selb path, a pass gate and the selb driver
+XTP sely vss sel vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XTN sely vdd sel vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI2P selb sely vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XI2N selb sely vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* seld path, an inverter and the seld driver
+XI1P selx sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XI1N selx sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XI3P seld selx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XI3N seld selx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends
