@@ -33,6 +33,7 @@ A few more targets serve the design work:
 | `make layout-check` | runs the layout check on `dac_array` and `unit_array_4x4` |
 | `make pictures` | draws every built layout into `docs/img/` |
 | `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
+| `make edges` | runs the edge bench on every driver of the edge study and prints its tables (`docs/edges.md`) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
@@ -41,7 +42,7 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 
 ## The unit cell
 
-`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. Two inverters make the switch gates from `sel`. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
+`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. The driver makes the two switch gates from `sel` through an input inverter and two paths of equal delay, so that the pulse into each output is as long as the clock says. `docs/edges.md` describes the driver and the edge bench that holds its pair skew. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -16,6 +16,10 @@
 
 The outputs always carry 80 uA in all, 40 uA on each side at mid-scale. That common-mode current is not sunk in `dac8`. It is removed by a sink of 40 uA at each virtual ground, which belongs to the first loop-filter integrator. The sink is an NMOS mirror biased from the same reference as the DAC's bias mirror, so it tracks the unit current over the corners. Without it the current leaves through the integrator's input resistors and lifts the virtual grounds above the 0.7 V that the compliance row allows. The integrator is phase 2 work and is not built yet.
 
+## Select lines
+
+The switch driver of every unit compensates the delay difference of the register that drives its select line, whose output rises later than it falls. That compensation holds for a register that drives one unit input over short wire, as the edge bench of `dac_unit` draws it. Each 10 fF more on a select line makes the pulse about 10 ps shorter at tt and 13 ps shorter at ss_hot (`docs/edges.md`, section Load on sel), so the select lines of `dac8` must be short or buffered in the slice, and the step bench of `dac8` measures every unit's edges.
+
 ## Ports of dac_unit
 
 | Port | Direction | Description |

@@ -1,0 +1,55 @@
+# Switching edges of the unit
+
+The switch driver of `dac_unit` makes the two switch gates from the one select line. An input inverter XI0 turns `sel` into `seli`. Two paths of equal delay then make the gates: two inverters (XI1, XI2) give `selb`, and a pass gate (XTP, XTN) followed by an inverter (XI3) gives `seld`. The pass gate stands in for an inverter, so both gates leave the driver after the same number of stages and through equal final inverters. The pull-up of the input inverter is weak (0.7 um against the 1 um of the other pull-ups), so a falling `sel` reaches the gates later than a rising one. That offsets the kit flip-flop that registers `sel`, whose output rises 10 ps to 29 ps later than it falls. The switch pair, the cascode and the source are those of the sizing study, and the gates still swing from vss to vdd, so the switch drop and the compliance are unchanged.
+
+Under DWA about min(v, 8 - v) units turn on and as many turn off in each sample of code v. A pulse that is longer or shorter than its sample therefore adds an error that follows the rectified signal, and its second harmonic is
+
+```
+H2 = 20 log10(4 / (3 pi) * |s_p - s_n| / (2 Ts))  dBc
+```
+
+where s_p and s_n are the pair skews of outp and outn (`second_harmonic_dbc` in `pisgrid/loop/edges.py`). A skew of 25 ps on both outputs gives -89.7 dBc of the -3 dBFS tone, 14.7 dB under the 75 dB SNDR row. The project row `unit_cell_pair_skew` holds the pair skew of both outputs of the extracted `dac_unit` between -25 ps and +25 ps at every corner.
+
+## The edge bench
+
+`benches/unit_edges.sp` clocks the kit flip-flop sg13g2_dfrbp_1 at fs = 3.072 MHz with its inverted output fed back to its input, so `sel` rises on the clock edge at 20 ns and falls on the next one. The edges at the unit are therefore those of a DWA register, with the register's own rise and fall delays and slopes. Both outputs are held at 0.6 V by voltage sources, and the bench uses Gear integration with a largest time step of 5 ps. The post script `pisgrid/measure/edges.py` takes the rising clock edges as the ideal edges and integrates each output current over one sample after each edge:
+
+| Figure | Meaning |
+|---|---|
+| q_on_short_fc | charge that the turn-on edge delivers short of an ideal step at the clock edge, over one sample, in fC |
+| q_off_beyond_fc | charge that the turn-off edge delivers beyond an ideal step at the clock edge, over one sample, in fC |
+| pair_skew_ps | (q_off_beyond - q_on_short) over the unit current, in ps, positive when the pulse is too long |
+
+The on and off levels are the means over the last 10 ns of each sample. The script fails when an output has not settled to 0.5 % of the unit current by then, when an output does not switch, and when a column, a line or the file is missing or garbled. It decides from the levels which edge turned each output on, so either order of the edges is read correctly.
+
+Each edge charge holds 6 fC to 8 fC, far more than the delay of the edge alone (about 2.5 fC for 250 ps at 10 uA). Most of it is the gate charge of the switches, which couples into the outputs with spikes of several times the unit current. That charge is equal and opposite at the two edges of a pulse, so it drops out of the pair skew, which is a small difference of two large charges. The 5 ps step keeps that difference to a fraction of a picosecond, and the bench takes 80 s to 90 s per corner.
+
+## What set the skew of the first driver
+
+The first driver was two inverters in series, `selb` one stage after `sel` and `seld` two stages after it. Every edge of `seld` therefore came 43 ps to 107 ps after the edge of `selb`. When `sel` rose, `selb` fell first while `seld` was still low, both switches conducted for a moment, and ncas dipped by 32 mV to 51 mV. When `sel` fell, `selb` rose first while `seld` was still high, both switches were off for a moment, and ncas rose by 84 mV to 95 mV until `seld` fell and the charge left for outn. The two edges of a pulse were thus different events, and their difference changed sign over the corners. The register adds its own part, because its output rises 10 ps to 29 ps later than it falls.
+
+The table gives every attempt on the schematic at each corner, outp first and then outn. The figures were made by `make edges` (benches/edges/run.py) at commit e16faa1 with ngspice-45, which runs the edge bench on each driver, and each row names its run folder under build/edges/. The first two drivers are kept as benches/edges/first_driver.spice and benches/edges/matched_paths.spice.
+
+| Attempt | Driver | tt (ps) | ss_hot (ps) | ff_cold (ps) | Runs |
+|---|---|---|---|---|---|
+| 1 | two inverters in series | +6.7, -6.5 | -17.0, +17.2 | +24.8, -24.5 | first_tt, first_ss_hot, first_ff_cold |
+| 2 | a pass gate and an inverter for `selb`, two inverters for `seld` | -31.4, +31.6 | -44.4, +44.6 | -15.0, +15.3 | matched_tt, matched_ss_hot, matched_ff_cold |
+| 3a | input inverter with a 1.0 um pull-up before the two matched paths | -21.4, +21.6 | -35.1, +35.2 | -12.4, +12.7 | pullup_1.0_tt, pullup_1.0_ss_hot, pullup_1.0_ff_cold |
+| 3b | the same with a 0.5 um pull-up | +20.0, -19.9 | +32.6, -32.5 | +12.5, -12.2 | pullup_0.5_tt, pullup_0.5_ss_hot, pullup_0.5_ff_cold |
+| 3 | the same with a 0.7 um pull-up, the final driver | -2.5, +2.6 | -4.6, +4.7 | -1.0, +1.3 | final_tt, final_ss_hot, final_ff_cold |
+
+Attempt 1 spread from -17 ps to +25 ps on the schematic. On the netlist that signoff extracted from the old layout of that driver (commit d99ec7e) the same bench gave -18.7 ps, -46.4 ps and +1.7 ps on outp at tt, ss_hot and ff_cold. Those were scratch runs made while the bench was written, and their folders are not kept. Attempt 2 matched the two paths, so `selb` and `seld` now cross within 12 ps of each other on both edges and ncas moves by 21 mV to 31 mV either way. What was left was the register's delay difference together with the pass gate's, a pulse 15 ps to 44 ps short. Attempt 3 moved the pass gate into the `seld` path behind a common input inverter and weakened that inverter's pull-up. Because the register's late rise and the inverter's late rise both come from a PMOS pull-up, the two track over the corners. The pull-up sets the skew at a rate of about 8 ps per 0.1 um at tt, and 0.7 um puts every corner within 5 ps of zero. The select timing of each run (half-supply crossings of `sel`, `selb` and `seld` after the clock edge, and the excursion of ncas) is in the second table that `make edges` prints.
+
+## Load on sel
+
+The compensation holds for the register's load as the edge bench draws it, the unit's input alone. A heavier load slows the register's rising output more than its falling one. With 20 fF more on `sel` (runs final_sel_20f_tt, final_sel_20f_ss_hot and final_sel_20f_ff_cold of the same study) the final driver gives -22.5 ps, -30.5 ps and -10.1 ps on outp, so ss_hot leaves the row. In `dac8` the select lines must therefore reach the slices with little wire, or through a buffer in the slice that restores the edges, and the step bench of `dac8` must measure every unit's edges from its own register.
+
+## Signed-off figures
+
+The row `unit_cell_pair_skew` is judged by `signoff run signoff/dac.toml` on the extracted `dac_unit`, and the README's results table gives its figures with the run that made them.
+
+## Second method
+
+The pair skew is compared with the difference of the 50 % crossing delays of the two edges in tests/test_unit_edges.py, at tt on the schematic. With `sel` driven by a source that comes 150 ps after the first clock edge and 350 ps after the second, the charges give +220.8 ps and the crossings +219.2 ps on outp, and -220.6 ps and -228.7 ps on outn, within the 15 % that the test allows. A factor of 2 or a swapped edge would fail it. Under the flip-flop the crossings give -4.2 ps and -5.4 ps where the charges give -2.5 ps and +2.6 ps. The feedthrough spikes move the crossings by several picoseconds, which is why the row is judged by the charges.
+
+The relation of skew and second harmonic is compared with a Python DWA model of the eight units in tests/test_loop_edges.py, described in the README under Switching edges and the second harmonic.
