@@ -1,203 +1,361 @@
 # dac_unit layout
 
+import math
 import sys
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Rect
 
 from pisgrid.export import export_gds
 from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import Shapes
-from pisgrid.templates.mos import mos_template
-from pisgrid.tech import load_grids, load_templates
+from pisgrid.templates.mos import build_mos, mos_template
+from pisgrid.templates.tap import TAP_WIDTH
+from pisgrid.tech import PITCH, RULES, load_grids, load_templates
 
-# device sizes in nm, drawn to match schematics/dac_unit.spice
-# the four source segments of two fingers each sit in two rows
-DEVICES = {
-    "source": dict(kind="pmos", w=5000, l=2500, nf=4, dummies=1, straps=True),
-    "cascode": dict(kind="pmos", w=8000, l=500, nf=8, straps=True),
-    "switch_p": dict(kind="pmos", w=4000, l=130, nf=2, straps=True),
-    "switch_n": dict(kind="pmos", w=4000, l=130, nf=2, straps=True),
-    "inv1_p": dict(kind="pmos", w=1000, l=130, nf=1),
-    "inv2_p": dict(kind="pmos", w=1000, l=130, nf=1),
-    "inv1_n": dict(kind="nmos", w=500, l=130, nf=1, gate="top"),
-    "inv2_n": dict(kind="nmos", w=500, l=130, nf=1, gate="top"),
+TRACK = PITCH["Metal2"]
+
+# device sizes in nm, as in the schematic
+SOURCE = dict(kind="pmos", w=5000, l=2500, nf=4, dummies=1, straps=True, track=TRACK)
+CASCODE = dict(kind="pmos", w=8000, l=500, nf=8, straps=True, track=TRACK)
+SWITCH = dict(kind="pmos", w=4000, l=130, nf=2, straps=True, track=TRACK)
+DRIVER = {
+    "XI0": (700, 500),
+    "XI1": (1000, 500),
+    "XI2": (1000, 500),
+    "XT": (1000, 500),
+    "XI3": (1000, 500),
+}
+DRIVER_L = 130
+SOURCE_ROWS = 2
+
+# inner and outer track of the first and second stage, counted outward from the centre line.
+# Each stage takes its input on the inner stripe and gives its output on the outer one, and risers
+# of different nets stay two tracks apart, because coupling from seli onto selx delays the selb path.
+STAGES = ((4, 5), (8, 9))
+
+# left track of each driver column, whose two stripes sit on that track and the next
+COLUMNS = {"XI0": -1, "XI1": -STAGES[0][1], "XI2": -STAGES[1][1], "XT": STAGES[0][0], "XI3": STAGES[1][0]}
+
+# driver rows in tracks from the gate row of the driver PMOS
+ROWS = dict(switch_gate=2, vss=1, pmos_gate=0, pmos_drain=-2, seli=-3, ntap=-5,
+            nmos_gate=-7, nmos_access=-8, nmos_drain=-9, ptap=-11)
+
+# spacing of shapes in rows stacked on the centre line
+SPACING = {
+    ("GatPoly", "GatPoly"): RULES["gate_space"],
+    ("Metal1", "Metal1"): RULES["m1_space"],
+    ("Activ", "Activ"): RULES["activ_space"],
+    ("GatPoly", "Activ"): RULES["gate_to_activ"],
+    ("Activ", "GatPoly"): RULES["gate_to_activ"],
+    ("Metal2", "Metal2"): RULES["mx_space"],
 }
 
-SOURCE_ROWS = 2
-RING = 300
-ROW_GAP = 850
-INPUT_OFFSET = 500
+# tracks of the nsrc risers on each side of the centre line
+NSRC_TRACK = 3
+
+
+def device(kind, w, l=DRIVER_L, **extra):
+    return dict(kind=kind, w=w, l=l, nf=1, gate="top", **extra)
 
 
 class UnitLayout:
-    def __init__(self, devices=DEVICES):
-        self.devices = devices
+    """Unit cell with the selb path and the seld path mirrored about the centre line at track 0."""
+
+    def __init__(self):
         self.design = Design(name="dac_unit", libname="pisgrid")
-        self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
         self.vias = load_templates()
-        self.grids = load_grids(self.vias)
-        self.placement = self.grids["placement"]
-        self.pins = {}
-        self.wires = Shapes()
-        self.count = 0
+        grids = load_grids(self.vias)
+        self.placement = grids["placement"]
+        self.m12 = grids["route_metal1_metal2"]
+        self.m23 = grids["route_metal2_metal3"]
+        self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
+        self.shapes = Shapes()
+        self.gates = {}
 
-    # placement
+    # templates in track units
 
-    def place(self, name, x, y, device=None):
-        params = dict(self.devices[device or name])
-        kind = params.pop("kind")
-        template = self.templates[kind]
-        instance = template.generate(name=name, params=params)
-        instance.xy = self.placement[self.placement.mn(np.array([x, y]))]
-        self.design.append(instance)
-        local = template.pins(params=params)
-        self.pins[name] = {pin: np.asarray(obj.xy) + np.array([x, y]) for pin, obj in local.items()}
-        return self.pins[name]
+    def split(self, params):
+        rest = {key: value for key, value in params.items() if key != "kind"}
+        return self.templates[params["kind"]], rest
 
-    def length(self, name):
-        params = dict(self.devices[name])
-        template = self.templates[params.pop("kind")]
-        return int(template.bbox(params=params)[1][0])
+    def gate_centre(self, params):
+        template, rest = self.split(params)
+        return np.asarray(template.pins(params=rest)["G"].xy).mean(axis=0).astype(int)
 
-    # wiring
+    def extent(self, params, layers):
+        """Lowest and highest y of the given layers, relative to the gate strap centre."""
+        boxes = [box for layer, _, box in build_mos(params).rects if layer in layers]
+        gate_y = self.gate_centre(params)[1]
+        return min(box[1] for box in boxes) - gate_y, max(box[3] for box in boxes) - gate_y
 
-    def rect(self, layer, x0, y0, x1, y1):
-        self.wires.add(layer, x0, y0, x1, y1)
+    def strap_tracks(self, params):
+        template, rest = self.split(params)
+        pins = template.pins(params=rest)
+        gate_y = self.gate_centre(params)[1]
+        tracks = {}
+        for role in ("S", "D"):
+            offset = int(np.asarray(pins[role].xy)[:, 1].mean()) - gate_y
+            if offset % TRACK:
+                raise ValueError(f"{role} strap of {params} is off the routing tracks")
+            tracks[role] = int(offset) // TRACK
+        return tracks
 
-    def via(self, lower, upper, x, y, pads="square"):
-        self.count += 1
-        low, high = pads.split("/") if "/" in pads else (pads, pads)
-        instance = self.vias[f"via_{lower}_{upper}"].generate(name=f"via{self.count}",
-                                                              params={"lower": low, "upper": high})
-        instance.xy = np.array([int(x), int(y)])
-        self.design.append(instance)
+    def centred(self, params):
+        gate = self.gate_centre(params)
+        shapes = {}
+        for layer, _, box in build_mos(params).rects:
+            shapes.setdefault(layer, []).append((box[0] - gate[0], box[1] - gate[1], box[2] - gate[0], box[3] - gate[1]))
+        return shapes
 
-    def vertical(self, layer, x, y0, y1, width=200):
-        self.rect(layer, x - width // 2, min(y0, y1) - 145, x + width // 2, max(y0, y1) + 145)
+    def gate_reach(self, params):
+        """Last track each side of the centre that can take a Via1 on the gate strap."""
+        template, rest = self.split(params)
+        box = np.asarray(template.pins(params=rest)["G"].xy)
+        half = int(box[1][0] - box[0][0]) // 2
+        return (half - RULES["via1_size"] // 2 - RULES["m1_endcap_via1"]) // TRACK
 
-    def horizontal(self, layer, y, x0, x1, width=200):
-        self.rect(layer, min(x0, x1) - 145, y - width // 2, max(x0, x1) + 145, y + width // 2)
+    def row_pitch(self, lower, upper):
+        """Fewest tracks between the gate rows of two centred devices, shape by shape."""
+        below, above = self.centred(lower), self.centred(upper)
+        need = 0
+        for (low, high), space in SPACING.items():
+            for a in below.get(low, ()):
+                for b in above.get(high, ()):
+                    if b[0] - a[2] < space and a[0] - b[2] < space:
+                        need = max(need, a[3] - b[1] + space)
+        return math.ceil(need / TRACK)
 
-    def label(self, net, layer, box):
-        x0, y0, x1, y1 = (int(v) for v in box)
-        self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net))
+    # placement and wiring on the grids
+
+    def xy(self, m, n):
+        return [int(value) for value in self.m23.abs2phy[m, n]]
+
+    def place(self, name, params, x, n):
+        """Place a device with the centre of its gate strap at x on row n."""
+        template, rest = self.split(params)
+        gate = self.gate_centre(params)
+        origin = np.array([x, self.xy(0, n)[1]]) - gate
+        instance = template.generate(name=name, params=rest)
+        self.design.place(instance, grid=self.placement, mn=self.placement.mn(origin))
+        self.gates[name] = (int(x), self.xy(0, n)[1])
+
+    def column_x(self, column):
+        return self.xy(COLUMNS[column], 0)[0] + TRACK // 2
+
+    def wire(self, grid, start, stop):
+        self.design.append(grid.route(mn=[list(start), list(stop)]))
+
+    def via(self, grid, m, n, lower, upper):
+        self.design.append(grid.via(mn=[m, n], params={"lower": lower, "upper": upper}))
+
+    def stack(self, m, n, lower="h"):
+        """Via1 and Via2 on one point, with a Metal2 stub long enough for the minimum area."""
+        self.via(self.m12, m, n, lower, "h")
+        self.via(self.m23, m, n, "h", "v")
+        self.wire(self.m23, (m - 1, n), (m + 1, n))
+
+    def jog(self, stripe, riser, n):
+        """Via1 on a stripe, a Metal2 stub outward past the riser, and Via2 onto the riser."""
+        self.via(self.m12, stripe, n, "v", "h")
+        self.via(self.m23, riser, n, "h", "v")
+        self.wire(self.m23, (stripe, n), (2 * riser - stripe, n))
+
+    def riser(self, m, n0, n1, taps):
+        """Metal3 riser on track m from row n0 to n1 with a Via2 onto each Metal2 row in taps."""
+        self.wire(self.m23, (m, n0), (m, n1))
+        for n in taps:
+            self.via(self.m23, m, n, "h", "v")
+
+    # the cell
+
+    def build(self):
+        pmos_gate = -ROWS["ptap"]
+        row = {name: pmos_gate + offset for name, offset in ROWS.items()}
+
+        # rows above the driver
+        switch_row = row["switch_gate"]
+        cascode_row = switch_row + self.row_pitch(SWITCH, CASCODE)
+        source_rows = [cascode_row + self.row_pitch(CASCODE, SOURCE)]
+        for _ in range(SOURCE_ROWS - 1):
+            source_rows.append(source_rows[-1] + self.row_pitch(SOURCE, SOURCE))
+        switch_straps = self.strap_tracks(SWITCH)
+        cascode_straps = self.strap_tracks(CASCODE)
+        source_straps = self.strap_tracks(SOURCE)
+
+        # ring tracks clear of the source rows' poly, Metal1 and implant
+        half = TAP_WIDTH // 2
+        poly_top = self.extent(SOURCE, ("Activ", "GatPoly", "Metal1"))[1] + RULES["m1_space"]
+        implant_top = self.extent(SOURCE, ("pSD",))[1] + RULES["psd_to_nactiv_nwell"]
+        ntap_top = source_rows[-1] + math.ceil((max(poly_top, implant_top) + half) / TRACK)
+        implant_side = max(box[2] for layer, _, box in build_mos(SOURCE).rects if layer == "pSD")
+        ntap_side = math.ceil((implant_side - self.gate_centre(SOURCE)[0] + RULES["psd_to_nactiv_nwell"] + half)
+                              / TRACK)
+        ptap_side, ptap_top = ntap_side + 2, ntap_top + 2
+
+        # current source, cascode and switch pair on the centre line
+        for index, n in enumerate(source_rows):
+            self.place(f"XS{index}", SOURCE, 0, n)
+        self.place("XC", CASCODE, 0, cascode_row)
+        switch = STAGES[1][1] + 1
+        self.place("XP", SWITCH, self.xy(-switch, 0)[0], switch_row)
+        self.place("XN", SWITCH, self.xy(switch, 0)[0], switch_row)
+
+        # driver columns, PMOS above the ntap ring and NMOS below it
+        for column, (wp, wn) in DRIVER.items():
+            self.place(f"{column}P", device("pmos", wp), self.column_x(column), row["pmos_gate"])
+            self.place(f"{column}N", device("nmos", wn), self.column_x(column), row["nmos_gate"])
+
+        # vdd: source straps to both sides of the ntap ring
+        for n in source_rows:
+            strap = n + source_straps["S"]
+            self.wire(self.m23, (-ntap_side, strap), (ntap_side, strap))
+            for m in (-ntap_side, ntap_side):
+                self.via(self.m12, m, strap, "v", "h")
+
+        # vbp: gate line of each source row, joined by a riser at each end
+        reach = self.gate_reach(SOURCE)
+        vbp = reach - 1
+        for n in source_rows:
+            self.wire(self.m23, (-reach, n), (reach, n))
+        for m in (-vbp, vbp):
+            for n in source_rows:
+                self.via(self.m12, m, n, "h", "h")
+            self.riser(m, source_rows[0], source_rows[-1], source_rows)
+
+        # nsrc: cascode source strap up to the drain straps of both rows
+        drains = [n + source_straps["D"] for n in source_rows]
+        cascode_source = cascode_row + cascode_straps["S"]
+        for m in (-NSRC_TRACK, NSRC_TRACK):
+            self.riser(m, cascode_source, drains[-1], [cascode_source] + drains)
+
+        # vbc: gate line over the cascode gate strap
+        reach = self.gate_reach(CASCODE)
+        self.wire(self.m23, (-reach, cascode_row), (reach, cascode_row))
+        for m in (-reach + 1, 0, reach - 1):
+            self.via(self.m12, m, cascode_row, "h", "h")
+
+        # ncas: one riser on the centre line into a line across both switch sources
+        switch_source = switch_row + switch_straps["S"]
+        cascode_drain = cascode_row + cascode_straps["D"]
+        self.wire(self.m23, (-switch, switch_source), (switch, switch_source))
+        self.riser(0, switch_source, cascode_drain, [switch_source, cascode_drain])
+
+        # outputs: switch drain straps lengthened for their labels
+        switch_drain = switch_row + switch_straps["D"]
+        for m in (-switch, switch):
+            self.wire(self.m23, (m - 1, switch_drain), (m + 1, switch_drain))
+
+        # input inverter: seli out on the centre line, sel in on the track beside it
+        source, drain = COLUMNS["XI0"], COLUMNS["XI0"] + 1
+        sel = drain + 1
+        # the narrower PMOS ends a track higher, so its source run reaches further up
+        self.supply(source, row, "pmos_drain")
+        for n in (row["pmos_gate"], row["nmos_gate"]):
+            self.via(self.m12, drain, n, "h", "h")
+            self.wire(self.m23, (drain - 1, n), (sel, n))
+        self.riser(sel, row["pmos_gate"], row["nmos_gate"], [row["pmos_gate"], row["nmos_gate"]])
+        for n in (row["pmos_drain"], row["nmos_drain"]):
+            self.stack(drain, n, "v")
+        self.riser(drain, row["pmos_drain"], row["nmos_drain"], [row["seli"]])
+
+        # seli line, the same length to both paths
+        first = STAGES[0][0]
+        self.wire(self.m23, (-first, row["seli"]), (first, row["seli"]))
+
+        # both select paths, the seld path drawn as the mirror image of the selb path
+        for side in (-1, 1):
+            self.select_path(side, row)
+
+        # vss line under the switches, for the pass gate's PMOS gate
+        self.wire(self.m23, (-ptap_side, row["vss"]), (ptap_side, row["vss"]))
+        for m in (-ptap_side, ptap_side):
+            self.via(self.m12, m, row["vss"], "v", "h")
+
+        # rings, well and implant
+        x0, y0 = self.xy(-ntap_side, row["ntap"])
+        x1, y1 = self.xy(ntap_side, ntap_top)
+        ntap = add_guard_ring(self.shapes, "ntap", x0 + half, y0 + half, x1 - half, y1 - half)
+        grow = RULES["nwell_enc_ntap"]
+        self.shapes.add("NWell", ntap[0] - grow, ntap[1] - grow, ntap[2] + grow, ntap[3] + grow)
+        inset = RULES["psd_to_nactiv_nwell"]
+        self.shapes.add("pSD", x0 + half + inset, y0 + half + inset, x1 - half - inset, y1 - half - inset)
+        px0, py0 = self.xy(-ptap_side, row["ptap"])
+        px1, py1 = self.xy(ptap_side, ptap_top)
+        add_guard_ring(self.shapes, "ptap", px0 + half, py0 + half, px1 - half, py1 - half)
+        for layer, purpose, box in self.shapes.rects:
+            self.design.append(Rect(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, purpose]))
+
+        # ports
+        pins = {
+            "vdd": (self.m12, [[-ntap_side, row["ntap"]], [-ntap_side, ntap_top]]),
+            "vss": (self.m12, [[-ptap_side, row["ptap"]], [-ptap_side, ptap_top]]),
+            "vbp": (self.m23, [[-vbp, source_rows[0]], [-vbp, source_rows[-1]]]),
+            "vbc": (self.m23, [[-reach, cascode_row], [reach, cascode_row]]),
+            "sel": (self.m23, [[sel, row["nmos_gate"]], [sel, row["pmos_gate"]]]),
+            "outp": (self.m23, [[-switch - 1, switch_drain], [-switch + 1, switch_drain]]),
+            "outn": (self.m23, [[switch - 1, switch_drain], [switch + 1, switch_drain]]),
+        }
+        for name, (grid, mn) in pins.items():
+            self.design.append(grid.pin(name=name, mn=mn, netname=name))
+        return self.design
+
+    def supply(self, m, row, reach="seli"):
+        """Run the source stripes on track m down to the ntap ring and the ptap ring.
+
+        The runs overlap the stripes only near their ends, to keep them short beside the drain vias.
+        """
+        self.wire(self.m12, (m, row["ntap"]), (m, row[reach]))
+        self.wire(self.m12, (m, row["ptap"]), (m, row["nmos_drain"]))
+
+    def select_path(self, side, row):
+        (first_in, first_out), (second_in, second_out) = [(side * inner, side * outer) for inner, outer in STAGES]
+        selx, switch = first_out + side, second_out + side
+        gates = (row["pmos_gate"], row["nmos_gate"])
+        drains = (row["pmos_drain"], row["nmos_drain"])
+
+        # selx or sely: one riser between the stages, from the first stage drains to the second stage gates
+        for n in drains:
+            self.jog(first_out, selx, n)
+        for n in gates:
+            self.via(self.m12, second_in, n, "h", "h")
+            self.via(self.m23, selx, n, "h", "v")
+            self.wire(self.m23, (second_in, n), (selx, n))
+        self.riser(selx, row["pmos_gate"], row["nmos_drain"], [])
+
+        # selb or seld: second stage drains to the switch gate
+        self.supply(second_in, row)
+        for n in drains:
+            self.jog(second_out, switch, n)
+        self.stack(switch, row["switch_gate"])
+        self.riser(switch, row["switch_gate"], row["nmos_drain"], [])
+
+        if side < 0:
+            # inverter XI1: seli on both gates, sources to the rings
+            self.supply(first_in, row)
+
+            # gate stubs point to the centre, away from the selx riser
+            for n in gates:
+                self.via(self.m12, first_in, n, "h", "h")
+                self.via(self.m23, first_in, n, "h", "v")
+                self.wire(self.m23, (first_in, n), (first_in - 2 * side, n))
+            self.riser(first_in, row["pmos_gate"], row["nmos_gate"], [row["seli"]])
+            return
+
+        # pass gate: seli on the inner stripes, the PMOS gate on vss and the NMOS gate on vdd
+        self.via(self.m12, first_in, row["seli"], "v", "h")
+        self.via(self.m12, first_in, row["nmos_access"], "h", "h")
+        self.via(self.m23, first_in, row["nmos_access"], "h", "v")
+        self.wire(self.m23, (first_in - 2, row["nmos_access"]), (first_in, row["nmos_access"]))
+        self.riser(first_in, row["seli"], row["nmos_access"], [row["seli"]])
+        self.wire(self.m12, (first_in, row["pmos_gate"]), (first_in, row["vss"]))
+        self.via(self.m12, first_in, row["vss"], "v", "h")
+        self.wire(self.m12, (first_in, row["nmos_gate"]), (first_in, row["ntap"]))
 
 
-def centre(box):
-    return (int(box[0][0] + box[1][0]) // 2, int(box[0][1] + box[1][1]) // 2)
-
-
-def build(devices=DEVICES):
-    unit = UnitLayout(devices)
-
-    # rows inside the NWell, bottom to top
-    src_len = unit.length("source")
-    mid = src_len // 2
-    y_inv = 650
-    y_sw = y_inv + devices["inv1_p"]["w"] + ROW_GAP
-    y_cas = y_sw + devices["switch_p"]["w"] + ROW_GAP
-    y_src = [y_cas + devices["cascode"]["w"] + ROW_GAP]
-    for _ in range(SOURCE_ROWS - 1):
-        y_src.append(y_src[-1] + devices["source"]["w"] + ROW_GAP)
-    swp_x = mid - 900 - unit.length("switch_p") // 2
-    swn_x = mid + 900 - unit.length("switch_n") // 2
-    sources = [unit.place(f"source{row}", 0, y, "source") for row, y in enumerate(y_src)]
-    src = sources[-1]
-    cas = unit.place("cascode", mid - unit.length("cascode") // 2, y_cas)
-    swp = unit.place("switch_p", swp_x, y_sw)
-    swn = unit.place("switch_n", swn_x, y_sw)
-    inv1p = unit.place("inv1_p", swp_x, y_inv)
-    inv2p = unit.place("inv2_p", swn_x, y_inv)
-    inv1n = unit.place("inv1_n", swp_x, -1450)
-    inv2n = unit.place("inv2_n", swn_x, -1450)
-
-    # well, implant and rings
-    shapes = Shapes()
-    inner = (-400, 0, src_len + 400, y_src[-1] + devices["source"]["w"] + 650)
-    ntap = add_guard_ring(shapes, "ntap", *inner, width=RING)
-    shapes.add("NWell", ntap[0] - 240, ntap[1] - 240, ntap[2] + 240, ntap[3] + 240)
-    shapes.add("pSD", inner[0] + 30, inner[1] + 30, inner[2] - 30, inner[3] - 30)
-    outer = (ntap[0] - 540, -1850, ntap[2] + 540, ntap[3] + 540)
-    ptap = add_guard_ring(shapes, "ptap", *outer, width=RING)
-    for layer, purpose, box in shapes.rects:
-        unit.wires.add(layer, *box, purpose=purpose)
-    ring_y = -RING // 2
-
-    # vdd from the source straps to the ring sides
-    for row in sources:
-        y = centre(row["S"])[1]
-        unit.horizontal("Metal2", y, inner[0] - RING // 2, inner[2] + RING // 2)
-        unit.via("Metal1", "Metal2", inner[0] - RING // 2, y, "square/h")
-        unit.via("Metal1", "Metal2", inner[2] + RING // 2, y, "square/h")
-
-    # nsrc and ncas trunks on Metal3
-    trunks = ((src["D"], cas["S"], mid - 1190, [row["D"] for row in sources]),
-              (cas["D"], swp["S"], mid, [cas["D"], swp["S"]]))
-    for upper, lower, x, taps in trunks:
-        unit.vertical("Metal3", x, centre(lower)[1], centre(upper)[1])
-        for box in taps + [lower]:
-            unit.via("Metal2", "Metal3", x, centre(box)[1], "h/v")
-    unit.horizontal("Metal2", centre(swp["S"])[1], int(swp["S"][1][0]) - 145, int(swn["S"][0][0]) + 145)
-
-    # vbp joins the gate straps of the source rows
-    bars = [centre(row["G"])[1] for row in sources]
-    unit.vertical("Metal3", mid + 1190, bars[0], bars[-1])
-    for y in bars:
-        unit.via("Metal1", "Metal2", mid + 1190, y, "h/square")
-        unit.via("Metal2", "Metal3", mid + 1190, y, "square/v")
-        unit.rect("Metal2", mid + 1190 - 200, y - 200, mid + 1190 + 200, y + 200)
-
-    # drivers
-    inputs, outputs = [], []
-    for p, n, switch in ((inv1p, inv1n, swp), (inv2p, inv2n, swn)):
-        source_x, drain_x = centre(p["S0"])[0], centre(p["D1"])[0]
-        input_x = source_x - INPUT_OFFSET
-
-        # sources to the rings
-        unit.via("Metal1", "Metal2", source_x, centre(p["S0"])[1], "v")
-        unit.vertical("Metal2", source_x, centre(p["S0"])[1], ring_y)
-        unit.via("Metal1", "Metal2", source_x, ring_y, "square/v")
-        n_y = centre(n["S0"])[1]
-        unit.via("Metal1", "Metal2", source_x, n_y, "v")
-        unit.vertical("Metal2", source_x, n_y, outer[1] - RING // 2)
-        unit.via("Metal1", "Metal2", source_x, outer[1] - RING // 2, "square/v")
-
-        # output up to the switch gate
-        gate_y = centre(switch["G"])[1]
-        for box in (p["D1"], n["D1"]):
-            unit.via("Metal1", "Metal2", drain_x, centre(box)[1], "v")
-        unit.via("Metal1", "Metal2", drain_x, gate_y, "h/v")
-        unit.vertical("Metal2", drain_x, centre(n["D1"])[1], gate_y)
-
-        # input from both gate straps
-        for box in (p["G"], n["G"]):
-            y = centre(box)[1]
-            unit.rect("Metal1", input_x - 145, int(box[0][1]), int(box[0][0]) + 5, int(box[1][1]))
-            unit.via("Metal1", "Metal2", input_x, y, "h/v")
-        unit.vertical("Metal2", input_x, centre(p["G"])[1], centre(n["G"])[1])
-        inputs.append(input_x)
-        outputs.append(drain_x)
-
-    # selb from the first driver into the second
-    unit.horizontal("Metal2", ring_y, outputs[0], inputs[1])
-
-    # port labels
-    unit.label("vdd", "Metal1", (ntap[0], inner[3], ntap[2], ntap[3]))
-    unit.label("vss", "Metal1", (ptap[0], ptap[1], ptap[2], outer[1]))
-    unit.label("vbp", "Metal1", (src["G"][0][0], src["G"][0][1], src["G"][1][0], src["G"][1][1]))
-    unit.label("vbc", "Metal1", (cas["G"][0][0], cas["G"][0][1], cas["G"][1][0], cas["G"][1][1]))
-    unit.label("outp", "Metal2", (swp["D"][0][0], swp["D"][0][1], swp["D"][1][0], swp["D"][1][1]))
-    unit.label("outn", "Metal2", (swn["D"][0][0], swn["D"][0][1], swn["D"][1][0], swn["D"][1][1]))
-    sel_x = inputs[0]
-    sel_y = (centre(inv1p["G"])[1] + centre(inv1n["G"])[1]) // 2
-    unit.label("sel", "Metal2", (sel_x - 100, sel_y - 100, sel_x + 100, sel_y + 100))
-
-    # drawn wiring as one group of rectangles
-    for index, (layer, purpose, (x0, y0, x1, y1)) in enumerate(unit.wires.rects):
-        unit.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], name=f"w{index}"))
-    return unit.design
+def build():
+    return UnitLayout().build()
 
 
 def main(argv=None):
@@ -205,8 +363,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python -m pisgrid.blocks.dac_unit OUT.gds", file=sys.stderr)
         return 2
-    design = build()
-    export_gds(design, argv[0])
+    export_gds(build(), argv[0])
     print(f"wrote dac_unit to {argv[0]}")
     return 0
 
