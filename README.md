@@ -41,7 +41,7 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 
 ## The unit cell
 
-`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. Two inverters make the switch gates from `sel`. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
+`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. The switch driver has ten devices. An input inverter (XI0) makes seli from `sel`. The selb path, an inverter (XI1) and the selb driver (XI2), drives the gate of the outp switch, and the seld path, a pass gate (XTP and XTN) and the seld driver (XI3), drives the gate of the outn switch. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -55,7 +55,22 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 
 The ports are in this order in the schematic and in `signoff/dac.toml`.
 
-The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the drivers sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the drivers sit below that ring, and a ptap ring on vss surrounds the whole cell. The nets between the rows run on Metal2 straps and Metal3 trunks. The sizing study in `docs/sizing.md` gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
+The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The generator places every device on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the driver sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the driver sit below that ring, and a ptap ring on vss surrounds the whole cell. The rows are packed as closely as the spacing rules of their shapes allow. The picture was drawn by `make pictures` from the layout of commit 9304a31.
+
+![dac_unit](docs/img/dac_unit.png)
+
+Everything from the cascode down is drawn about one centre line, the Metal3 track midway between the two switches. The cascode drain comes down that track into one Metal2 line across both switch sources, so ncas is symmetric to both switches. The driver stands in five columns, each with its PMOS above the ntap ring and its NMOS below it. XI0 has its drain on the centre line, and one Metal2 line takes seli the same distance to each side. The selb path lies to the left of the centre line and the seld path to the right as its mirror image, with the pass gate in the place of XI1, so selb and seld, and selx and sely, are drawn as exact mirror images. Each stage takes its input on the stripe nearer the centre line and gives its output on the outer stripe, and its output rises on Metal3 one track further out, so the risers of different nets are at least two tracks apart. The layout tests trace the nets of the built GDS and check both mirror images and the symmetry of ncas.
+
+The wiring capacitance of the mirrored nets below was extracted by `signoff extract signoff/dac.toml dac_unit` with signoff 1.6c at commit 9304a31.
+
+| Nets | selb path | seld path | Difference |
+|---|---|---|---|
+| selb, seld | 1.667 fF | 1.667 fF | 0.02 % |
+| selx, sely | 1.792 fF | 1.724 fF | 3.8 % |
+
+The two nets of a pair have the same shapes but not the same neighbours. The sources of XI1 run to vdd and vss beside selx, where the pass gate has seli, so selx has 0.07 fF more.
+
+The sizing study in `docs/sizing.md` gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
 
 ## The source array
 
