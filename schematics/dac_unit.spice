@@ -10,8 +10,8 @@ XC ncas vbc nsrc vdd sg13_lv_pmos w=64u l=0.5u ng=8
 * switch pair
 XP outp selb ncas vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XN outn seld ncas vdd sg13_lv_pmos w=8u l=0.13u ng=2
-* input inverter, its weak pull-up delays the falling select as the register delays the rising one
-XI0P seli sel vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
+* input inverter, whose pull-up into the wire of seli delays the falling select as the register delays the rising one
+XI0P seli sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI0N seli sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * selb path, an inverter and the selb driver
 XI1P selx seli vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -34,9 +34,9 @@ PROBES = ("v(sel)", "v(xdut.selb)", "v(xdut.seld)", "v(xdut.ncas)")
 VARIANTS = [
     ("first", "two inverters in series", STUDY / "first_driver.spice", None, None),
     ("matched", "pass gate and inverter paths", STUDY / "matched_paths.spice", None, None),
-    ("pullup_1.0", "matched paths after an input inverter, pull-up 1.0 um", SCHEMATIC, "1u", None),
     ("pullup_0.5", "matched paths after an input inverter, pull-up 0.5 um", SCHEMATIC, "0.5u", None),
-    ("final", "matched paths after an input inverter, pull-up 0.7 um", SCHEMATIC, None, None),
+    ("pullup_0.7", "matched paths after an input inverter, pull-up 0.7 um", SCHEMATIC, "0.7u", None),
+    ("final", "matched paths after an input inverter, pull-up 1.0 um", SCHEMATIC, None, None),
     ("final_sel_20f", "the final driver with 20 fF more on sel", SCHEMATIC, None, "CSEL sel vss 20f"),
 ]
 

@@ -21,7 +21,7 @@ SOURCE = dict(kind="pmos", w=5000, l=2500, nf=4, dummies=1, straps=True, track=T
 CASCODE = dict(kind="pmos", w=8000, l=500, nf=8, straps=True, track=TRACK)
 SWITCH = dict(kind="pmos", w=4000, l=130, nf=2, straps=True, track=TRACK)
 DRIVER = {
-    "XI0": (700, 500),
+    "XI0": (1000, 500),
     "XI1": (1000, 500),
     "XI2": (1000, 500),
     "XT": (1000, 500),

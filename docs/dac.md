@@ -18,7 +18,7 @@ The outputs always carry 80 uA in all, 40 uA on each side at mid-scale. That com
 
 ## Select lines
 
-The switch driver of every unit compensates the delay difference of the register that drives its select line, whose output rises later than it falls. That compensation holds for a register that drives one unit input over short wire, as the edge bench of `dac_unit` draws it. Each 10 fF more on a select line makes the pulse about 10 ps shorter at tt and 13 ps shorter at ss_hot (`docs/edges.md`, section Load on sel), so the select lines of `dac8` must be short or buffered in the slice, and the step bench of `dac8` measures every unit's edges.
+The switch driver of every unit compensates the delay difference of the register that drives its select line, whose output rises later than it falls. That compensation holds for a register that drives one unit input over short wire, as the edge bench of `dac_unit` draws it. Each 10 fF more on a select line makes the pulse about 11 ps shorter at tt and 14 ps shorter at ss_hot (`docs/edges.md`, section Load on sel), so the select lines of `dac8` must be short or buffered in the slice, and the step bench of `dac8` measures every unit's edges.
 
 ## Ports of dac_unit
 

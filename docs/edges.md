@@ -1,6 +1,6 @@
 # Switching edges of the unit
 
-The switch driver of `dac_unit` makes the two switch gates from the one select line. An input inverter XI0 turns `sel` into `seli`. Two paths of equal delay then make the gates: two inverters (XI1, XI2) give `selb`, and a pass gate (XTP, XTN) followed by an inverter (XI3) gives `seld`. The pass gate stands in for an inverter, so both gates leave the driver after the same number of stages and through equal final inverters. The pull-up of the input inverter is weak (0.7 um against the 1 um of the other pull-ups), so a falling `sel` reaches the gates later than a rising one. That offsets the kit flip-flop that registers `sel`, whose output rises 10 ps to 29 ps later than it falls. The switch pair, the cascode and the source are those of the sizing study, and the gates still swing from vss to vdd, so the switch drop and the compliance are unchanged.
+The switch driver of `dac_unit` makes the two switch gates from the one select line. An input inverter XI0 turns `sel` into `seli`. Two paths of equal delay then make the gates: two inverters (XI1, XI2) give `selb`, and a pass gate (XTP, XTN) followed by an inverter (XI3) gives `seld`. The pass gate stands in for an inverter, so both gates leave the driver after the same number of stages and through equal final inverters. The pull-up of the input inverter drives `seli`, which carries both paths and 3.4 fF of wire, so a falling `sel` reaches the gates later than a rising one. That offsets the kit flip-flop that registers `sel`, whose output rises 10 ps to 29 ps later than it falls. The switch pair, the cascode and the source are those of the sizing study, and the gates still swing from vss to vdd, so the switch drop and the compliance are unchanged.
 
 Under DWA about min(v, 8 - v) units turn on and as many turn off in each sample of code v. A pulse that is longer or shorter than its sample therefore adds an error that follows the rectified signal, and its second harmonic is
 
@@ -28,7 +28,7 @@ Each edge charge holds 6 fC to 8 fC, far more than the delay of the edge alone (
 
 The first driver was two inverters in series, `selb` one stage after `sel` and `seld` two stages after it. Every edge of `seld` therefore came 43 ps to 107 ps after the edge of `selb`. When `sel` rose, `selb` fell first while `seld` was still low, both switches conducted for a moment, and ncas dipped by 32 mV to 51 mV. When `sel` fell, `selb` rose first while `seld` was still high, both switches were off for a moment, and ncas rose by 84 mV to 95 mV until `seld` fell and the charge left for outn. The two edges of a pulse were thus different events, and their difference changed sign over the corners. The register adds its own part, because its output rises 10 ps to 29 ps later than it falls.
 
-The table gives every attempt on the schematic at each corner, outp first and then outn. The figures were made by `make edges` (benches/edges/run.py) at commit e16faa1 with ngspice-45, which runs the edge bench on each driver, and each row names its run folder under build/edges/. The first two drivers are kept as benches/edges/first_driver.spice and benches/edges/matched_paths.spice.
+The table gives every attempt on the schematic at each corner, outp first and then outn. The figures were made by `make edges` (benches/edges/run.py) at commit COMMIT_STUDY with ngspice-45, which runs the edge bench on each driver, and each row names its run folder under build/edges/. The first two drivers are kept as benches/edges/first_driver.spice and benches/edges/matched_paths.spice.
 
 | Attempt | Driver | tt (ps) | ss_hot (ps) | ff_cold (ps) | Runs |
 |---|---|---|---|---|---|
