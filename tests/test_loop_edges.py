@@ -17,7 +17,17 @@ AMPLITUDE = modulator.FULL_SCALE * 10 ** (-3 / 20)
 MEASURED = {
     "first driver, extracted dac_unit, ss_hot": UnitEdges(10.0009e-6, 6.5493e-15, 6.0855e-15, 6.0728e-15, 6.5337e-15),
     "new driver, schematic of dac_unit, tt": UnitEdges(10.00261e-6, 7.1233e-15, 7.0979e-15, 7.0973e-15, 7.1235e-15),
+    # final driver, signoff run of signoff/dac.toml at 1814c87, unit current from its unit_dc bench
+    "final driver, extracted dac_unit, tt": UnitEdges(10.0026e-6, 6.37383e-15, 6.38399e-15, 6.38174e-15, 6.37194e-15),
+    "final driver, extracted dac_unit, ss_hot": UnitEdges(10.0013e-6, 7.69836e-15, 7.69189e-15, 7.68991e-15,
+                                                          7.69673e-15),
+    "final driver, extracted dac_unit, ff_cold": UnitEdges(10.0064e-6, 5.82725e-15, 5.84302e-15, 5.8403e-15,
+                                                           5.82537e-15),
 }
+
+def run_id(run):
+    return run.replace(", ", "-").replace(" ", "_")
+
 
 # a skewed harmonic must clear the floors by this much for the 1 dB comparison to hold
 FLOOR_MARGIN = 20.0
@@ -294,7 +304,7 @@ def test_edge_counts_follow_the_codes(tone):
     assert np.array_equal(falling, np.minimum(previous, 8 - codes))
 
 
-@pytest.mark.parametrize("run", list(MEASURED))
+@pytest.mark.parametrize("run", list(MEASURED), ids=run_id)
 def test_error_of_each_sample_follows_the_derivation(tone, run):
     tone_bin, codes, sel = tone
     edges = MEASURED[run]
@@ -325,7 +335,7 @@ def reading(tone, edges):
 # The floor is handled by reading the error of the skewed model against the same codes with
 # ideal edges, which removes the tone's own spectrum, and by requiring both the ideal model's
 # second harmonic and the error's neighbouring bins to lie FLOOR_MARGIN below the harmonic.
-@pytest.mark.parametrize("run", list(MEASURED))
+@pytest.mark.parametrize("run", list(MEASURED), ids=run_id)
 def test_model_agrees_with_the_arithmetic(tone, run):
     edges = MEASURED[run]
     predicted = second_harmonic_dbc(*edges.pair_skews(), TS)
@@ -349,7 +359,7 @@ def test_model_follows_half_the_skew_difference(tone, outp_beyond, outn_beyond):
     assert abs(found["error"] - predicted) < AGREEMENT
 
 
-@pytest.mark.parametrize("run", list(MEASURED))
+@pytest.mark.parametrize("run", list(MEASURED), ids=run_id)
 def test_opposite_skew_gives_the_same_harmonic(tone, run):
     edges = MEASURED[run]
     forward, backward = reading(tone, edges), reading(tone, swapped(edges))

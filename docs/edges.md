@@ -28,25 +28,29 @@ Each edge charge holds 6 fC to 8 fC, far more than the delay of the edge alone (
 
 The first driver was two inverters in series, `selb` one stage after `sel` and `seld` two stages after it. Every edge of `seld` therefore came 43 ps to 107 ps after the edge of `selb`. When `sel` rose, `selb` fell first while `seld` was still low, both switches conducted for a moment, and ncas dipped by 32 mV to 51 mV. When `sel` fell, `selb` rose first while `seld` was still high, both switches were off for a moment, and ncas rose by 84 mV to 95 mV until `seld` fell and the charge left for outn. The two edges of a pulse were thus different events, and their difference changed sign over the corners. The register adds its own part, because its output rises 10 ps to 29 ps later than it falls.
 
-The table gives every attempt on the schematic at each corner, outp first and then outn. The figures were made by `make edges` (benches/edges/run.py) at commit COMMIT_STUDY with ngspice-45, which runs the edge bench on each driver, and each row names its run folder under build/edges/. The first two drivers are kept as benches/edges/first_driver.spice and benches/edges/matched_paths.spice.
+The first table gives every attempt on the schematic at each corner, outp first and then outn. Its figures were made by `make edges` (benches/edges/run.py) at commit 1814c87 with ngspice-45, which runs the edge bench on each driver with the kit's schematic of the flip-flop, and each row names its run folders under build/edges/. The first two drivers are kept as benches/edges/first_driver.spice and benches/edges/matched_paths.spice.
 
 | Attempt | Driver | tt (ps) | ss_hot (ps) | ff_cold (ps) | Runs |
 |---|---|---|---|---|---|
 | 1 | two inverters in series | +6.7, -6.5 | -17.0, +17.2 | +24.8, -24.5 | first_tt, first_ss_hot, first_ff_cold |
 | 2 | a pass gate and an inverter for `selb`, two inverters for `seld` | -31.4, +31.6 | -44.4, +44.6 | -15.0, +15.3 | matched_tt, matched_ss_hot, matched_ff_cold |
-| 3a | input inverter with a 1.0 um pull-up before the two matched paths | -21.4, +21.6 | -35.1, +35.2 | -12.4, +12.7 | pullup_1.0_tt, pullup_1.0_ss_hot, pullup_1.0_ff_cold |
-| 3b | the same with a 0.5 um pull-up | +20.0, -19.9 | +32.6, -32.5 | +12.5, -12.2 | pullup_0.5_tt, pullup_0.5_ss_hot, pullup_0.5_ff_cold |
-| 3 | the same with a 0.7 um pull-up, the final driver | -2.5, +2.6 | -4.6, +4.7 | -1.0, +1.3 | final_tt, final_ss_hot, final_ff_cold |
+| 3 | an input inverter with a 0.7 um pull-up before the two matched paths | -2.5, +2.6 | -4.6, +4.7 | -1.0, +1.3 | pullup_0.7_tt, pullup_0.7_ss_hot, pullup_0.7_ff_cold |
+| | the same with a 0.5 um pull-up | +20.0, -19.9 | +32.6, -32.5 | +12.5, -12.2 | pullup_0.5_tt, pullup_0.5_ss_hot, pullup_0.5_ff_cold |
+| 4 | the same with a 1.0 um pull-up, the final driver | -21.4, +21.6 | -35.1, +35.2 | -12.4, +12.7 | final_tt, final_ss_hot, final_ff_cold |
 
-Attempt 1 spread from -17 ps to +25 ps on the schematic. On the netlist that signoff extracted from the old layout of that driver (commit d99ec7e) the same bench gave -18.7 ps, -46.4 ps and +1.7 ps on outp at tt, ss_hot and ff_cold. Those were scratch runs made while the bench was written, and their folders are not kept. Attempt 2 matched the two paths, so `selb` and `seld` now cross within 12 ps of each other on both edges and ncas moves by 21 mV to 31 mV either way. What was left was the register's delay difference together with the pass gate's, a pulse 15 ps to 44 ps short. Attempt 3 moved the pass gate into the `seld` path behind a common input inverter and weakened that inverter's pull-up. Because the register's late rise and the inverter's late rise both come from a PMOS pull-up, the two track over the corners. The pull-up sets the skew at a rate of about 8 ps per 0.1 um at tt, and 0.7 um puts every corner within 5 ps of zero. The select timing of each run (half-supply crossings of `sel`, `selb` and `seld` after the clock edge, and the excursion of ncas) is in the second table that `make edges` prints.
+The row is judged on the extracted cell, where signoff also extracts the kit's layout of the flip-flop. The second table gives the pair skew of outp there, from `signoff sim signoff/dac.toml unit_edges --corner C` on the commits named (outn has the opposite sign in every run).
+
+| Attempt | Layout | tt (ps) | ss_hot (ps) | ff_cold (ps) | Commit |
+|---|---|---|---|---|---|
+| 1 | the first layout, drawn with raw coordinates | -18.7 | -46.4 | +1.7 | d99ec7e, scratch runs made while the bench was written, whose folders are not kept |
+| 3 | the layout on the grids with mirrored select paths | +24.9 | +38.8 | +15.7 | 9304a31 |
+| 4 | the same layout with the 1.0 um pull-up | EXT_TT | EXT_SS | EXT_FF | 1814c87, the whole run named in the README |
+
+Attempt 1 spread from -17 ps to +25 ps on the schematic and from -46 ps to +2 ps extracted. Attempt 2 matched the two paths, so `selb` and `seld` cross within 12 ps of each other on both edges and ncas moves by 21 mV to 31 mV either way. What was left was the register's delay difference together with the pass gate's, a pulse 15 ps to 44 ps short. Attempt 3 moved the pass gate into the `seld` path behind a common input inverter and weakened that inverter's pull-up. Because the register's late rise and the inverter's late rise both come from a PMOS pull-up, the two track over the corners, and on the schematic the pull-up sets the skew at about 8 ps per 0.1 um at tt. A pull-up of 0.7 um put every corner of the schematic within 5 ps of zero, but the extracted cell gave +25 ps to +39 ps. Runs of the same extracted cell with the schematic of the flip-flop in front of it (scratch runs on copies of signoff's decks) put about +19 ps (tt), +31 ps (ss_hot) and +12 ps (ff_cold) of that on the register as extracted, and the rest on the wire of `selx` and `seli`. Because the layout of the driver is already mirrored and its coupling between `seli` and `selx` was cut from 1.56 fF to 0.35 fF, attempt 4 tuned the pull-up against the extraction instead. At 1.0 um it equals the other pull-ups, and the late rise of `seli` now comes from the load of its wire and of both paths. The schematic alone then gives a pulse 12 ps to 35 ps short, so the schematic is no longer a reference for this row. The select timing of each schematic run (half-supply crossings of `sel`, `selb` and `seld` after the clock edge, and the excursion of ncas) is in the second table that `make edges` prints.
 
 ## Load on sel
 
-The compensation holds for the register's load as the edge bench draws it, the unit's input alone. A heavier load slows the register's rising output more than its falling one. With 20 fF more on `sel` (runs final_sel_20f_tt, final_sel_20f_ss_hot and final_sel_20f_ff_cold of the same study) the final driver gives -22.5 ps, -30.5 ps and -10.1 ps on outp, so ss_hot leaves the row. In `dac8` the select lines must therefore reach the slices with little wire, or through a buffer in the slice that restores the edges, and the step bench of `dac8` must measure every unit's edges from its own register.
-
-## Signed-off figures
-
-The row `unit_cell_pair_skew` is judged by `signoff run signoff/dac.toml` on the extracted `dac_unit`, and the README's results table gives its figures with the run that made them.
+The compensation holds for the register's load as the edge bench draws it, the unit's input alone. A heavier load slows the register's rising output more than its falling one. With 20 fF more on `sel` the schematic of the final driver gives -43.4 ps, -64.1 ps and -23.3 ps on outp (runs final_sel_20f_tt, final_sel_20f_ss_hot and final_sel_20f_ff_cold of the same study), 22 ps, 29 ps and 11 ps shorter than without the load. On the extracted cell that shift would take ss_hot out of the row. In `dac8` the select lines must therefore reach the slices with little wire, or through a buffer in the slice that restores the edges, and the step bench of `dac8` must measure every unit's edges from its own register.
 
 ## Second method
 
