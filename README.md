@@ -56,7 +56,7 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 
 The ports are in this order in the schematic and in `signoff/dac.toml`.
 
-The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The generator places every device on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the driver sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the driver sit below that ring, and a ptap ring on vss surrounds the whole cell. The rows are packed as closely as the spacing rules of their shapes allow. The picture was drawn by `make pictures` from the layout of commit 9304a31.
+The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The generator places every device on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the driver sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the driver sit below that ring, and a ptap ring on vss surrounds the whole cell. The rows are packed as closely as the spacing rules of their shapes allow. The picture was drawn by `make pictures` from the layout of commit a5ae481.
 
 ![dac_unit](docs/img/dac_unit.png)
 

@@ -54,6 +54,6 @@ The compensation holds for the register's load as the edge bench draws it, the u
 
 ## Second method
 
-The pair skew is compared with the difference of the 50 % crossing delays of the two edges in tests/test_unit_edges.py, at tt on the schematic. With `sel` driven by a source that comes 150 ps after the first clock edge and 350 ps after the second, the charges give +220.8 ps and the crossings +219.2 ps on outp, and -220.6 ps and -228.7 ps on outn, within the 15 % that the test allows. A factor of 2 or a swapped edge would fail it. Under the flip-flop the crossings give -4.2 ps and -5.4 ps where the charges give -2.5 ps and +2.6 ps. The feedthrough spikes move the crossings by several picoseconds, which is why the row is judged by the charges.
+The pair skew is compared with the difference of the 50 % crossing delays of the two edges in tests/test_unit_edges.py, at tt on the schematic (`make test` at commit a5ae481). With `sel` driven by a source that comes 150 ps after the first clock edge and 350 ps after the second, the charges give +202.6 ps and the crossings +199.4 ps on outp, and -202.6 ps and -204.6 ps on outn, within the 15 % that the test allows. A factor of 2 or a swapped edge would fail it. Under the flip-flop the charges give -21.4 ps and +21.6 ps where the crossings give -24.8 ps and +19.8 ps. The feedthrough spikes move the crossings by a few picoseconds, so the test allows the two methods to differ by what each method leaves over when outp and outn are added (5.1 ps in this run), and the row is judged by the charges.
 
 The relation of skew and second harmonic is compared with a Python DWA model of the eight units in tests/test_loop_edges.py, described in the README under Switching edges and the second harmonic.

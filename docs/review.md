@@ -21,7 +21,7 @@ The design review of the plan raised ten findings in its first round (R1 to R10)
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R11 | The unit's turn-off edge comes about 100 ps after its turn-on edge, and the charge of both edges gives a pair skew of 114 ps to 131 ps. Under DWA the error follows the rectified signal, so the second harmonic of the -3 dBFS tone is near -76 dBc while every row passes. | an edge bench of `dac_unit` clocked by a kit flip-flop, the project row unit_cell_pair_skew (25 ps), the driver redesign and the skew-to-harmonic arithmetic in `pisgrid/loop` | planned, step 4 |
+| R11 | The unit's turn-off edge comes about 100 ps after its turn-on edge, and the charge of both edges gives a pair skew of 114 ps to 131 ps. Under DWA the error follows the rectified signal, so the second harmonic of the -3 dBFS tone is near -76 dBc while every row passes. | the edge bench benches/unit_edges.sp, in which the kit flip-flop sg13g2_dfrbp_1 registers sel at fs, with its post script pisgrid/measure/edges.py (tests/test_measure_edges.py, and tests/test_unit_edges.py, which compares the pair skew with the 50 % crossing delays at tt). The row unit_cell_pair_skew holds both outputs of the extracted `dac_unit` to 25 ps, and the run named in the README gives +1.0 ps (tt), -0.6 ps (ss_hot) and +1.6 ps (ff_cold) on outp after the driver was redesigned (docs/edges.md, with the attempts of `make edges`). The figures of the finding were not reproduced with this bench: the first driver gives -17 ps to +25 ps on the schematic and -46 ps to +2 ps extracted. `second_harmonic_dbc` in pisgrid/loop/edges.py gives -89.7 dBc for 25 ps, and tests/test_loop_edges.py compares it with a Python DWA model of the eight units fed with the measured edge charges, within 1 dB. | covered now for `dac_unit`, planned for the units of `dac8` in step 6 |
 | R12 | signoff gives every run its own folder, so the SNDR bench cannot read the edge charges of a step run, and the frozen-pointer fault would be lost as an error. | the sndr command, which measures every unit's edge charges itself in one transient, with the step bench as its second simulation | planned, step 9 |
 | R13 | Under a layout fault only nets labelled in the top cell survive, and ngspice reads a missing name as a new node at 0 V, so a probe of the opened cascode gate proves nothing. | the fault `cascode_gate_open`, whose patch labels the opened net in the top cell, with a post script that fails when the name is missing | planned, step 5 |
 | R14 | With either ring deleted the damaged array cannot match its schematic, so a bench tied to its extraction ends in an error, which is no catch. | the faults dummy_column_deleted, ntap_ring_deleted and ptap_ring_deleted, which damage signoff's copy of `dac_array` with the scripts in tests/faults/ and run the layout check on it as their own command. report.json of the run named in the README gives each as caught with exit 1 and the check's reason (dummy gap, no closed ntap ring on vdd, no closed ptap ring on vss), not as an error. | covered now on dac_array, and planned for dac8 in step 5 |
