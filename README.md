@@ -202,25 +202,26 @@ A whole run is one whose arguments cover every path in `testpaths` (`pytest`, `p
 
 ## Results
 
-Every figure below was made by one run, `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit f28dc62 on 2026-12-22, on the extracted netlists of `dac_unit` and of `dac_array`, the latter with wire resistance. The benches feed the cells from a bias of kit devices on an ideal 10 uA reference. Each unit row holds both outputs, outp with `sel` at 1 and outn with `sel` at 0, and the table gives the worst of them at each corner. The array rows give the least and the greatest of the eight unit currents.
+Every figure below was made by one run, `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit b8de803 on 2026-12-22, on the extracted netlists of `dac_unit` and of `dac_array`, the latter with wire resistance. The benches feed the cells from a bias of kit devices on an ideal 10 uA reference. Each unit row holds both outputs, outp with `sel` at 1 and outn with `sel` at 0, and the table gives the worst of them at each corner. The array rows give the least and the greatest of the eight unit currents.
 
 | Check or figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | drc of dac_unit and dac_array, the kit's KLayout deck | no violation | pass, both | | |
-| lvs of dac_unit, with sizes | match | 11 devices and 7 ports match | | |
+| lvs of dac_unit, with sizes | match | 17 devices and 7 ports match | | |
 | lvs of dac_array, with sizes | match | 60 devices and 11 ports match | | |
-| pex of dac_unit, wiring capacitance | | 43.3 fF | | |
+| pex of dac_unit, wiring capacitance | | 52.0 fF | | |
 | pex of dac_array, wiring capacitance and resistors | | 436.6 fF, 7316 resistors | | |
-| dac_unit.area_um2 | | 643.4 um^2 | | |
+| dac_unit.area_um2 | | 679.6 um^2 | | |
 | dac_array.area_um2 | | 2813.5 um^2 | | |
 | unit_cell_current (uA) | 9 to 11 | 10.0026 | 10.0013 | 10.0064 |
 | unit_cell_compliance (%) | at most 1 | 0.0293 | 0.0631 | 0.0279 |
-| unit_cell_settling (ns), rising and falling | at most 30 | 0.694 | 0.920 | 0.462 |
+| unit_cell_settling (ns), rising and falling | at most 30 | 0.740 | 0.975 | 0.466 |
+| unit_cell_pair_skew (ps), outp and outn | -25 to 25 | +1.02, -0.98 | -0.65, +0.68 | +1.58, -1.49 |
 | array_unit_current (uA), least to greatest | 9 to 11 | 9.9795 to 9.9798 | 9.9818 to 9.9820 | 9.9790 to 9.9793 |
 | array_spread (%) | at most 0.2 | 0.0028 | 0.0023 | 0.0033 |
 | fault outn_gate_on_selb | must fail unit_cell_current | caught (outn carries 5.8e-5 uA at ff_cold) | | |
 
-`make antenna` at the same commit found no violation of the kit's antenna deck in `dac_unit`, `dac_array` and `unit_array_4x4`. `signoff run signoff/primitives.toml -j 2` at the same commit passed drc, lvs (36 devices and 7 ports) and pex (118.4 fF, 4976 resistors) on `unit_array_4x4`, whose rows stay open until the primitive library has its benches. The extracted array delivers 0.229 % less current than its schematic at tt, which the 163 uV drop of the source rail explains (`docs/array.md`).
+The same run caught the faults dummy_column_deleted, ntap_ring_deleted and ptap_ring_deleted of the layout check by their printed reasons. `make antenna` at the same commit found no violation of the kit's antenna deck in `dac_unit`, `dac_array` and `unit_array_4x4`. `signoff run signoff/primitives.toml -j 2` at the same commit passed drc, lvs (36 devices and 7 ports) and pex (118.4 fF, 4976 resistors) on `unit_array_4x4`, whose rows stay open until the primitive library has its benches. The extracted array delivers 0.229 % less current than its schematic at tt, which the 163 uV drop of the source rail explains (`docs/array.md`).
 
 The layout check was added after that run. `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit ef3e9a2 on 2026-12-22 ran it as the bench `layout` on `dac_array`, and `make layout-check` at the same commit ran it on both built arrays:
 

@@ -44,13 +44,25 @@ The row is judged on the extracted cell, where signoff also extracts the kit's l
 |---|---|---|---|---|---|
 | 1 | the first layout, drawn with raw coordinates | -18.7 | -46.4 | +1.7 | d99ec7e, scratch runs made while the bench was written, whose folders are not kept |
 | 3 | the layout on the grids with mirrored select paths | +24.9 | +38.8 | +15.7 | 9304a31 |
-| 4 | the same layout with the 1.0 um pull-up | EXT_TT | EXT_SS | EXT_FF | 1814c87, the whole run named in the README |
+| 4 | the same layout with the 1.0 um pull-up | +1.0 | -0.6 | +1.6 | b8de803, `signoff run signoff/dac.toml -j 2`, the run named in the README |
 
 Attempt 1 spread from -17 ps to +25 ps on the schematic and from -46 ps to +2 ps extracted. Attempt 2 matched the two paths, so `selb` and `seld` cross within 12 ps of each other on both edges and ncas moves by 21 mV to 31 mV either way. What was left was the register's delay difference together with the pass gate's, a pulse 15 ps to 44 ps short. Attempt 3 moved the pass gate into the `seld` path behind a common input inverter and weakened that inverter's pull-up. Because the register's late rise and the inverter's late rise both come from a PMOS pull-up, the two track over the corners, and on the schematic the pull-up sets the skew at about 8 ps per 0.1 um at tt. A pull-up of 0.7 um put every corner of the schematic within 5 ps of zero, but the extracted cell gave +25 ps to +39 ps. Runs of the same extracted cell with the schematic of the flip-flop in front of it (scratch runs on copies of signoff's decks) put about +19 ps (tt), +31 ps (ss_hot) and +12 ps (ff_cold) of that on the register as extracted, and the rest on the wire of `selx` and `seli`. Because the layout of the driver is already mirrored and its coupling between `seli` and `selx` was cut from 1.56 fF to 0.35 fF, attempt 4 tuned the pull-up against the extraction instead. At 1.0 um it equals the other pull-ups, and the late rise of `seli` now comes from the load of its wire and of both paths. The schematic alone then gives a pulse 12 ps to 35 ps short, so the schematic is no longer a reference for this row. The select timing of each schematic run (half-supply crossings of `sel`, `selb` and `seld` after the clock edge, and the excursion of ncas) is in the second table that `make edges` prints.
 
 ## Load on sel
 
 The compensation holds for the register's load as the edge bench draws it, the unit's input alone. A heavier load slows the register's rising output more than its falling one. With 20 fF more on `sel` the schematic of the final driver gives -43.4 ps, -64.1 ps and -23.3 ps on outp (runs final_sel_20f_tt, final_sel_20f_ss_hot and final_sel_20f_ff_cold of the same study), 22 ps, 29 ps and 11 ps shorter than without the load. On the extracted cell that shift would take ss_hot out of the row. In `dac8` the select lines must therefore reach the slices with little wire, or through a buffer in the slice that restores the edges, and the step bench of `dac8` must measure every unit's edges from its own register.
+
+## Signed-off figures
+
+`signoff run signoff/dac.toml -j 2` at commit b8de803 judged the row `unit_cell_pair_skew` on the extracted `dac_unit` with the extracted flip-flop, and it passed at every corner. The same run passed unit_cell_current, unit_cell_compliance and unit_cell_settling, so the driver left the switch drop and the settling as they were.
+
+| Corner | outp on short (fC) | outp off beyond (fC) | outp pair skew (ps) | outn pair skew (ps) | H2 (dBc) | compliance (%) | settling (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 6.374 | 6.384 | +1.02 | -0.98 | -117.7 | 0.0293 | 0.740 |
+| ss_hot | 7.698 | 7.692 | -0.65 | +0.68 | -121.2 | 0.0631 | 0.975 |
+| ff_cold | 5.827 | 5.843 | +1.58 | -1.49 | -114.0 | 0.0279 | 0.466 |
+
+The harmonic is `second_harmonic_dbc` of the two pair skews. Before the redesign the compliance was 0.0293 %, 0.0631 % and 0.0279 % and the settling 0.694 ns, 0.920 ns and 0.462 ns (the run of commit f28dc62).
 
 ## Second method
 
