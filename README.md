@@ -135,14 +135,17 @@ where s_p and s_n are the pair skews of outp and outn. The amplitude of the tone
 
 The functions raise ValueError for a non-finite input, Ts <= 0, a skew longer than one sample, codes outside 0 to 8, and modulator inputs beyond 3 units, where the quantizer could overload. Each edge charge is added in the sample of its edge, because the bench measures it over one sample.
 
-`tests/test_loop_edges.py` compares the formula with the DWA model. The modulator takes 2^16 samples of a -3 dBFS tone (2.83 units peak) at bin 21 (984.4 Hz), and the model's H2 is read from the error of the skewed model against the same codes with ideal edges, which removes the tone's own spectrum. The edge charges are those of the edge bench of `dac_unit` (ngspice-45, kit models, largest step 5 ps) and were not simulated again for this table. The figures come from that test file at commit 9c61d41.
+`tests/test_loop_edges.py` compares the formula with the DWA model. The modulator takes 2^16 samples of a -3 dBFS tone (2.83 units peak) at bin 21 (984.4 Hz), and the model's H2 is read from the error of the skewed model against the same codes with ideal edges, which removes the tone's own spectrum. The edge charges are those of the edge bench of `dac_unit` (ngspice-45, kit models, largest step 5 ps) and were not simulated again for this table. The figures come from that test file at commit 9c61d41, and those of the final driver at commit 9f23274, with the charges of the run at b8de803.
 
 | Edge charges | s_p, s_n | H2 predicted | H2 of the model |
 |---|---|---|---|
 | first driver, extracted, ss_hot | -46.4 ps, +46.1 ps | -84.40 dBc | -84.47 dBc |
 | new driver, schematic, tt | -2.54 ps, +2.62 ps | -109.47 dBc | -109.54 dBc |
+| final driver, extracted, tt | +1.02 ps, -0.98 ps | -117.72 dBc | -117.79 dBc |
+| final driver, extracted, ss_hot | -0.65 ps, +0.68 ps | -121.25 dBc | -121.32 dBc |
+| final driver, extracted, ff_cold | +1.58 ps, -1.49 ps | -113.98 dBc | -114.05 dBc |
 
-The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the error spectrum 3 to 16 bins from the harmonic lies at -145.1 dBc and -170.2 dBc for the two rows. Swapping q_on_short and q_off_beyond reverses the skews and leaves H2 unchanged, and equal skews on the two outputs leave the error at -255 dBc.
+The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the error spectrum 3 to 16 bins from the harmonic lies at -145.1 dBc and -170.2 dBc for the two rows. Swapping q_on_short and q_off_beyond reverses the skews and leaves the H2 of the error unchanged, and equal skews on the two outputs leave the error at -255 dBc. For the final driver the H2 of the whole spectrum moves by up to 0.22 dB when the skews are reversed, because the ideal DAC's own H2 at -154.5 dBc adds to it with a sign. That is more than the 0.1 dB the case allows at tt and ss_hot, so those two cases are listed misses on `signoff/pending`.
 
 ## Repository
 
