@@ -108,9 +108,8 @@ def select_timing(folder):
     table = step.read_table(folder / "unit_edges.txt", ["v(clk)", *PROBES])
     times, clock = table["time"], table["v(clk)"]
     half = (max(clock) + min(clock)) / 2
-    rising = [step.crossing(times, clock, half, start, start + 2e-9) for start in (19e-9, 19e-9 + TS)]
     found = []
-    for edge in rising:
+    for edge in edges.clock_edges(times, clock)[:2]:
         crossings = [(step.crossing(times, table[probe], half, edge, edge + 3e-9) - edge) * 1e12
                      for probe in PROBES[:3]]
         before = [value for time, value in zip(times, table["v(xdut.ncas)"]) if edge - 2e-9 <= time <= edge]

@@ -9,7 +9,7 @@ from laygo2.object.physical import Rect
 
 from pisgrid.export import export_gds
 from pisgrid.primitives.guard_ring import add_guard_ring
-from pisgrid.templates.geometry import Shapes
+from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import build_mos, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES, load_grids, load_templates
@@ -60,7 +60,7 @@ def device(kind, w, l=DRIVER_L, **extra):
     return dict(kind=kind, w=w, l=l, nf=1, gate="top", **extra)
 
 
-class UnitLayout:
+class UnitLayout(GridWiring):
     """Unit cell with the selb path and the seld path mirrored about the centre line at track 0."""
 
     def __init__(self):
@@ -129,9 +129,6 @@ class UnitLayout:
 
     # placement and wiring on the grids
 
-    def xy(self, m, n):
-        return [int(value) for value in self.m23.abs2phy[m, n]]
-
     def place(self, name, params, x, n):
         """Place a device with the centre of its gate strap at x on row n."""
         template, rest = self.split(params)
@@ -143,12 +140,6 @@ class UnitLayout:
 
     def column_x(self, column):
         return self.xy(COLUMNS[column], 0)[0] + TRACK // 2
-
-    def wire(self, grid, start, stop):
-        self.design.append(grid.route(mn=[list(start), list(stop)]))
-
-    def via(self, grid, m, n, lower, upper):
-        self.design.append(grid.via(mn=[m, n], params={"lower": lower, "upper": upper}))
 
     def stack(self, m, n, lower="h"):
         """Via1 and Via2 on one point, with a Metal2 stub long enough for the minimum area."""

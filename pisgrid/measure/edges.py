@@ -6,11 +6,10 @@ from collections import namedtuple
 from pathlib import Path
 
 from pisgrid.measure import MeasureError, run_post
-from pisgrid.measure.step import crossing, read_table
+from pisgrid.measure.step import MIN_CLOCK_SWING, crossing, read_table
 
 NAME = "unit_edges.txt"
 OUTPUTS = (("outp", "i(vp)"), ("outn", "i(vn)"))
-MIN_CLOCK_SWING = 0.5
 # the run may stop this short of the second edge plus one sample, for the rounding of its stop time
 RUN_SLACK = 1e-12
 # levels are the means over the last TAIL of a window; settling compares them with the TAIL before

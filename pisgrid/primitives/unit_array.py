@@ -9,7 +9,7 @@ from laygo2.object.physical import Rect
 
 from pisgrid.export import export_gds
 from pisgrid.primitives.guard_ring import add_guard_ring
-from pisgrid.templates.geometry import Shapes
+from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import STRIPE_WIDTH, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES, load_grids, load_templates
@@ -68,7 +68,7 @@ def centroids(grid):
     return {unit: (x / (2 * n), y / (2 * n)) for unit, (x, y, n) in sums.items()}
 
 
-class UnitArray:
+class UnitArray(GridWiring):
     """N units of S segments of one MOS template with a dummy ring, an ntap ring and a ptap ring."""
 
     def __init__(self, name, units, segments, rows, device, drains=None):
@@ -138,17 +138,6 @@ class UnitArray:
         self.riser_tracks = sorted(free[:self.rows])
         reach = (self.gate_half - RULES["m1_endcap_via1"] - RULES["via1_size"] // 2) // TRACK
         self.gate_tracks = [i for i in (-2, 0, 2) if abs(i) <= reach] or [0]
-
-    # wiring on the grids
-
-    def wire(self, grid, start, stop):
-        self.design.append(grid.route(mn=[list(start), list(stop)]))
-
-    def via(self, grid, m, n, lower, upper):
-        self.design.append(grid.via(mn=[m, n], params={"lower": lower, "upper": upper}))
-
-    def xy(self, m, n):
-        return [int(value) for value in self.m23.abs2phy[m, n]]
 
     # placement
 

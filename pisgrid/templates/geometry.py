@@ -69,3 +69,16 @@ def shapes_template(name, build):
                                pins=shapes.pin_objects(), params=params)
 
     return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+class GridWiring:
+    """Wires, vias and coordinates on the routing grids, for a generator with design and m23."""
+
+    def wire(self, grid, start, stop):
+        self.design.append(grid.route(mn=[list(start), list(stop)]))
+
+    def via(self, grid, m, n, lower, upper):
+        self.design.append(grid.via(mn=[m, n], params={"lower": lower, "upper": upper}))
+
+    def xy(self, m, n):
+        return [int(value) for value in self.m23.abs2phy[m, n]]
