@@ -23,6 +23,9 @@ build: gds
 gds: $(STAMP)
 	$(PY) -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds
 	$(PY) -m pisgrid.blocks.dac_array build/gds/dac_array.gds
+	$(PY) -m pisgrid.blocks.dac_slice build/gds/dac_slice.gds
+	$(PY) -m pisgrid.blocks.dac_bias build/gds/dac_bias.gds
+	$(PY) -m pisgrid.blocks.dac8 build/gds/dac8.gds
 	$(PY) -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds
 
 antenna: build

@@ -45,3 +45,15 @@ def build_array(tmp_path_factory):
         return built[name]
 
     return build
+
+
+@pytest.fixture(scope="session")
+def build_dac8(tmp_path_factory):
+    """Return the path of dac8 built into a temporary GDS, once a session."""
+    # import here, so that a broken block generator fails only the tests that draw the block
+    from pisgrid.blocks import dac8
+
+    path = tmp_path_factory.mktemp("gds") / "dac8.gds"
+    print(f"building dac8 into {path}")
+    export_gds(dac8.build(), str(path))
+    return path

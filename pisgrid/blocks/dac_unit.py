@@ -63,8 +63,10 @@ def device(kind, w, l=DRIVER_L, **extra):
 class UnitLayout(GridWiring):
     """Unit cell with the selb path and the seld path mirrored about the centre line at track 0."""
 
-    def __init__(self):
-        self.design = Design(name="dac_unit", libname="pisgrid")
+    def __init__(self, name="dac_unit", source_rows=SOURCE_ROWS):
+        self.name = name
+        self.source_rows = source_rows
+        self.design = Design(name=name, libname="pisgrid")
         self.vias = load_templates()
         grids = load_grids(self.vias)
         self.placement = grids["placement"]
@@ -115,6 +117,20 @@ class UnitLayout(GridWiring):
         box = np.asarray(template.pins(params=rest)["G"].xy)
         half = int(box[1][0] - box[0][0]) // 2
         return (half - RULES["via1_size"] // 2 - RULES["m1_endcap_via1"]) // TRACK
+
+    def side_reach(self, params, x):
+        """Track of an ntap ring side clear of the implant of a device centred at x."""
+        implant = max(box[2] for layer, _, box in build_mos(params).rects if layer in ("pSD", "Activ"))
+        right = x + implant - self.gate_centre(params)[0] + RULES["psd_to_nactiv_nwell"]
+        return math.ceil((right + TAP_WIDTH // 2) / TRACK)
+
+    def row_devices(self, switch):
+        """PMOS of every row with the x of its gate centre on the right of the centre line."""
+        rows = [(CASCODE, 0), (SWITCH, self.xy(switch, 0)[0])]
+        if self.source_rows:
+            rows.append((SOURCE, 0))
+        rows += [(device("pmos", wp), self.column_x(column)) for column, (wp, _) in DRIVER.items()]
+        return rows
 
     def row_pitch(self, lower, upper):
         """Fewest tracks between the gate rows of two centred devices, shape by shape."""
@@ -168,28 +184,33 @@ class UnitLayout(GridWiring):
         # rows above the driver
         switch_row = row["switch_gate"]
         cascode_row = switch_row + self.row_pitch(SWITCH, CASCODE)
-        source_rows = [cascode_row + self.row_pitch(CASCODE, SOURCE)]
-        for _ in range(SOURCE_ROWS - 1):
+        source_rows = []
+        if self.source_rows:
+            source_rows.append(cascode_row + self.row_pitch(CASCODE, SOURCE))
+        for _ in range(self.source_rows - 1):
             source_rows.append(source_rows[-1] + self.row_pitch(SOURCE, SOURCE))
         switch_straps = self.strap_tracks(SWITCH)
         cascode_straps = self.strap_tracks(CASCODE)
         source_straps = self.strap_tracks(SOURCE)
 
-        # ring tracks clear of the source rows' poly, Metal1 and implant
+        # ring tracks clear of the top row's poly, Metal1 and implant, and of the widest row's implant
         half = TAP_WIDTH // 2
-        poly_top = self.extent(SOURCE, ("Activ", "GatPoly", "Metal1"))[1] + RULES["m1_space"]
-        implant_top = self.extent(SOURCE, ("pSD",))[1] + RULES["psd_to_nactiv_nwell"]
-        ntap_top = source_rows[-1] + math.ceil((max(poly_top, implant_top) + half) / TRACK)
-        implant_side = max(box[2] for layer, _, box in build_mos(SOURCE).rects if layer == "pSD")
-        ntap_side = math.ceil((implant_side - self.gate_centre(SOURCE)[0] + RULES["psd_to_nactiv_nwell"] + half)
-                              / TRACK)
+        top_device, top_row = (SOURCE, source_rows[-1]) if source_rows else (CASCODE, cascode_row)
+        poly_top = self.extent(top_device, ("Activ", "GatPoly", "Metal1"))[1] + RULES["m1_space"]
+        implant_top = self.extent(top_device, ("pSD",))[1] + RULES["psd_to_nactiv_nwell"]
+        ntap_top = top_row + math.ceil((max(poly_top, implant_top) + half) / TRACK)
+        switch = STAGES[1][1] + 1
+        ntap_side = max(self.side_reach(params, x) for params, x in self.row_devices(switch))
+        if not source_rows:
+            # the d line above the cascode and its two risers sit inside the ring
+            d_row = ntap_top
+            ntap_top += 2
         ptap_side, ptap_top = ntap_side + 2, ntap_top + 2
 
         # current source, cascode and switch pair on the centre line
         for index, n in enumerate(source_rows):
             self.place(f"XS{index}", SOURCE, 0, n)
         self.place("XC", CASCODE, 0, cascode_row)
-        switch = STAGES[1][1] + 1
         self.place("XP", SWITCH, self.xy(-switch, 0)[0], switch_row)
         self.place("XN", SWITCH, self.xy(switch, 0)[0], switch_row)
 
@@ -210,14 +231,17 @@ class UnitLayout(GridWiring):
         vbp = reach - 1
         for n in source_rows:
             self.wire(self.m23, (-reach, n), (reach, n))
-        for m in (-vbp, vbp):
+        for m in (-vbp, vbp) if source_rows else ():
             for n in source_rows:
                 self.via(self.m12, m, n, "h", "h")
             self.riser(m, source_rows[0], source_rows[-1], source_rows)
 
-        # nsrc: cascode source strap up to the drain straps of both rows
+        # nsrc: cascode source strap up to the drain straps of both rows, or to the d line of a slice
         drains = [n + source_straps["D"] for n in source_rows]
         cascode_source = cascode_row + cascode_straps["S"]
+        if not source_rows:
+            drains = [d_row]
+            self.wire(self.m23, (-NSRC_TRACK - 1, d_row), (NSRC_TRACK + 1, d_row))
         for m in (-NSRC_TRACK, NSRC_TRACK):
             self.riser(m, cascode_source, drains[-1], [cascode_source] + drains)
 
@@ -282,14 +306,22 @@ class UnitLayout(GridWiring):
         pins = {
             "vdd": (self.m12, [[-ntap_side, row["ntap"]], [-ntap_side, ntap_top]]),
             "vss": (self.m12, [[-ptap_side, row["ptap"]], [-ptap_side, ptap_top]]),
-            "vbp": (self.m23, [[-vbp, source_rows[0]], [-vbp, source_rows[-1]]]),
             "vbc": (self.m23, [[-reach, cascode_row], [reach, cascode_row]]),
             "sel": (self.m23, [[sel, row["nmos_gate"]], [sel, row["pmos_gate"]]]),
             "outp": (self.m23, [[-switch - 1, switch_drain], [-switch + 1, switch_drain]]),
             "outn": (self.m23, [[switch - 1, switch_drain], [switch + 1, switch_drain]]),
         }
+        if source_rows:
+            pins["vbp"] = (self.m23, [[-vbp, source_rows[0]], [-vbp, source_rows[-1]]])
+        else:
+            pins["d"] = (self.m23, [[-NSRC_TRACK - 1, d_row], [NSRC_TRACK + 1, d_row]])
         for name, (grid, mn) in pins.items():
             self.design.append(grid.pin(name=name, mn=mn, netname=name))
+
+        # tracks that a block needs to wire the cell
+        self.ports = {name: (grid.name, [tuple(point) for point in mn]) for name, (grid, mn) in pins.items()}
+        self.rows = dict(row, cascode=cascode_row, switch_drain=switch_drain, ntap_top=ntap_top, ptap_top=ptap_top)
+        self.sides = dict(ntap=ntap_side, ptap=ptap_side, switch=switch)
         return self.design
 
     def supply(self, m, row, reach="seli"):

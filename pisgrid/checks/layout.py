@@ -211,7 +211,7 @@ def number(text):
 
 
 def read_netlist(path, cell):
-    """Return the ports and the PMOS gate area (um^2) of a cell in an extracted netlist."""
+    """Return the ports, the nets and the PMOS gate area (um^2) of a cell in an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such netlist")
@@ -222,6 +222,7 @@ def read_netlist(path, cell):
         else:
             lines.append(line)
     ports = None
+    nets = set()
     area = 0.0
     for line in lines:
         words = line.split()
@@ -234,6 +235,8 @@ def read_netlist(path, cell):
             continue
         if words[0].lower() == ".ends":
             break
+        if words[0][0] in "XxMmRrCc":
+            nets.update(word for word in words[1:] if "=" not in word)
         if words[0][0] in "XxMm" and PMOS_MODEL in words:
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
             try:
@@ -242,7 +245,7 @@ def read_netlist(path, cell):
                 raise LayoutError(f"{path}: cannot read the size of {words[0]}") from None
     if ports is None:
         raise LayoutError(f"{path}: no subcircuit {cell}")
-    return ports, area
+    return ports, nets | set(ports), area
 
 
 def net_name(names):
@@ -348,10 +351,14 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
 
     # the extracted netlist must be of this layout
     if netlist:
-        ports, extracted = read_netlist(netlist, top.name)
-        for name in [f"d{unit}" for unit in range(units)] + [SUPPLY, GROUND]:
+        # a block keeps the unit drains inside, so they need only be nets of it
+        ports, names, extracted = read_netlist(netlist, top.name)
+        for name in [SUPPLY, GROUND]:
             if name not in ports:
                 raise LayoutError(f"{netlist}: {top.name} has no port {name}")
+        for name in [f"d{unit}" for unit in range(units)]:
+            if name not in names:
+                raise LayoutError(f"{netlist}: {top.name} has no net {name}")
         drawn = sum(gate.area() for segment in found for gate in segment.gates) * dbu * dbu
         if abs(extracted - drawn) > 1e-3 * drawn:
             raise LayoutError(f"{netlist}: {top.name} has {extracted:.4g} um^2 of PMOS gate, the GDS "
@@ -363,13 +370,15 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
         raise LayoutError("no PMOS segment reaches a drain label")
 
     # ntap ring around the units
+    # A ring counts only when it holds every unit, because in a block each slice's ring holds its
+    # cascode, whose source is on a drain label too.
     ntap = db.Region([polygon for polygon in activ.each()
                       if (as_region(polygon) & gates).is_empty() and covers(nwell, polygon)
                       and (as_region(polygon) & psd).is_empty()])
     best = None
     for polygon, hole in closed_rings(ntap):
         inside = [segment for segment in labelled if covers(hole, segment.polygon)]
-        if inside:
+        if len({segment.unit for segment in inside}) == units:
             key = (len(inside), -hole.area())
             if best is None or key > best[0]:
                 best = (key, polygon, hole)
@@ -383,9 +392,10 @@ def check(gds, cell=None, units=8, segments=4, netlist=None):
                                   f"{net_name(ring_names)}")
         well = db.Region([polygon for polygon in nwell.each() if covers(polygon, ring)])
     else:
-        # fall back on the NWell of the units, so the other figures still stand
-        well = db.Region([polygon for polygon in nwell.each()
-                          if any(covers(polygon, segment.polygon) for segment in labelled)])
+        # fall back on the NWell that holds the most unit segments, so the other figures still stand
+        wells = list(nwell.each())
+        held = [sum(covers(polygon, segment.polygon) for segment in labelled) for polygon in wells]
+        well = db.Region(wells[held.index(max(held))])
         positions = [segment for segment in found if covers(well, segment.polygon)]
         result.figures["ntap_ring"] = 0
         result.reasons.append(f"no closed ntap ring on {SUPPLY} inside the array NWell encloses the units")

@@ -16,39 +16,47 @@ MIN_POINTS = 21
 OUTPUTS = (("outp", "unit_dc_outp.txt", "sel high"), ("outn", "unit_dc_outn.txt", "sel low"))
 
 
-
-
-def read_sweep(path):
-    """Return the swept output voltages and the currents into the output from a wrdata file."""
+def read_table(path, columns):
+    """Return (header words or None, rows of floats) of a wrdata file whose rows hold columns numbers each."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    rows = []
+    header, rows = None, []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
         if not words:
             continue
         if number == 1 and words[0] == "v-sweep":
+            header = words
             continue
-        if len(words) != 2:
-            raise MeasureError(f"{path}:{number}: expected 2 columns, found {len(words)}")
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(words)}")
         try:
-            volts, amps = float(words[0]), float(words[1])
+            values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not (math.isfinite(volts) and math.isfinite(amps)):
+        if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: not a finite number: {line.strip()!r}")
-        rows.append((volts, amps))
+        rows.append(values)
+    return header, rows
 
-    if len(rows) < MIN_POINTS:
-        raise MeasureError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    volts = [row[0] for row in rows]
+
+def check_sweep(volts, amps, where):
+    """Return volts and amps of one sweep, or fail naming where when it does not cover the swept range."""
+    if len(volts) < MIN_POINTS:
+        raise MeasureError(f"{where}: {len(volts)} points, at least {MIN_POINTS} needed")
     if any(later <= earlier for earlier, later in zip(volts, volts[1:])):
-        raise MeasureError(f"{path}: the swept voltage does not rise monotonically")
+        raise MeasureError(f"{where}: the swept voltage does not rise monotonically")
     if volts[0] > SWEEP_START + VOLT_TOLERANCE or volts[-1] < SWEEP_STOP - VOLT_TOLERANCE:
-        raise MeasureError(f"{path}: the sweep runs from {volts[0]:g} V to {volts[-1]:g} V, "
+        raise MeasureError(f"{where}: the sweep runs from {volts[0]:g} V to {volts[-1]:g} V, "
                            f"not over {SWEEP_START:g} V to {SWEEP_STOP:g} V")
-    return volts, [row[1] for row in rows]
+    return volts, amps
+
+
+def read_sweep(path):
+    """Return the swept output voltages and the currents into the output from a wrdata file."""
+    _, rows = read_table(path, 2)
+    return check_sweep([row[0] for row in rows], [row[1] for row in rows], Path(path))
 
 
 def figures(volts, amps):

@@ -258,6 +258,16 @@ class UnitArray(GridWiring):
                                                         [left_vbp, self.gate_track(rows - 2)]], netname="vbp"))
         self.design.append(self.m12.pin(name="vss", mn=[[left_ring - 2, bottom_ring - 2], [left_ring - 2, top_ring + 2]],
                                         netname="vss"))
+
+        # tracks that a block needs to wire the array
+        self.tracks = dict(left_vbp=left_vbp, right_vbp=right_vbp, left_ptap=left_ring - 2, right_ptap=right_ring + 2,
+                           bottom_ptap=bottom_ring - 2, top_ptap=top_ring + 2, bottom_vdd=bottom_vdd, top_vdd=top_vdd, left_vdd=left_vdd[0],
+                           buses=buses, vbp_rows=[self.gate_track(row) for row in range(1, rows - 1)],
+                           source_rows=[self.gate_track(row) + self.source_track for row in range(rows)],
+                           mesh=[self.column_track(column) + offset for column in range(columns)
+                                 for offset in self.mesh_tracks],
+                           risers=[self.column_track(column) + offset for column in range(1, columns - 1)
+                                   for offset in self.riser_tracks])
         return self.design
 
 

@@ -1,23 +1,19 @@
 # Dummy column deleted
 #
-# Deliberate test damage: removes the leftmost column of dummy segments from a copy of the
-# built array, so that the units next to it lose their dummies and the layout check must fail.
+# Deliberate test damage: removes the leftmost column of dummy segments from the array in a copy
+# of a built layout, so that the units next to it lose their dummies and the layout check must fail.
 
 import sys
 
 import klayout.db as db
 
-from damage import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, delete_inside, open_layout, region, save
+from damage import ACTIV, CONT, GATPOLY, METAL1, delete_inside, find_array, open_layout, save
 
 layout, top = open_layout(sys.argv)
 
-# find the PMOS segments, then the leftmost column of them
-activ = region(layout, top, ACTIV)
-gates = activ & region(layout, top, GATPOLY)
-pmos = activ.interacting(gates) & region(layout, top, PSD) & region(layout, top, NWELL)
-boxes = [polygon.bbox() for polygon in pmos.each()]
-if not boxes:
-    sys.exit("no PMOS segment found")
+# find the leftmost column of the array's segments
+array = find_array(layout, top)
+boxes = array.segments
 left = min(box.left for box in boxes)
 column = [box for box in boxes if box.left == left]
 
@@ -26,7 +22,7 @@ right = min(box.left for box in boxes if box.left > left)
 margin = (right - max(box.right for box in column)) // 2
 span = db.Region(db.Box(left - margin, min(box.bottom for box in column) - 2 * margin,
                         max(box.right for box in column) + margin, max(box.top for box in column) + 2 * margin))
-span &= db.Region(region(layout, top, NWELL).bbox())
+span &= db.Region(array.well.bbox())
 counts = {name: delete_inside(layout, top, layer, span)
           for name, layer in [("Activ", ACTIV), ("GatPoly", GATPOLY), ("Cont", CONT), ("Metal1", METAL1)]}
 print(f"deleted a column of {len(column)} dummies at x = {left} dbu: "

@@ -1,15 +1,13 @@
 # ptap guard ring deleted
 #
-# Deliberate test damage: removes the ptap ring (tap diffusion under pSD outside NWell) from a
-# copy of the built array, so that the layout check must find no ptap ring.
+# Deliberate test damage: removes the ptap ring (tap diffusion under pSD outside NWell) around the
+# array's NWell from a copy of a built layout, so that the layout check must find no ptap ring there.
 
 import sys
 
-from damage import ACTIV, GATPOLY, NWELL, PSD, delete_ring, open_layout, region, save
+from damage import delete_ring, find_array, open_layout, ptap_ring, save
 
 layout, top = open_layout(sys.argv)
-activ = region(layout, top, ACTIV)
-taps = activ.not_interacting(region(layout, top, GATPOLY)).inside(region(layout, top, PSD))
-ring = taps.outside(region(layout, top, NWELL))
-delete_ring(layout, top, ring, "ptap ring")
+array = find_array(layout, top)
+delete_ring(layout, top, ptap_ring(layout, top, array), "ptap ring")
 save(layout, sys.argv)

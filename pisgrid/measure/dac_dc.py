@@ -1,0 +1,212 @@
+"""dac8 dc figures"""
+
+import re
+import sys
+from pathlib import Path
+
+from pisgrid.measure import MeasureError, finite_number, run_post
+from pisgrid.measure.dc import check_sweep, figures, read_table
+
+DATA = "dac_dc.txt"
+COLUMNS = ("v-sweep", "v(index)", "i(vp)", "i(vn)")
+UNITS = 8
+DECK = "run.sp"
+CELLS = "cells.spice"
+LOG = "run.log"
+PROBES = "dc_probes.txt"
+CELL = "dac8"
+DUT = "xdut"
+
+# Index 0 to 7 steers unit k = index into outp, index 8 to 15 steers unit k = index - 8 into outn
+CONFIGURATIONS = tuple((index % UNITS, "outp" if index < UNITS else "outn") for index in range(2 * UNITS))
+
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
+PROBE = re.compile(r"(?<![\w@.])([vi])\s*\(([^()]*)\)", re.IGNORECASE)
+
+# nodes that an element line names after its own name, by its first letter
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2,
+               "e": 4, "g": 4, "m": 4, "q": 3, "j": 3, "k": 0}
+
+
+def read_sweeps(path):
+    """Return {(unit, output): (volts, amps)} of the sixteen sweeps in the file that dc.sp writes."""
+    path = Path(path)
+    header, rows = read_table(path, len(COLUMNS))
+    if header != list(COLUMNS):
+        raise MeasureError(f"{path}: the header is {' '.join(header or ['missing'])}, expected {' '.join(COLUMNS)}")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+
+    # split the rows by configuration index
+    sweeps = {}
+    for volts, index, outp, outn in rows:
+        if index != round(index) or not 0 <= index < len(CONFIGURATIONS):
+            raise MeasureError(f"{path}: configuration index {index:g} is not one of 0 to {len(CONFIGURATIONS) - 1}")
+        unit, output = CONFIGURATIONS[int(index)]
+        sweep = sweeps.setdefault((unit, output), ([], []))
+        sweep[0].append(volts)
+        sweep[1].append(outp if output == "outp" else outn)
+
+    # check that every unit is there on both outputs
+    if missing := [f"unit {unit} {output}" for unit, output in CONFIGURATIONS if (unit, output) not in sweeps]:
+        raise MeasureError(f"{path}: no sweep of {', '.join(missing)}")
+    return {key: check_sweep(*sweeps[key], f"{path}, unit {key[0]} {key[1]}") for key in CONFIGURATIONS}
+
+
+def unit_figures(sweeps):
+    """Return [(unit, output, current in uA, compliance in %)] in the order of the configuration index."""
+    found = []
+    for (unit, output), sweep in sweeps.items():
+        try:
+            current, compliance = figures(*sweep)
+        except MeasureError as error:
+            raise MeasureError(f"unit {unit} {output}: {error}") from None
+        found.append((unit, output, current, compliance))
+    return found
+
+
+def analysis_seconds(path):
+    """Return the analysis time that ngspice's rusage printed last in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    found = list(ANALYSIS_TIME.finditer(text))
+    if not found:
+        raise MeasureError(f"{path}: no 'Total analysis time' line from rusage")
+    return finite_number(found[-1][1], path, text.count("\n", 0, found[-1].start()) + 1)
+
+
+# probe check
+
+def logical_lines(path):
+    """Yield the lines of a SPICE file with continuations joined and comments dropped, in lower case."""
+    joined = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and joined:
+            joined[-1] += " " + line.strip()[1:]
+        else:
+            joined.append(line.strip())
+    yield from (line.lower() for line in joined)
+
+
+def read_subcircuits(path):
+    """Return {name: (nets, elements, {instance: subcircuit})} of every subcircuit of a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found, current = {}, None
+    for line in logical_lines(path):
+        words = [word for word in line.split() if "=" not in word]
+        keyword = words[0] if words else ""
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise MeasureError(f"{path}: a .subckt line without a name: {line!r}")
+            current = words[1]
+            found[current] = (set(words[2:]), set(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current and not keyword.startswith("."):
+            nets, elements, instances = found[current]
+            elements.add(keyword)
+            if keyword.startswith("x"):
+                nets.update(words[1:-1])
+                if len(words) > 1:
+                    instances[keyword] = words[-1]
+            else:
+                nets.update(words[1:1 + NODE_COUNTS.get(keyword[0], 2)])
+    return found
+
+
+def known(subcircuits, cell, name, for_current):
+    """Return whether name is a net of cell or, written as a.b, a net inside its instance a (or an element for i())."""
+    nets, elements, instances = subcircuits[cell]
+    if name in nets or (for_current and name in elements):
+        return True
+    head, dot, rest = name.partition(".")
+    if dot and head in instances and instances[head] in subcircuits:
+        return known(subcircuits, instances[head], rest, for_current)
+    return False
+
+
+def check_probes(folder):
+    """Return the inner names that the deck probes, or fail naming one that the cell does not hold."""
+    deck, cells = Path(folder) / DECK, Path(folder) / CELLS
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    subcircuits = read_subcircuits(cells)
+    if CELL not in subcircuits:
+        raise MeasureError(f"{cells}: no subcircuit {CELL}")
+
+    probed = []
+    for line in logical_lines(deck):
+        for kind, arguments in PROBE.findall(line):
+            for argument in arguments.split(","):
+                head, dot, name = argument.strip().partition(".")
+                if head != DUT or not dot:
+                    continue
+                if not known(subcircuits, CELL, name, kind == "i"):
+                    raise MeasureError(f"{deck}: {kind}({DUT}.{name}) probes {name}, which is not a net of "
+                                       f"{CELL} in {cells}, and ngspice would read it as a new node at 0 V")
+                probed.append(f"{DUT}.{name}")
+    return probed
+
+
+def read_probes(path):
+    """Return {vector: (least, greatest)} of every voltage in a wrdata file with its vector names."""
+    path = Path(path)
+    header, rows = None, []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if header is None:
+            header = [word.lower() for word in words]
+            continue
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: expected {len(header)} columns, found {len(words)}")
+        rows.append([finite_number(word, path, number) for word in words])
+    if header is None or not rows:
+        raise MeasureError(f"{path}: no data")
+
+    columns = [index for index, name in enumerate(header) if name.startswith("v(")]
+    if not columns:
+        raise MeasureError(f"{path}: no voltage among {' '.join(header)}, write it with set wr_vecnames")
+    return {header[index]: (min(row[index] for row in rows), max(row[index] for row in rows))
+            for index in columns}
+
+
+def measure(folder):
+    folder = Path(folder)
+    probed = check_probes(folder)
+    found = unit_figures(read_sweeps(folder / DATA))
+    seconds = analysis_seconds(folder / LOG)
+    probes = read_probes(folder / PROBES) if (folder / PROBES).exists() else {}
+    return found, seconds, probed, probes
+
+
+def report(measured):
+    found, seconds, probed, probes = measured
+    for unit, output, current, compliance in found:
+        level = "high, the others low" if output == "outp" else "low, the others high"
+        print(f"dc: unit {unit} {output} under test with sel{unit} {level}")
+        print(f"i_unit_ua = {current!r}")
+        print(f"compliance_pct = {compliance!r}")
+    print("dc: ngspice analysis time on one thread")
+    print(f"core_s = {seconds!r}")
+    if probed:
+        print(f"dc: inner nets probed: {', '.join(probed)}")
+    for vector, (least, greatest) in probes.items():
+        print(f"dc: probe {vector} runs from {least!r} V to {greatest!r} V")
+        print(f"probe_v = {greatest!r}")
+
+
+def main(argv=None):
+    return run_post(argv, measure, report)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
