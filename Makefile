@@ -34,6 +34,7 @@ antenna: build
 layout-check: build
 	$(PY) -m pisgrid.checks.layout build/gds/dac_array.gds --cell dac_array --units 8 --segments 4
 	$(PY) -m pisgrid.checks.layout build/gds/unit_array_4x4.gds --cell unit_array_4x4 --units 4 --segments 4
+	$(PY) -m pisgrid.checks.layout build/gds/dac8.gds --cell dac8 --units 8 --segments 4
 
 pictures: build
 	$(PY) -m pisgrid.pictures docs/img build/gds/*.gds
@@ -58,3 +59,7 @@ array-drop: build
 .PHONY: edges
 edges: $(STAMP)
 	$(PY) benches/edges/run.py
+
+.PHONY: bus-resistance
+bus-resistance: build
+	$(PY) benches/bus_resistance.py

@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""dac8 output bus resistance study"""
+
+import datetime
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from collections import deque
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pisgrid.blocks import dac8  # noqa: E402
+from pisgrid.blocks.dac_unit import SWITCH  # noqa: E402
+from pisgrid.measure import MeasureError  # noqa: E402
+from pisgrid.tech import WIDTH  # noqa: E402
+
+GDS = ROOT / "build" / "gds" / "dac8.gds"
+NETLIST = ROOT / "build" / "extracted" / "dac8.spice"
+
+OUTPUTS = ("outp", "outn")
+
+# one switch finger as Magic extracts it, in metres
+FINGER = (SWITCH["w"] * 1e-9, SWITCH["l"] * 1e-9)
+
+# Typical values of the kit's Magic extraction rules, libs.tech/magic/ihp-sg13g2-extract.tech
+# ("resist (allm3)/metal3 88" and allm4 in mOhm/sq, "contact via2 9000" and via3 in mOhm a cut).
+# libs.tech/parasitics/itf/sg13g2_typ.itf gives the same (RPSQ=0.088, RPV=9).
+SHEET = {"Metal3": 0.088, "Metal4": 0.088}
+VIA = {"Via2": 9.0, "Via3": 9.0}
+
+# bounds of extracted over hand-calculated leaf-to-root resistance
+RATIO = (0.7, 1.3)
+
+# largest spread of the units' bus resistance, in %, that counts as the same resistance for every unit
+SPREAD_LIMIT = 3.0
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
+
+
+# netlist
+
+def value(text):
+    """Return a SPICE number such as 4u or 30.1973 as a float, or None if it is not one."""
+    found = NUMBER.fullmatch(text)
+    if not found:
+        return None
+    number = float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
+    return number if math.isfinite(number) else None
+
+
+def piece(node):
+    """Return the net that an extracted node such as outp__label16xt5 belongs to."""
+    return node.lower().split("__")[0]
+
+
+def on_net(node, net):
+    node = node.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def slice_of(net):
+    """Return the slice number of a net such as xs3_selb, or None."""
+    found = re.match(r"xs(\d+)_", net.lower())
+    return int(found[1]) if found else None
+
+
+def read_netlist(path):
+    """Return the resistors [(name, node, node, ohm)] and transistors [(name, d, g, s, model, w, l)] of a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # join continuation lines, keeping the number of the first
+    lines = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    resistors, transistors = [], []
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].upper()
+        where = f"{path}:{number}"
+
+        if kind == "R":
+            ohms = value(words[3]) if len(words) >= 4 else None
+            if ohms is None or ohms <= 0 or any("=" not in word for word in words[4:]):
+                raise MeasureError(f"{where}: expected a resistor, two nodes and a positive value, "
+                                   f"found {line.strip()!r}")
+            resistors.append((words[0], words[1].lower(), words[2].lower(), ohms))
+
+        elif kind == "X" and len(words) >= 6 and words[5].lower() in MOS:
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            sizes = [value(params.get(key, "")) for key in ("w", "l")]
+            if None in sizes:
+                raise MeasureError(f"{where}: {words[0]} has no readable w= and l=")
+            transistors.append((words[0], *(word.lower() for word in words[1:4]), words[5].lower(), *sizes))
+
+    return resistors, transistors
+
+
+# switches and leaves
+
+def leaves(transistors, output, units=dac8.UNITS):
+    """Return {unit: [(switch finger, leaf node)]} of the switches that drive output."""
+    found = {unit: [] for unit in range(units)}
+    for name, drain, gate, source, model, width, length in transistors:
+        if model != "sg13_lv_pmos" or not (math.isclose(width, FINGER[0], rel_tol=1e-6)
+                                           and math.isclose(length, FINGER[1], rel_tol=1e-6)):
+            continue
+        ends = [node for node in (drain, source) if on_net(node, output)]
+        if not ends:
+            continue
+        if len(ends) == 2:
+            raise MeasureError(f"{name}: drain and source both on {output}")
+        leaf = ends[0]
+        other = source if leaf == drain else drain
+
+        # take the slice from the gate, and hold the other terminal to that slice's ncas
+        unit = slice_of(gate)
+        if unit is None:
+            raise MeasureError(f"{name}: gate {gate} carries no slice prefix such as xs3_")
+        if piece(other) != f"xs{unit}_ncas":
+            raise MeasureError(f"{name}: gate {gate} of slice {unit}, but the other terminal is {other}, "
+                               f"not xs{unit}_ncas")
+        if unit not in found:
+            raise MeasureError(f"{name}: slice {unit} outside 0 to {units - 1}")
+        found[unit].append((name, leaf))
+
+    if missing := [str(unit) for unit, fingers in found.items() if not fingers]:
+        raise MeasureError(f"no switch leaf on {output} for unit {', '.join(missing)}")
+    counts = {unit: len(fingers) for unit, fingers in found.items()}
+    if len(set(counts.values())) != 1:
+        raise MeasureError(f"units hold different numbers of switch fingers on {output}: {counts}")
+    return found
+
+
+# resistor network
+
+def network(resistors, output):
+    """Return the resistors of output, or fail on one that joins output to another net."""
+    found = []
+    for name, first, second, ohms in resistors:
+        inside = on_net(first, output), on_net(second, output)
+        if any(inside) and not all(inside):
+            raise MeasureError(f"{name} joins {first} to {second}, outside {output}")
+        if all(inside):
+            found.append((name, first, second, ohms))
+    return found
+
+
+def resistances(edges, port, nodes):
+    """Return {node: ohm} between each node and port, from the Laplacian with port grounded."""
+    names = sorted({node for _, first, second, _ in edges for node in (first, second)} | {port})
+    if not edges:
+        raise MeasureError(f"no resistor on {port}")
+    if port not in {node for _, first, second, _ in edges for node in (first, second)}:
+        raise MeasureError(f"port node {port} is on no resistor")
+    if missing := sorted(set(nodes) - set(names)):
+        raise MeasureError(f"leaf {', '.join(missing)} is on no resistor of {port}")
+
+    # fail on any node that the port cannot reach
+    neighbours = {name: set() for name in names}
+    for _, first, second, _ in edges:
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    reached, queue = {port}, deque([port])
+    while queue:
+        for node in neighbours[queue.popleft()] - reached:
+            reached.add(node)
+            queue.append(node)
+    if apart := sorted(set(names) - reached):
+        raise MeasureError(f"network of {port} is not connected: {len(apart)} nodes cannot reach the port "
+                           f"({', '.join(apart[:4])}{', ...' if len(apart) > 4 else ''})")
+
+    # build the Laplacian
+    index = {name: number for number, name in enumerate(names)}
+    laplacian = np.zeros((len(names), len(names)))
+    for _, first, second, ohms in edges:
+        i, j = index[first], index[second]
+        laplacian[i, i] += 1 / ohms
+        laplacian[j, j] += 1 / ohms
+        laplacian[i, j] -= 1 / ohms
+        laplacian[j, i] -= 1 / ohms
+
+    # ground the port and inject a unit current at each node
+    keep = [index[name] for name in names if name != port]
+    reduced = laplacian[np.ix_(keep, keep)]
+    position = {name: row for row, name in enumerate(name for name in names if name != port)}
+    wanted = [node for node in dict.fromkeys(nodes) if node != port]
+    found = {port: 0.0}
+    if wanted:
+        currents = np.zeros((len(keep), len(wanted)))
+        for column, node in enumerate(wanted):
+            currents[position[node], column] = 1.0
+        volts = np.linalg.solve(reduced, currents)
+        for column, node in enumerate(wanted):
+            found[node] = float(volts[position[node], column])
+    return {node: found[node] for node in nodes}
+
+
+def spread(values):
+    """Return the largest minus the smallest over the mean, in %."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values for a spread")
+    return (max(values) - min(values)) / statistics.fmean(values) * 100.0
+
+
+def measure(resistors, transistors, output, units=dac8.UNITS):
+    """Return {unit: ([(finger, leaf, ohm)], mean ohm)} of output."""
+    fingers = leaves(transistors, output, units)
+    nodes = [leaf for group in fingers.values() for _, leaf in group]
+    found = resistances(network(resistors, output), output, nodes)
+    table = {}
+    for unit, group in fingers.items():
+        rows = [(name, leaf, found[leaf]) for name, leaf in group]
+        table[unit] = (rows, statistics.fmean(ohms for _, _, ohms in rows))
+    return table
+
+
+# hand calculation
+
+def hand_path(output):
+    """Return [(part, count, length in um, ohm)] of the tree path from a leaf to the root, and the total."""
+    rows = dac8.TREE_ROWS[output]
+    track_um = dac8.TRACK / 1000
+    levels = len(rows)
+    if 2 ** levels != dac8.UNITS:
+        raise MeasureError(f"{output}: {levels} tree levels do not join {dac8.UNITS} units")
+
+    # riser and level steps on Metal3, half of each level's span on Metal4
+    metal3 = rows[-1]
+    metal4 = sum(dac8.SLICE_PITCH * 2 ** level // 2 for level in range(levels))
+    via3 = 1 + 2 * (levels - 1)
+    parts = []
+    for metal, tracks in (("Metal3", metal3), ("Metal4", metal4)):
+        length = tracks * track_um
+        squares = length / (WIDTH[metal] / 1000)
+        parts.append((metal, tracks, length, squares * SHEET[metal]))
+    parts.append(("Via2", 1, 0.0, VIA["Via2"]))
+    parts.append(("Via3", via3, 0.0, via3 * VIA["Via3"]))
+    return parts, sum(ohms for *_, ohms in parts)
+
+
+def judge(measured, expected, bounds=RATIO):
+    """Return (measured over expected, whether that ratio lies within bounds)."""
+    if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
+        raise MeasureError(f"cannot compare {measured} ohm with a hand calculation of {expected} ohm")
+    ratio = measured / expected
+    return ratio, bounds[0] <= ratio <= bounds[1]
+
+
+# runs
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"error: cannot read the commit: {done.stderr.strip()}")
+
+    # count only changes to the sources of the layout and the extraction, tracked or not
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "pisgrid", "signoff"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" plus uncommitted changes to pisgrid or signoff" if dirty else "")
+
+
+def extract():
+    """Run signoff's extraction of dac8 and return the netlist and the signoff version."""
+    if not shutil.which("signoff"):
+        raise SystemExit("error: signoff is not on PATH")
+    if not GDS.is_file():
+        raise SystemExit(f"error: {GDS.relative_to(ROOT)} is missing, run make build first")
+    newest = max((ROOT / "pisgrid").rglob("*.py"), key=lambda path: path.stat().st_mtime)
+    if GDS.stat().st_mtime < newest.stat().st_mtime:
+        raise SystemExit(f"error: {GDS.relative_to(ROOT)} is older than {newest.relative_to(ROOT)}, "
+                         f"run make build first")
+    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip()
+    if not version:
+        raise SystemExit("error: cannot read the signoff version")
+
+    NETLIST.unlink(missing_ok=True)
+    print(f"extracting dac8 with {version}")
+    done = subprocess.run(["signoff", "extract", "signoff/dac.toml", "dac8"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode or not NETLIST.is_file():
+        raise SystemExit(f"error: signoff extract failed ({done.returncode}):\n{done.stdout}{done.stderr}")
+    return NETLIST, version
+
+
+def print_table(output, table):
+    width = max(len(leaf) for rows, _ in table.values() for _, leaf, _ in rows)
+    print(f"{output}: resistance from each unit's switch drain to the port (ohm)")
+    print(f"  {'unit':<5} {'fingers':<12} {'leaf nodes':<{2 * width + 1}}  {'each finger':<16} {'mean':>8}")
+    for unit, (rows, mean) in table.items():
+        names = " ".join(name for name, _, _ in rows)
+        nodes = " ".join(leaf for _, leaf, _ in rows)
+        each = " ".join(f"{ohms:.3f}" for _, _, ohms in rows)
+        print(f"  {unit:<5} {names:<12} {nodes:<{2 * width + 1}}  {each:<16} {mean:8.3f}")
+    means = [mean for _, mean in table.values()]
+    print(f"  least {min(means):.3f}, largest {max(means):.3f}, mean {statistics.fmean(means):.3f}, "
+          f"spread {spread(means):.4f} %")
+
+
+def print_hand(output, parts, total):
+    print(f"{output}: hand calculation of the tree path from a leaf to the root")
+    for part, count, length, ohms in parts:
+        if part in SHEET:
+            squares = length / (WIDTH[part] / 1000)
+            print(f"  {part}: {count} tracks, {length:.2f} um, {squares:.1f} squares of {SHEET[part]} ohm "
+                  f"= {ohms:.2f} ohm")
+        else:
+            print(f"  {part}: {count} {'cut' if count == 1 else 'cuts'} of {VIA[part]} ohm = {ohms:.2f} ohm")
+    print(f"  total = {total:.2f} ohm")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: bus_resistance.py [NETLIST]", file=sys.stderr)
+        return 2
+
+    # take the given netlist or extract the block
+    if argv:
+        netlist, version = Path(argv[0]), "a given netlist"
+    else:
+        netlist, version = extract()
+    shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
+    print(f"bus resistance of dac8 from {shown} ({version}) at commit {commit()} on {datetime.date.today()}")
+    resistors, transistors = read_netlist(netlist)
+    print(f"{len(resistors)} resistors and {len(transistors)} transistors read")
+
+    # measure each output and compare it with the hand calculation
+    failed = []
+    for output in OUTPUTS:
+        table = measure(resistors, transistors, output)
+        print_table(output, table)
+        parts, total = hand_path(output)
+        print_hand(output, parts, total)
+        extracted = statistics.fmean(mean for _, mean in table.values())
+        ratio, within = judge(extracted, total)
+        print(f"{output}: extracted mean {extracted:.2f} ohm over hand calculation {total:.2f} ohm = {ratio:.3f}")
+        if not within:
+            failed.append(f"{output} extracted over hand calculation is {ratio:.3f}, outside {RATIO[0]} to {RATIO[1]}")
+        if spread(mean for _, mean in table.values()) > SPREAD_LIMIT:
+            failed.append(f"{output} spread of the units is over {SPREAD_LIMIT} %")
+
+    if failed:
+        for reason in failed:
+            print(f"FAIL: {reason}")
+        return 1
+    print(f"PASS: extracted over hand calculation within {RATIO[0]} to {RATIO[1]} and spread at most "
+          f"{SPREAD_LIMIT} % on both outputs")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        raise SystemExit(f"error: {error}") from None

@@ -1,0 +1,6 @@
+* bus_leaf_missing, no switch of unit 1
+.subckt bus vdd outp
+X0 outp__t0 xs0_selb xs0_ncas vdd sg13_lv_pmos w=4u l=0.13u
+R0 outp outp__t0 30
+R1 outp outp__t1 30
+.ends bus
