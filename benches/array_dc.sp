@@ -54,5 +54,8 @@ echo d4 $&i4 >> array_dc.txt
 echo d5 $&i5 >> array_dc.txt
 echo d6 $&i6 >> array_dc.txt
 echo d7 $&i7 >> array_dc.txt
+
+* print the analysis time for core_s
+rusage time
 .endc
 .end

@@ -30,5 +30,8 @@ wrdata unit_dc_outp.txt i(vp)
 alter vsel dc=0
 dc vn 0.5 0.7 0.005
 wrdata unit_dc_outn.txt i(vn)
+
+* print the analysis time for core_s
+rusage time
 .endc
 .end

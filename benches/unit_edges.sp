@@ -34,5 +34,8 @@ set wr_vecnames
 set numdgt=12
 tran 5p 672n 0 5p
 wrdata unit_edges.txt v(clk) i(vp) i(vn)
+
+* print the analysis time for core_s
+rusage time
 .endc
 .end

@@ -32,5 +32,8 @@ set wr_vecnames
 set numdgt=10
 tran 10p 420n 0 50p
 wrdata unit_step.txt v(clk) i(vp) i(vn)
+
+* print the analysis time for core_s
+rusage time
 .endc
 .end

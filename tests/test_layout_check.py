@@ -1,5 +1,6 @@
 """Tests of the layout check"""
 
+import math
 import re
 
 import pytest
@@ -168,6 +169,17 @@ def test_unreadable_layout(tmp_path, capsys, draw, message):
 
 
 # command line
+def core_seconds(lines):
+    """Return core_s, after checking that it is the last figure and stands just before the verdict."""
+    figures = [index for index, line in enumerate(lines) if re.match(r"\w+ = ", line)]
+    assert lines[figures[-1]].startswith("core_s = ")
+    assert figures[-1] == len(lines) - 2
+    assert lines[-3] == "layout: CPU time of the check process"
+    seconds = float(lines[-2].split(" = ")[1])
+    assert math.isfinite(seconds) and seconds > 0
+    return seconds
+
+
 def test_command_line_pass(tmp_path, capsys):
     gds = cases.common_centroid(tmp_path / "common_centroid.gds")
     print(f"case {gds.name}")
@@ -177,6 +189,8 @@ def test_command_line_pass(tmp_path, capsys):
     assert status == 0
     for name in CLEAN:
         assert sum(line.startswith(f"{name} = ") for line in lines) == 1, name
+    print(f"core_s {core_seconds(lines)}")
+    assert lines[-1] == "layout: PASS"
 
 
 def test_command_line_fail(tmp_path, capsys):
@@ -187,3 +201,5 @@ def test_command_line_fail(tmp_path, capsys):
     print(output)
     assert status == 1
     assert "layout: FAIL" in output
+    core_seconds(output.splitlines())
+    assert output.splitlines()[-1].startswith("layout: FAIL, ")

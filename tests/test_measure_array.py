@@ -1,11 +1,12 @@
 """Tests of the array_dc figures"""
 
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from pisgrid.measure import array
+from pisgrid.measure import LOG, array
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,9 +75,17 @@ def test_empty_file_fails(tmp_path):
 
 
 # post script as signoff runs it
-def test_main_prints_every_unit_and_the_spread(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "array_largest_first.txt", tmp_path / array.DATA)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_folder(folder, log="core_run.log"):
+    shutil.copy(CASES / "array_largest_first.txt", folder / array.DATA)
+    if log:
+        shutil.copy(CASES / log, folder / LOG)
+    print(f"run folder with log {log}")
+    return folder
+
+
+@pytest.mark.parametrize("log, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25)])
+def test_main_prints_every_unit_the_spread_and_core_seconds(tmp_path, monkeypatch, capsys, log, seconds):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
     assert array.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     labels = [line.split(": ")[1] for line in lines if line.startswith("array_dc:")]
@@ -85,9 +94,23 @@ def test_main_prints_every_unit_and_the_spread(tmp_path, monkeypatch, capsys):
     assert labels[:8] == list(array.UNITS)
     assert currents == pytest.approx([10.0, 10.01005, 10.0, 10.0, 10.0, 10.0, 9.98995, 10.0], rel=1e-5)
     assert spreads == pytest.approx([0.201])
+    assert lines[-2:] == ["array_dc: ngspice analysis time on one thread", f"core_s = {seconds!r}"]
 
 
 def test_main_fails_without_the_file(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "core_run.log", tmp_path / LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert array.main([]) == 1
-    assert "no such file" in capsys.readouterr().out
+    assert "array_dc.txt: no such file" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, says", [
+    (None, "run.log: no such file"),
+    ("core_no_time.log", "no 'Total analysis time' line"),
+    ("core_garbled.log", "not a number"),
+])
+def test_main_fails_on_a_bad_run_log(tmp_path, capsys, log, says):
+    assert array.main([str(run_folder(tmp_path, log))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("error:") and says in lines[-1]
+    assert not [line for line in lines if re.match(r"\w+ = ", line)]

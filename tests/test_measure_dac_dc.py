@@ -49,6 +49,14 @@ def test_clean_run_prints_sixteen_of_each(tmp_path):
         assert f"dc: unit {unit} outn under test with sel{unit} low" in printed
 
 
+# the last analysis time of the log is the run's
+def test_log_of_two_analyses_prints_the_last_time(tmp_path):
+    code, found, printed = post(run_folder(tmp_path, log="core_two_analyses.log"))
+    assert code == 0
+    assert values(found, "core_s") == [1.25]
+    assert "dc: ngspice analysis time on one thread\ncore_s = 1.25\n" in printed
+
+
 # current limits, just past and just inside each end
 @pytest.mark.parametrize("case, index, expected, outside", [
     ("dac_dc_current_low.txt", 3, 8.999, True),
@@ -110,6 +118,8 @@ def test_worst_unit_prints_the_same_first_or_last(tmp_path):
     ({"data": "dac_dc_non_numeric.txt"}, "not a number"),
     ({"data": "dac_dc_negative.txt"}, "not positive"),
     ({"log": None}, "run.log: no such file"),
+    ({"log": "core_no_time.log"}, "run.log: no 'Total analysis time' line"),
+    ({"log": "core_garbled.log"}, "run.log:14: not a number: '1.7x5'"),
     ({"deck": None}, "run.sp: no such file"),
     ({"cells": None}, "cells.spice: no such file"),
     ({"cells": "dac_dc_cells_no_dac8.spice"}, "no subcircuit dac8"),

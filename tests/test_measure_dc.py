@@ -1,11 +1,12 @@
 """Tests of the unit_dc figures"""
 
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from pisgrid.measure import dc
+from pisgrid.measure import LOG, dc
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,16 +83,37 @@ def test_current_that_is_not_positive_fails(tmp_path):
 
 
 # post script as signoff runs it
-def test_main_prints_both_outputs(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "dc_compliance_under.txt", tmp_path / "unit_dc_outp.txt")
-    shutil.copy(CASES / "dc_current_low.txt", tmp_path / "unit_dc_outn.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def run_folder(folder, log="core_run.log"):
+    shutil.copy(CASES / "dc_compliance_under.txt", folder / "unit_dc_outp.txt")
+    shutil.copy(CASES / "dc_current_low.txt", folder / "unit_dc_outn.txt")
+    if log:
+        shutil.copy(CASES / log, folder / LOG)
+    print(f"run folder with log {log}")
+    return folder
+
+
+@pytest.mark.parametrize("log, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25)])
+def test_main_prints_both_outputs_and_core_seconds(tmp_path, monkeypatch, capsys, log, seconds):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, log)))
     assert dc.main([]) == 0
-    printed = capsys.readouterr().out
-    currents = [float(line.split("=")[1]) for line in printed.splitlines() if line.startswith("i_unit_ua =")]
-    compliances = [float(line.split("=")[1]) for line in printed.splitlines() if line.startswith("compliance_pct =")]
+    lines = capsys.readouterr().out.splitlines()
+    currents = [float(line.split("=")[1]) for line in lines if line.startswith("i_unit_ua =")]
+    compliances = [float(line.split("=")[1]) for line in lines if line.startswith("compliance_pct =")]
     assert currents == pytest.approx([10.0, 8.99])
     assert compliances == pytest.approx([0.99, 0.0])
+    assert lines[-2:] == ["unit_dc: ngspice analysis time on one thread", f"core_s = {seconds!r}"]
+
+
+@pytest.mark.parametrize("log, says", [
+    (None, "run.log: no such file"),
+    ("core_no_time.log", "no 'Total analysis time' line"),
+    ("core_garbled.log", "not a number"),
+])
+def test_main_fails_on_a_bad_run_log(tmp_path, capsys, log, says):
+    assert dc.main([str(run_folder(tmp_path, log))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("error:") and says in lines[-1]
+    assert not [line for line in lines if re.match(r"\w+ = ", line)]
 
 
 def test_main_fails_without_the_second_output(tmp_path, capsys):

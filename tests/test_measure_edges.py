@@ -2,12 +2,14 @@
 
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from pisgrid.measure import MeasureError, edges, step
+from pisgrid.measure import LOG, MeasureError, edges, step
 
+CASES = Path(__file__).parent / "cases"
 UNIT = 10e-6
 LEAK = 2e-12
 TS = 325.5208333e-9
@@ -85,9 +87,10 @@ def current(time, delays, first_on, shape, feed, drift):
 
 
 def write_run(folder, outp=(100e-12, 100e-12), outn=(100e-12, 100e-12), shape="ramp", feed=0, outp_first=True,
-              drift=None, stop=STOP, sign=1):
+              drift=None, stop=STOP, sign=1, log="core_run.log"):
     """Write a run of the edge bench: outp turns on at the first clock edge (or off, if not outp_first),
-    outn the other way; drift is (output, edge label, fraction per 10 ns); sign -1 turns the currents out."""
+    outn the other way; drift is (output, edge label, fraction per 10 ns); sign -1 turns the currents out;
+    log is the run log case copied beside it (None leaves it out)."""
     lines = ["time v(clk) i(vp) i(vn)"]
     for time in times():
         if time > stop:
@@ -98,6 +101,8 @@ def write_run(folder, outp=(100e-12, 100e-12), outn=(100e-12, 100e-12), shape="r
         lines.append(f"{time:.15e} {clock(time):.12e} {values[0]:.15e} {values[1]:.15e}")
     path = Path(folder, "unit_edges.txt")
     path.write_text("\n".join(lines) + "\n")
+    if log:
+        shutil.copy(CASES / log, Path(folder, LOG))
     return path
 
 
@@ -110,11 +115,14 @@ def crossings(folder):
 
 
 def printed(text):
-    """Return {output: {figure: value}} of what main printed."""
+    """Return {output: {figure: value}} of what main printed, with core_s under "run"."""
     found, output = {}, None
     for line in text.splitlines():
         if head := re.match(r"unit_edges: (\w+), ", line):
             output = head[1]
+            found[output] = {}
+        elif line.startswith("unit_edges: ngspice analysis time"):
+            output = "run"
             found[output] = {}
         elif figure := re.match(r"(\w+) = (\S+)$", line):
             found[output][figure[1]] = float(figure[2])
@@ -239,7 +247,7 @@ def test_pair_skew_just_inside_the_row(tmp_path, capsys, limits):
     found = printed(capsys.readouterr().out)
     assert found["outp"]["pair_skew_ps"] == pytest.approx(high - 0.5, abs=0.01)
     assert found["outn"]["pair_skew_ps"] == pytest.approx(low + 0.5, abs=0.01)
-    assert all(low <= figures["pair_skew_ps"] <= high for figures in found.values())
+    assert all(low <= figures["pair_skew_ps"] <= high for output, figures in found.items() if output != "run")
 
 
 # outp turning off at the first edge and on at the second gives the same figures
@@ -365,8 +373,9 @@ def test_crossing_too_late_fails(tmp_path, feed, says):
 
 
 # post script as signoff runs it
-def test_main_prints_six_figures(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, outp=(100e-12, 120e-12), outn=(110e-12, 100e-12))
+@pytest.mark.parametrize("log, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25)])
+def test_main_prints_six_figures_and_core_seconds(tmp_path, monkeypatch, capsys, log, seconds):
+    write_run(tmp_path, outp=(100e-12, 120e-12), outn=(110e-12, 100e-12), log=log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert edges.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
@@ -375,13 +384,29 @@ def test_main_prints_six_figures(tmp_path, monkeypatch, capsys):
     assert re.fullmatch(r"unit_edges: outp, on at the clock edge at 20\.0[23] ns, off at 345\.55 ns", lines[0])
     assert re.fullmatch(r"unit_edges: outn, on at the clock edge at 345\.55 ns, off at 20\.0[23] ns", lines[4])
     figure_lines = [line for line in lines if " = " in line]
-    assert len(figure_lines) == 6
-    assert [line.split(" = ")[0] for line in figure_lines] == ["q_on_short_fc", "q_off_beyond_fc", "pair_skew_ps"] * 2
+    assert len(figure_lines) == 7
+    assert [line.split(" = ")[0] for line in figure_lines] == ["q_on_short_fc", "q_off_beyond_fc", "pair_skew_ps"] * 2 \
+        + ["core_s"]
+    assert lines[-2:] == ["unit_edges: ngspice analysis time on one thread", f"core_s = {seconds!r}"]
     found = printed("\n".join(lines))
+    assert found.pop("run") == {"core_s": seconds}
     assert found["outp"] == pytest.approx({"q_on_short_fc": 1.0, "q_off_beyond_fc": 1.2, "pair_skew_ps": 20.0},
                                           abs=1e-4)
     assert found["outn"] == pytest.approx({"q_on_short_fc": 1.1, "q_off_beyond_fc": 1.0, "pair_skew_ps": -10.0},
                                           abs=1e-4)
+
+
+@pytest.mark.parametrize("log, says", [
+    (None, "run.log: no such file"),
+    ("core_no_time.log", "no 'Total analysis time' line"),
+    ("core_garbled.log", "not a number"),
+])
+def test_main_fails_on_a_bad_run_log(tmp_path, capsys, log, says):
+    write_run(tmp_path, log=log)
+    assert edges.main([str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("error:") and says in lines[-1]
+    assert not [line for line in lines if re.match(r"\w+ = ", line)]
 
 
 def test_main_fails_without_a_folder(monkeypatch):

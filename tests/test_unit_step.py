@@ -1,18 +1,19 @@
 # Unit step bench figures
 
 import math
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from pisgrid.measure import step
+from pisgrid.measure import LOG, step
 
 CASES = Path(__file__).parent / "cases"
 UNIT = 10e-6
 
 
-def write_run(folder, tau_p, tau_n, sample=0.1e-9):
+def write_run(folder, tau_p, tau_n, sample=0.1e-9, log="core_run.log"):
     # clock edges at 20 ns and 220 ns, outp on between them and outn off
     lines = ["time v(clk) i(vp) i(vn)"]
     count = int(round(step.RUN_END / sample))
@@ -30,6 +31,8 @@ def write_run(folder, tau_p, tau_n, sample=0.1e-9):
             outn = UNIT * (1 - math.exp(-(time - step.FALLING_EDGE) / tau_n))
         lines.append(f"{time:.6e} {clock} {outp:.9e} {outn:.9e}")
     Path(folder, "unit_step.txt").write_text("\n".join(lines) + "\n")
+    if log:
+        shutil.copy(CASES / log, Path(folder, LOG))
 
 
 def figures(folder):
@@ -49,14 +52,30 @@ def test_slow_output_is_reported_on_its_own_name(tmp_path, slow):
         assert settle == pytest.approx(expected, abs=0.1), (output, edge)
 
 
-def test_main_prints_four_figures(tmp_path, capsys):
-    write_run(tmp_path, 1e-9, 2e-9)
+@pytest.mark.parametrize("log, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25)])
+def test_main_prints_four_figures_and_core_seconds(tmp_path, capsys, log, seconds):
+    write_run(tmp_path, 1e-9, 2e-9, log=log)
     assert step.main([str(tmp_path)]) == 0
-    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns = ")]
-    assert len(printed) == 4
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert len([line for line in lines if line.startswith("settle_ns = ")]) == 4
+    assert lines[-2:] == ["unit_step: ngspice analysis time on one thread", f"core_s = {seconds!r}"]
 
 
 # bad input
+@pytest.mark.parametrize("log, says", [
+    (None, "run.log: no such file"),
+    ("core_no_time.log", "no 'Total analysis time' line"),
+    ("core_garbled.log", "not a number"),
+])
+def test_bad_run_log_fails(tmp_path, capsys, log, says):
+    write_run(tmp_path, 1e-9, 2e-9, log=log)
+    assert step.main([str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("error:") and says in lines[-1]
+    assert not [line for line in lines if re.match(r"\w+ = ", line)]
+
+
 def test_missing_run_folder_or_file_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert step.main([]) == 2

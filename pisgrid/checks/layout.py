@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -513,6 +514,8 @@ def main(argv=None):
         print(f"{name} = {shown}")
     for reason in result.reasons:
         print(f"layout: FAIL: {reason}")
+    print("layout: CPU time of the check process")
+    print(f"core_s = {time.process_time()!r}")
     count = len(result.reasons)
     print("layout: PASS" if result.passed else f"layout: FAIL, {count} finding{'s' if count > 1 else ''}")
     return 0 if result.passed else 1

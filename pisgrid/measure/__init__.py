@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+LOG = "run.log"
+ANALYSIS_TIME = re.compile(r"^[ \t]*Total analysis time \(seconds\) = (\S+)[ \t]*$", re.MULTILINE)
+
 
 class MeasureError(Exception):
     pass
@@ -60,3 +63,27 @@ def finite_number(text, path, number):
     if not math.isfinite(value):
         raise MeasureError(f"{path}:{number}: not a finite number: {text!r}")
     return value
+
+
+def core_seconds(folder):
+    """Return the analysis time in s that ngspice's rusage printed last into the run log of folder.
+
+    Each rusage prints the total analysis time of the run so far, so the last line holds the whole run.
+    """
+    path = Path(folder) / LOG
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    found = list(ANALYSIS_TIME.finditer(text))
+    if not found:
+        raise MeasureError(f"{path}: no 'Total analysis time' line (end the control section with rusage time)")
+    number = text.count("\n", 0, found[-1].start()) + 1
+    seconds = finite_number(found[-1][1], path, number)
+    if seconds < 0:
+        raise MeasureError(f"{path}:{number}: negative analysis time: {found[-1][1]!r}")
+    return seconds
+
+
+def print_core_seconds(bench, seconds):
+    print(f"{bench}: ngspice analysis time on one thread")
+    print(f"core_s = {seconds!r}")

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, finite_number, records, run_post
+from pisgrid.measure import MeasureError, core_seconds, finite_number, print_core_seconds, records, run_post
 
 DATA = "array_dc.txt"
 UNITS = tuple(f"d{index}" for index in range(8))
@@ -40,16 +40,17 @@ def figures(currents):
 
 
 def measure(folder):
-    return figures(read_currents(Path(folder) / DATA))
+    return figures(read_currents(Path(folder) / DATA)), core_seconds(folder)
 
 
-def report(found):
-    currents, spread = found
+def report(measured):
+    (currents, spread), seconds = measured
     for unit, current in currents.items():
         print(f"array_dc: {unit}")
         print(f"i_unit_ua = {current:.6g}")
     print("array_dc: all units")
     print(f"spread_pct = {spread:.4f}")
+    print_core_seconds("array_dc", seconds)
 
 
 def main(argv=None):

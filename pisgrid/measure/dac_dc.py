@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, finite_number, run_post
+from pisgrid.measure import LOG, MeasureError, core_seconds, finite_number, print_core_seconds, run_post
 from pisgrid.measure.dc import check_sweep, figures, read_table
 
 DATA = "dac_dc.txt"
@@ -12,7 +12,6 @@ COLUMNS = ("v-sweep", "v(index)", "i(vp)", "i(vn)")
 UNITS = 8
 DECK = "run.sp"
 CELLS = "cells.spice"
-LOG = "run.log"
 PROBES = "dc_probes.txt"
 CELL = "dac8"
 DUT = "xdut"
@@ -20,7 +19,6 @@ DUT = "xdut"
 # Index 0 to 7 steers unit k = index into outp, index 8 to 15 steers unit k = index - 8 into outn
 CONFIGURATIONS = tuple((index % UNITS, "outp" if index < UNITS else "outn") for index in range(2 * UNITS))
 
-ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 PROBE = re.compile(r"(?<![\w@.])([vi])\s*\(([^()]*)\)", re.IGNORECASE)
 
 # nodes that an element line names after its own name, by its first letter
@@ -63,18 +61,6 @@ def unit_figures(sweeps):
             raise MeasureError(f"unit {unit} {output}: {error}") from None
         found.append((unit, output, current, compliance))
     return found
-
-
-def analysis_seconds(path):
-    """Return the analysis time that ngspice's rusage printed last in its log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    found = list(ANALYSIS_TIME.finditer(text))
-    if not found:
-        raise MeasureError(f"{path}: no 'Total analysis time' line from rusage")
-    return finite_number(found[-1][1], path, text.count("\n", 0, found[-1].start()) + 1)
 
 
 # probe check
@@ -183,7 +169,7 @@ def measure(folder):
     folder = Path(folder)
     probed = check_probes(folder)
     found = unit_figures(read_sweeps(folder / DATA))
-    seconds = analysis_seconds(folder / LOG)
+    seconds = core_seconds(folder)
     probes = read_probes(folder / PROBES) if (folder / PROBES).exists() else {}
     return found, seconds, probed, probes
 
@@ -195,8 +181,7 @@ def report(measured):
         print(f"dc: unit {unit} {output} under test with sel{unit} {level}")
         print(f"i_unit_ua = {current!r}")
         print(f"compliance_pct = {compliance!r}")
-    print("dc: ngspice analysis time on one thread")
-    print(f"core_s = {seconds!r}")
+    print_core_seconds("dc", seconds)
     if probed:
         print(f"dc: inner nets probed: {', '.join(probed)}")
     for vector, (least, greatest) in probes.items():

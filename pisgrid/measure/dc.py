@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, run_post
+from pisgrid.measure import MeasureError, core_seconds, print_core_seconds, run_post
 
 SWEEP_START = 0.5
 SWEEP_STOP = 0.7
@@ -75,19 +75,21 @@ def figures(volts, amps):
 
 
 def measure(folder):
-    """Return [(output, label, current_ua, compliance_pct)] for both outputs found in folder."""
+    """Return ([(output, label, current_ua, compliance_pct)] of both outputs, core seconds) of folder."""
     found = []
     for output, name, label in OUTPUTS:
         current, compliance = figures(*read_sweep(Path(folder) / name))
         found.append((output, label, current, compliance))
-    return found
+    return found, core_seconds(folder)
 
 
-def report(found):
+def report(measured):
+    found, seconds = measured
     for output, label, current, compliance in found:
         print(f"unit_dc: {output} under test with {label}")
         print(f"i_unit_ua = {current:.6g}")
         print(f"compliance_pct = {compliance:.6g}")
+    print_core_seconds("unit_dc", seconds)
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ from bisect import bisect_left, bisect_right
 from collections import namedtuple
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, run_post
+from pisgrid.measure import MeasureError, core_seconds, print_core_seconds, run_post
 from pisgrid.measure.step import MIN_CLOCK_SWING, crossing, read_table
 
 NAME = "unit_edges.txt"
@@ -182,17 +182,23 @@ def crossing_skews(folder, name=NAME):
     return skews
 
 
-def report(found):
+def measure(folder):
+    return unit_edges(folder), core_seconds(folder)
+
+
+def report(measured):
+    found, seconds = measured
     for result in found:
         print(f"unit_edges: {result.output}, on at the clock edge at {result.on_edge * 1e9:.2f} ns, "
               f"off at {result.off_edge * 1e9:.2f} ns")
         print(f"q_on_short_fc = {result.q_on_short * 1e15:.6g}")
         print(f"q_off_beyond_fc = {result.q_off_beyond * 1e15:.6g}")
         print(f"pair_skew_ps = {result.pair_skew * 1e12:.6g}")
+    print_core_seconds("unit_edges", seconds)
 
 
 def main(argv=None):
-    return run_post(argv, unit_edges, report)
+    return run_post(argv, measure, report)
 
 
 if __name__ == "__main__":

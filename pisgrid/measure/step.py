@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from pisgrid.measure import MeasureError, run_post
+from pisgrid.measure import MeasureError, core_seconds, print_core_seconds, run_post
 
 
 def read_table(path, columns):
@@ -107,14 +107,20 @@ def unit_step(folder, name="unit_step.txt", band=0.005):
     return found
 
 
-def report(found):
+def measure(folder):
+    return unit_step(folder), core_seconds(folder)
+
+
+def report(measured):
+    found, seconds = measured
     for output, label, settle in found:
         print(f"unit_step: {output}, {label} clock edge")
         print(f"settle_ns = {settle:.6g}")
+    print_core_seconds("unit_step", seconds)
 
 
 def main(argv=None):
-    return run_post(argv, unit_step, report)
+    return run_post(argv, measure, report)
 
 
 if __name__ == "__main__":
