@@ -181,7 +181,10 @@ class BlockLayout(GridWiring):
             self.via(self.m23, m, iref_row, "h", "v")
 
         # ports
-        self.label(self.m23, "iref", [(iref_m, iref_row), (rail, iref_row)])
+        # The reference current leaves through the iref label, so the label sits on the bias riser next to
+        # the cascode drain, and the wire on to the array's gate rail carries no current and drops nothing.
+        iref_low = bias_n + min(n for _, n in bias.ports["iref"][2])
+        self.label(self.m23, "iref", [(iref_m, iref_low), (iref_m, iref_low + 2)])
         self.label(self.m23, "vdd", [(centres[0] - ntap, vdd_row), (centres[0] + ntap, vdd_row)])
         self.label(self.m12, "vss", [(feeds[0] + 1, slice_top), (feeds[0] + 1, array_n + tracks["bottom_ptap"])])
         self.array_m, self.array_n, self.centres, self.right = array_m, array_n, centres, right

@@ -2,7 +2,7 @@
 
 pisgrid is a Python library of layout primitives on laygo2 for the IHP SG13G2 1.2 V CMOS process, and the blocks that are drawn with it. Devices, taps and vias are laygo2 templates that pisgrid draws itself from the SG13G2 layout rules, so every dimension sits on the placement and routing grids and every matched device has the same surroundings. No kit PCell is instantiated in a product layout and no kit cell is copied.
 
-The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging. The unit cell `dac_unit` was the first cell taken through layout and sign-off, and the source array `dac_array` is the second.
+The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feedback DAC of a continuous-time delta-sigma audio ADC that samples at 3.072 MHz with an oversampling ratio of 64. Its eight units are selected by data-weighted averaging (DWA), so unit mismatch is shaped out of the signal band, as described in Oversampling Analog to Digital Converters (Pavan and Krishnapura), under Data weighted averaging. The unit cell `dac_unit` was the first cell taken through layout and sign-off and the source array `dac_array` the second, and `dac8` is now laid out whole from the array, eight unit slices `dac_slice` and the bias mirror `dac_bias`.
 
 ## Requirements
 
@@ -30,11 +30,12 @@ A few more targets serve the design work:
 | Target | What it does |
 |---|---|
 | `make antenna` | runs the kit's antenna deck on every layout in `build/gds/` and fails on any violation |
-| `make layout-check` | runs the layout check on `dac_array` and `unit_array_4x4` |
+| `make layout-check` | runs the layout check on `dac_array`, `unit_array_4x4` and `dac8` |
 | `make pictures` | draws every built layout into `docs/img/` |
 | `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
 | `make edges` | runs the edge bench on every driver of the edge study and prints its tables (`docs/edges.md`) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
+| `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port (`docs/bus.md`) |
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
@@ -90,6 +91,24 @@ The sources of every row run on a Metal2 line that is tied to a Metal3 mesh over
 
 The schematic `schematics/dac_array.spice` lists every segment and every dummy as its own instance. The array is extracted with wire resistance (`parasitics = "rc"`), because 80 uA flows in the shared vdd rail. The array bench `benches/array_dc.sp` holds each drain through a kit cascode of the unit's size at 0.6 V and prints the eight unit currents and their spread, the difference of the largest and the smallest over the mean. The rail drop and the comparison with the schematic are in `docs/array.md`.
 
+## The whole DAC
+
+`dac8` places the source array `dac_array` above a row of eight slices `dac_slice`, with the bias mirror `dac_bias` beside the array. `make build` draws the three cells on their own and the block with `python -m pisgrid.blocks.dac8 build/gds/dac8.gds`. The block generator draws the cells flat into its top cell, each with its track origin on a routing track, and wires them on the same grids in track numbers. Its schematic `schematics/dac8.spice` instantiates the three cells, and LVS holds the layout to it with sizes. The design choices are in `docs/dac.md`.
+
+![dac8](docs/img/dac8.png)
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.2 V, 1.08 V to 1.32 V over the corners |
+| vss | supply | ground |
+| iref | input | 10 uA drawn out of the block by the reference |
+| sel0 to sel7 | input | DWA select lines, CMOS levels (1 steers unit k into outp) |
+| outp, outn | output | current outputs into virtual grounds at 0.5 V to 0.7 V |
+
+The slice holds one unit's cascode, switch pair and switch driver, drawn by the generator of `dac_unit` without the source rows, so its devices and wiring are those of the unit. Its ports are vdd, vss, vbc, d (the cascode source, fed by the unit's drain line from the array), sel, outp and outn. The bias mirror makes the cascode bias vbc from the reference current and holds iref at the gate voltage of the source segments through a copy of one unit. Its reference segments sit beside the array and not in it, so an error of the reference moves every unit together as a gain error (`docs/dac.md`, section Bias mirror). The outputs run as two binary trees on Metal4, so every unit reaches its port through the same wire, and the select lines drop straight from each slice's input to the bottom edge.
+
+`dac8` is extracted with wire resistance (`parasitics = "rc"`). The dc bench `benches/dc.sp` runs sixteen configurations in one nested dc sweep: unit k into outp with sel k at 1 and every other select at 0, and unit k into outn with sel k at 0 and every other select at 1, each output swept from 0.5 V to 0.7 V with the other held at 0.6 V. Its post script `pisgrid/measure/dac_dc.py` prints the current at 0.6 V and the compliance of each of the sixteen, so the rows unit_current and compliance judge every unit on both outputs. It also fails when the deck probes an inner net that the simulated netlist lacks.
+
 ## The layout check
 
 `pisgrid/checks/layout.py` proves from the built GDS alone that an array of current-source segments is common-centroid, that its dummy ring is complete and tied off, and that both guard rings are present. It reads the layout with klayout.db and traces the nets through the drawn layers (Activ, GatPoly, Cont, the metals and their vias) to the port labels, so it takes nothing from the generator. You run it on a built layout as follows:
@@ -98,7 +117,7 @@ The schematic `schematics/dac_array.spice` lists every segment and every dummy a
 .venv/bin/python -m pisgrid.checks.layout build/gds/dac_array.gds --cell dac_array --units 8 --segments 4
 ```
 
-`make layout-check` runs it on `dac_array` and on `unit_array_4x4`, and CI runs that target. A PMOS segment is one Activ island under pSD in an NWell with gate poly across it. The array positions are the PMOS segments inside the closed ntap ring that lies in the NWell of the units, so a bias replica elsewhere in a block is never taken for a unit. A segment whose drain net carries a unit's label (d0 to d7) belongs to that unit, and every other array position is a dummy. The check must find exactly `--units` groups of `--segments` segments with equal gates, and it stops with the count it found when it does not. It then prints five figures, one a line as `name = value`:
+`make layout-check` runs it on `dac_array`, on `unit_array_4x4` and on `dac8`, and CI runs that target. A PMOS segment is one Activ island under pSD in an NWell with gate poly across it. The array positions are the PMOS segments inside the closed ntap ring that holds a segment of every unit, so a bias replica elsewhere in a block is never taken for a unit. In `dac8` each slice's ntap ring holds the slice's cascode, whose source is on a drain label too, and that ring holds one unit only. A segment whose drain net carries a unit's label (d0 to d7) belongs to that unit, and every other array position is a dummy. The check must find exactly `--units` groups of `--segments` segments with equal gates, and it stops with the count it found when it does not. It then prints five figures, one a line as `name = value`:
 
 | Figure | Meaning | Row in signoff/dac.toml |
 |---|---|---|
@@ -108,11 +127,11 @@ The schematic `schematics/dac_array.spice` lists every segment and every dummy a
 | ntap_ring | 1 when a closed ntap ring on vdd inside the array's NWell encloses every array segment and dummy | layout_ntap_ring, at least 1 |
 | ptap_ring | 1 when a closed ptap ring on vss outside that NWell encloses it | layout_ptap_ring, at least 1 |
 
-A segment counts as a neighbour when it overlaps at least half of the side it faces and the gap between them is smaller than the segment itself. A dummy at a corner of the ring touches no active segment on a side, so a missing corner dummy does not count as a gap. Each ring is judged by its own kind and net. An ntap ring is Activ in the NWell without pSD, and a ptap ring is Activ under pSD outside every NWell, so the ptap ring can never stand in for a deleted ntap ring. When no closed ntap ring is found, the check takes the PMOS segments of the NWell that holds the units as the array, so the other figures are still printed.
+A segment counts as a neighbour when it overlaps at least half of the side it faces and the gap between them is smaller than the segment itself. A dummy at a corner of the ring touches no active segment on a side, so a missing corner dummy does not count as a gap. Each ring is judged by its own kind and net. An ntap ring is Activ in the NWell without pSD, and a ptap ring is Activ under pSD outside every NWell, so the ptap ring can never stand in for a deleted ntap ring. When no such ring is found, the check takes the PMOS segments of the NWell that holds the most unit segments as the array, so the other figures are still printed.
 
-The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the drain and supply ports there and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array`, and it is given signoff's extraction in `$SIGNOFF_NETLIST` in that way.
+The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the supply ports, the drain nets (as ports of the array, or as inner nets of a block such as `dac8`) and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array` and the command bench `dac8_layout` on `dac8`, and each is given signoff's extraction in `$SIGNOFF_NETLIST` in that way. `dac8` labels d0 to d7 on the drain lines in its top cell for this.
 
-Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command. `dummy_column_deleted` removes the leftmost column of dummies, `ntap_ring_deleted` removes the diffusion and contacts of the ntap ring, and `ptap_ring_deleted` those of the ptap ring. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
+Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command, and three more do the same to the array inside `dac8` (named with the prefix `dac8_`). Each script finds the array as the closed ntap ring that encloses the most PMOS segments. `dummy_column_deleted` removes the leftmost column of dummies inside it, `ntap_ring_deleted` removes the diffusion and contacts of that ntap ring, and `ptap_ring_deleted` those of the ptap ring around its NWell. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
 
 ## Switching edges and the second harmonic
 

@@ -1,8 +1,8 @@
 # Feedback DAC
 
-`dac8` is the 9-level feedback DAC of the continuous-time delta-sigma audio ADC (fs = 3.072 MHz, OSR 64). It is built from the source array `dac_array` (the eight units' source segments in a common-centroid pattern with a dummy ring and two guard rings), eight slices `dac_slice` that each hold one unit's cascode, switch pair and switch drivers, and a bias mirror. The single unit `dac_unit` is the unit's characterisation cell and is not part of `dac8`. Each unit sources 10 uA from vdd and steers it into `outp` when its select line is at 1 and into `outn` when it is at 0. The select lines come from the DWA registers on the falling clock edge after the sample, so the DAC pulse runs from Ts/2 to 3Ts/2.
+`dac8` is the 9-level feedback DAC of the continuous-time delta-sigma audio ADC (fs = 3.072 MHz, OSR 64). It is built from the source array `dac_array` (the eight units' source segments in a common-centroid pattern with a dummy ring and two guard rings), eight slices `dac_slice` that each hold one unit's cascode, switch pair and switch driver, and the bias mirror `dac_bias`. Each unit sources 10 uA from vdd and steers it into `outp` when its select line is at 1 and into `outn` when it is at 0. The select lines come from the DWA registers on the falling clock edge after the sample, so the DAC pulse runs from Ts/2 to 3Ts/2.
 
-`dac_unit` and `dac_array` are drawn and signed off so far. The slices, the bias mirror and the whole DAC are open items on `signoff/pending`.
+The single unit `dac_unit` is the unit's characterisation cell and is not part of `dac8`. The slice is drawn by the same generator as the unit, without the source rows, so its cascode, switches and driver are the devices and wires of `dac_unit`.
 
 ## Ports of dac8
 
@@ -16,21 +16,68 @@
 
 The outputs always carry 80 uA in all, 40 uA on each side at mid-scale. That common-mode current is not sunk in `dac8`. It is removed by a sink of 40 uA at each virtual ground, which belongs to the first loop-filter integrator. The sink is an NMOS mirror biased from the same reference as the DAC's bias mirror, so it tracks the unit current over the corners. Without it the current leaves through the integrator's input resistors and lifts the virtual grounds above the 0.7 V that the compliance row allows. The integrator is phase 2 work and is not built yet.
 
-## Select lines
+## Floorplan
 
-The switch driver of every unit compensates the delay difference of the register that drives its select line, whose output rises later than it falls. That compensation holds for a register that drives one unit input over short wire, as the edge bench of `dac_unit` draws it. Each 10 fF more on a select line makes the pulse about 11 ps shorter at tt and 14 ps shorter at ss_hot (`docs/edges.md`, section Load on sel), so the select lines of `dac8` must be short or buffered in the slice, and the step bench of `dac8` measures every unit's edges.
+`pisgrid/blocks/dac8.py` draws the block flat from the generators of its three cells, each placed with its track origin on a routing track, so every wire of the cells stays on the grids of the block. The block is 107.0 um wide and 65.0 um tall (6958 um^2).
 
-## Ports of dac_unit
+| Part | Place |
+|---|---|
+| slices | a row along the bottom edge, 32 tracks (13.44 um) apart |
+| source array | above the slices, its right edge over that of the last slice |
+| bias mirror | beside the array, above the first three slices |
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | source, cascode, switches and driver supply |
-| vss | supply | driver ground and substrate tap |
-| vbp | input | gate bias of the source segments |
-| vbc | input | gate bias of the cascode |
-| sel | input | select, CMOS level; 1 steers the unit into outp |
-| outp, outn | output | current outputs |
+The slices keep two tracks between their ptap rings. Where two rings share a side, the corner contacts of the two rings fall on top of each other at different offsets and the kit's deck reports them as contact bars, so the rings are kept apart and joined by a Metal2 line along their bottom sides.
+
+Each unit's drain bus leaves the array at its bottom edge, and a Metal3 line drops from it onto the d line of the unit's slice, which feeds both sides of the cascode source. The buses of the three units whose slices lie left of the array are lengthened on Metal2 to reach them.
+
+## Bias mirror
+
+`dac_bias` is the bench bias of `benches/unit_bias.spi` drawn as a cell. The reference current drawn out of iref flows through a copy of one unit, four segments of 10 um / 2.5 um and a 64 um / 0.5 um cascode, so iref itself is the gate line of every source segment. A second copy of four segments feeds an NMOS mirror (2 um / 2 um) into the diode XB (11 um / 2 um), which sets vbc. The eight segments sit in two columns of four, with the reference and copy segments alternating, so both groups have their centroid on the same point.
+
+The reference segments sit beside the array, in the bias mirror's own NWell and rings, and not in the array's dummy ring. An error of the reference, whether its own mismatch or a gradient between it and the array's centre, moves every unit together. That is a gain error of the DAC, which the datasheet gives as such, and it leaves the within-array variance of the mismatch row unchanged. The array is kept exactly as it was signed off, so the layout check still finds exactly eight groups of four segments inside its ntap ring. The source lines of the bias mirror lie on the rows of the array's source lines and are joined to the array's vdd rail, so the reference segments see the same source-rail potential as the units. At gm/Id = 13 /V each millivolt of difference there would be 1.3 % of full scale.
+
+## Wiring
+
+| Net | Route |
+|---|---|
+| outp, outn | a binary tree of three levels on Metal4 over the slices, with Metal3 between the levels, from each switch drain to the root where the port is labelled |
+| sel0 to sel7 | Metal3 from the input of each slice straight down to the bottom edge, 1.7 um |
+| vbc | the bias riser down to one Metal2 line across the cascode gates of all slices |
+| iref | the bias riser up past the array to the top of the array's left gate rail, with the port labelled on the riser beside the drain of the reference cascode |
+| vdd | the array's mesh, fed down on Metal3 to a Metal2 line over the slices' ntap rings |
+| vss | Metal1 straps from the slices' ptap rings to the rings of the array and the bias mirror |
+
+The reference current leaves the block where iref is labelled. With the label on the line over the array, the 10 uA ran through about 30 ohm of wire between the reference's gate line and the array's, and the extracted units carried 0.30 % more than the schematic at tt (10.032 uA against 10.002 uA, signoff run at commit d89431d). With the label beside the drain of the reference cascode, the wire to the array carries no current, and `signoff sim signoff/dac.toml dc --corner tt` on the layout of the next commit gave 10.008 uA to 10.009 uA.
+
+Every junction of the output trees lies midway between the two branches it joins, so each unit reaches its output through the same length of wire and the same vias. The tree of outp is the mirror image of itself about its root, and so is the tree of outn. `docs/bus.md` gives the extracted resistance from each switch to its port.
+
+The select lines run on the track of the slice's own input and are not buffered. The compensation of the switch driver was tuned against a short select line (`docs/edges.md`, section Load on sel), and each line adds 1.7 um of Metal3 to the 2.9 um of the slice's input track. The step bench of `dac8`, step 6 of the order of work, will measure every unit's edges with this wiring.
 
 ## Every unit is measured at both outputs
 
-A unit must deliver its current to `outn` as well as to `outp`. A unit whose outn switch never turns on would pass every row that measures only outp, while the converter lost half of its differential range. The unit bench therefore measures the current and the compliance on `outp` with `sel` at 1 and on `outn` with `sel` at 0, under the same figure names, so both are held to the same rows. The benches of `dac8` must do the same, and the SNDR loop must use both currents.
+A unit must deliver its current to `outn` as well as to `outp`. A unit whose outn switch never turns on would pass every row that measures only outp, while the converter lost half of its differential range. The unit bench therefore measures the current and the compliance on `outp` with `sel` at 1 and on `outn` with `sel` at 0, under the same figure names, so both are held to the same rows. The benches of `dac8` do the same, and the SNDR loop must use both currents.
+
+## The dc bench
+
+`benches/dc.sp` feeds the extracted `dac8` from {vdd} with an ideal 10 uA drawn out of iref, and holds both outputs with sources. Sixteen configurations run as one nested dc sweep of an index source and the output sweep, so each point starts from the one before:
+
+| Index | Selects | Output swept from 0.5 V to 0.7 V | Other output |
+|---|---|---|---|
+| k = 0 to 7 | sel k at vdd, the others at 0 | outp | outn at 0.6 V |
+| 8 + k | sel k at 0, the others at vdd | outn | outp at 0.6 V |
+
+The sweep steps by 10 mV, so 0.6 V is a point of every sweep. The post script `pisgrid/measure/dac_dc.py` prints `i_unit_ua` (the current at 0.6 V) and `compliance_pct` (largest minus smallest current over the sweep, over the current at 0.6 V) for each of the sixteen, and `core_s`, the analysis time that ngspice reports on its one thread. The rows unit_current and compliance hold all sixteen at every corner.
+
+The bench uses ngspice's default solver. With KLU ngspice finds the matrix of the extracted block singular at the first operating point and returns NaN, also with plain sources on the select lines, while the default solver converges on the same netlist. On the schematic both solvers give the same figures.
+
+Before the figures are printed, the post script reads the deck and the cells of the run from the run folder and fails on any inner net that the deck probes (`v(xdut.NAME)`) and that is not a net of `dac8` in the netlist that was simulated, because ngspice makes a new node at 0 V for a missing name without an error. The clean deck probes no inner net.
+
+## Opened cascode gate
+
+The fault `cascode_gate_open` applies `tests/faults/cascode_gate_open.patch` to a copy of the project. The patch takes the vias between the vbc line and the cascode gate strap of unit 3 out of the generator, connects that gate to its own net `cg3` in the schematic, labels the strap `cg3` on Metal1 in the top cell, and adds the probe `v(xdut.cg3)` to the dc deck. signoff extracts the patched copy and runs the dc bench on it, and the fault must fail the compliance row.
+
+The opened gate is left to the gate tunnelling current of the PSP models, which sets its voltage. The deck sets no `rshunt`. A shunt of 1e10 ohm would pull the gate near 0.1 V, where the cascode conducts fully and the long source alone meets the 1 % row, so a strong shunt would turn the fault into a shorted gate, which is a different fault. `tests/test_cascode_gate_open.py` runs the patched bench on the schematic at tt with `.options rshunt` at 1e13 ohm and at 1e14 ohm, and requires the compliance of both outputs of unit 3 to fail the row and to move by less than 5 % between the two.
+
+## Results
+
+The figures of `dac8` are in the results table of the README, each with the run that made it.
