@@ -47,7 +47,7 @@ The reference segments sit beside the array, in the bias mirror's own NWell and 
 | vdd | the array's mesh, fed down on Metal3 to a Metal2 line over the slices' ntap rings |
 | vss | Metal1 straps from the slices' ptap rings to the rings of the array and the bias mirror |
 
-The reference current leaves the block where iref is labelled. With the label on the line over the array, the 10 uA ran through about 30 ohm of wire between the reference's gate line and the array's, and the extracted units carried 0.30 % more than the schematic at tt (10.032 uA against 10.002 uA, signoff run at commit d89431d). With the label beside the drain of the reference cascode, the wire to the array carries no current, and `signoff sim signoff/dac.toml dc --corner tt` on the layout of the next commit gave 10.008 uA to 10.009 uA.
+The reference current leaves the block where iref is labelled. With the label on the line over the array, the 10 uA ran through the wire between the reference's gate line and the array's, and the extracted units carried 0.30 % more than the schematic at tt (10.032 uA against 10.002 uA, signoff run at commit d89431d). At gm/Id = 13.3 /V that is a gate offset of about 0.23 mV, which 10 uA makes across 23 ohm. With the label beside the drain of the reference cascode, the wire to the array carries no current, and `signoff sim signoff/dac.toml dc --corner tt` on the layout of the next commit gave 10.008 uA to 10.009 uA.
 
 Every junction of the output trees lies midway between the two branches it joins, so each unit reaches its output through the same length of wire and the same vias. The tree of outp is the mirror image of itself about its root, and so is the tree of outn. `docs/bus.md` gives the extracted resistance from each switch to its port.
 
