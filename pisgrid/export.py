@@ -1,6 +1,7 @@
 # GDS export of laygo2 designs through klayout.db
 
 import os
+import sys
 
 import klayout.db as kdb
 import numpy as np
@@ -84,3 +85,19 @@ def export_gds(design, path, layermap=None):
         os.makedirs(directory, exist_ok=True)
     layout.write(path)
     return layout
+
+
+def write_cell(module, build, argv=None, sizes=None):
+    """Command line of a layout generator: build the cell and write it to the GDS path in argv.
+
+    With sizes, the first argument names one of them and the cell is built as build(name, **sizes[name]).
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    words = [] if sizes is None else ["{" + ",".join(sizes) + "}"]
+    if len(argv) != len(words) + 1 or (sizes is not None and argv[0] not in sizes):
+        print(" ".join(["usage: python -m", module, *words, "OUT.gds"]), file=sys.stderr)
+        return 2
+    design = build() if sizes is None else build(argv[0], **sizes[argv[0]])
+    export_gds(design, argv[-1])
+    print(f"wrote {design.cellname} to {argv[-1]}")
+    return 0

@@ -9,7 +9,7 @@ from laygo2.object.physical import Pin, VirtualInstance
 from pisgrid.blocks import dac_array, dac_bias
 from pisgrid.blocks.dac_bias import BiasLayout
 from pisgrid.blocks.dac_slice import SliceLayout
-from pisgrid.export import export_gds
+from pisgrid.export import write_cell
 from pisgrid.primitives.unit_array import UnitArray
 from pisgrid.templates.geometry import GridWiring
 from pisgrid.tech import PITCH, load_grids, load_templates
@@ -225,13 +225,7 @@ def build():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m pisgrid.blocks.dac8 OUT.gds", file=sys.stderr)
-        return 2
-    export_gds(build(), argv[0])
-    print(f"wrote dac8 to {argv[0]}")
-    return 0
+    return write_cell("pisgrid.blocks.dac8", build, argv)
 
 
 if __name__ == "__main__":

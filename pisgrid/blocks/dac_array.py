@@ -2,7 +2,7 @@
 
 import sys
 
-from pisgrid.export import export_gds
+from pisgrid.export import write_cell
 from pisgrid.primitives.unit_array import build as build_array
 
 # eight units of four 10u/2.5u segments, each in two fingers, as sized for dac_unit
@@ -17,13 +17,7 @@ def build():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m pisgrid.blocks.dac_array OUT.gds", file=sys.stderr)
-        return 2
-    export_gds(build(), argv[0])
-    print(f"wrote dac_array to {argv[0]}")
-    return 0
+    return write_cell("pisgrid.blocks.dac_array", build, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from pisgrid.export import export_gds
+from pisgrid.export import write_cell
 from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import mos_template
@@ -237,13 +237,7 @@ def build():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m pisgrid.blocks.dac_bias OUT.gds", file=sys.stderr)
-        return 2
-    export_gds(build(), argv[0])
-    print(f"wrote dac_bias to {argv[0]}")
-    return 0
+    return write_cell("pisgrid.blocks.dac_bias", build, argv)
 
 
 if __name__ == "__main__":

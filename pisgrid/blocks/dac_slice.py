@@ -3,7 +3,7 @@
 import sys
 
 from pisgrid.blocks.dac_unit import UnitLayout
-from pisgrid.export import export_gds
+from pisgrid.export import write_cell
 
 
 def build():
@@ -18,13 +18,7 @@ class SliceLayout(UnitLayout):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m pisgrid.blocks.dac_slice OUT.gds", file=sys.stderr)
-        return 2
-    export_gds(build(), argv[0])
-    print(f"wrote dac_slice to {argv[0]}")
-    return 0
+    return write_cell("pisgrid.blocks.dac_slice", build, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
-from pisgrid.export import export_gds
+from pisgrid.export import write_cell
 from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import STRIPE_WIDTH, mos_template
@@ -276,14 +276,7 @@ def build(name, units, segments, rows, device, drains=None):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in SIZES:
-        print(f"usage: python -m pisgrid.primitives.unit_array {{{','.join(SIZES)}}} OUT.gds", file=sys.stderr)
-        return 2
-    design = build(argv[0], **SIZES[argv[0]])
-    export_gds(design, argv[1])
-    print(f"wrote {argv[0]} to {argv[1]}")
-    return 0
+    return write_cell("pisgrid.primitives.unit_array", build, argv, SIZES)
 
 
 if __name__ == "__main__":
