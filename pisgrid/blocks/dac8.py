@@ -3,7 +3,6 @@
 import sys
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Pin, VirtualInstance
 
 from pisgrid.blocks import dac_array, dac_bias
@@ -12,7 +11,7 @@ from pisgrid.blocks.dac_slice import SliceLayout
 from pisgrid.export import write_cell
 from pisgrid.primitives.unit_array import UnitArray
 from pisgrid.templates.geometry import GridWiring
-from pisgrid.tech import PITCH, load_grids, load_templates
+from pisgrid.tech import PITCH
 
 TRACK = PITCH["Metal2"]
 UNITS = 8
@@ -42,13 +41,7 @@ class BlockLayout(GridWiring):
     """Source array over a row of eight slices, with the output trees, rails and select lines."""
 
     def __init__(self):
-        self.design = Design(name="dac8", libname="pisgrid")
-        self.vias = load_templates()
-        grids = load_grids(self.vias)
-        self.placement = grids["placement"]
-        self.m12 = grids["route_metal1_metal2"]
-        self.m23 = grids["route_metal2_metal3"]
-        self.m34 = grids["route_metal3_metal4"]
+        self.start("dac8")
         self.grids = {grid.name: grid for grid in (self.m12, self.m23, self.m34)}
         self.offsets = {}
 

@@ -3,7 +3,6 @@
 import sys
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from pisgrid.export import write_cell
@@ -11,7 +10,7 @@ from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import mos_template
 from pisgrid.templates.tap import TAP_WIDTH
-from pisgrid.tech import PITCH, RULES, load_grids, load_templates
+from pisgrid.tech import PITCH, RULES
 
 TRACK = PITCH["Metal2"]
 
@@ -56,12 +55,7 @@ class BiasLayout(GridWiring):
     """Reference mirror and cascode bias of dac8, with every track number relative to the ptap ring corner."""
 
     def __init__(self):
-        self.design = Design(name="dac_bias", libname="pisgrid")
-        self.vias = load_templates()
-        grids = load_grids(self.vias)
-        self.placement = grids["placement"]
-        self.m12 = grids["route_metal1_metal2"]
-        self.m23 = grids["route_metal2_metal3"]
+        self.start("dac_bias")
         self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
         self.shapes = Shapes()
         self.gates = {}

@@ -4,7 +4,6 @@ import math
 import sys
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from pisgrid.export import write_cell
@@ -12,7 +11,7 @@ from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import build_mos, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
-from pisgrid.tech import PITCH, RULES, load_grids, load_templates
+from pisgrid.tech import PITCH, RULES
 
 TRACK = PITCH["Metal2"]
 
@@ -66,12 +65,7 @@ class UnitLayout(GridWiring):
     def __init__(self, name="dac_unit", source_rows=SOURCE_ROWS):
         self.name = name
         self.source_rows = source_rows
-        self.design = Design(name=name, libname="pisgrid")
-        self.vias = load_templates()
-        grids = load_grids(self.vias)
-        self.placement = grids["placement"]
-        self.m12 = grids["route_metal1_metal2"]
-        self.m23 = grids["route_metal2_metal3"]
+        self.start(name)
         self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
         self.shapes = Shapes()
         self.gates = {}

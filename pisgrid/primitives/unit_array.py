@@ -4,7 +4,6 @@ import math
 import sys
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from pisgrid.export import write_cell
@@ -12,7 +11,7 @@ from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import STRIPE_WIDTH, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
-from pisgrid.tech import PITCH, RULES, load_grids, load_templates
+from pisgrid.tech import PITCH, RULES
 
 TRACK = PITCH["Metal2"]
 
@@ -87,13 +86,7 @@ class UnitArray(GridWiring):
         base = {key: value for key, value in device.items() if key != "kind"}
         self.active = dict(base, straps=True, track=TRACK)
         self.dummy = dict(self.active, tied=True)
-        self.design = Design(name=name, libname="pisgrid")
-        self.vias = load_templates()
-        grids = load_grids(self.vias)
-        self.placement = grids["placement"]
-        self.m12 = grids["route_metal1_metal2"]
-        self.m23 = grids["route_metal2_metal3"]
-        self.m34 = grids["route_metal3_metal4"]
+        self.start(name)
         self.shapes = Shapes()
         self.segments = []
         self._measure()

@@ -1,10 +1,11 @@
 # Shape lists shared by the templates
 
 import numpy as np
+from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from pisgrid.tech import on_grid
+from pisgrid.tech import load_grids, load_templates, on_grid
 
 
 class Shapes:
@@ -72,7 +73,17 @@ def shapes_template(name, build):
 
 
 class GridWiring:
-    """Wires, vias and coordinates on the routing grids, for a generator with design and m23."""
+    """Wires, vias and coordinates on the routing grids of a generator's design."""
+
+    def start(self, name):
+        """Open the design of cell name with the placement grid and the routing grids up to Metal4."""
+        self.design = Design(name=name, libname="pisgrid")
+        self.vias = load_templates()
+        grids = load_grids(self.vias)
+        self.placement = grids["placement"]
+        self.m12 = grids["route_metal1_metal2"]
+        self.m23 = grids["route_metal2_metal3"]
+        self.m34 = grids["route_metal3_metal4"]
 
     def wire(self, grid, start, stop):
         self.design.append(grid.route(mn=[list(start), list(stop)]))
