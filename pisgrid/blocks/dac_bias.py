@@ -7,8 +7,7 @@ from laygo2.object.physical import Rect
 
 from pisgrid.export import write_cell
 from pisgrid.primitives.guard_ring import add_guard_ring
-from pisgrid.templates.geometry import GridWiring, Shapes
-from pisgrid.templates.mos import mos_template
+from pisgrid.templates.mos import DevicePlacement
 from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES
 
@@ -51,67 +50,28 @@ IREF_ROW = CASCODE_ROW + 11
 NBN_ROW = SINK_ROW
 
 
-class BiasLayout(GridWiring):
+class BiasLayout(DevicePlacement):
     """Reference mirror and cascode bias of dac8, with every track number relative to the ptap ring corner."""
 
     def __init__(self):
         self.start("dac_bias")
-        self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
-        self.shapes = Shapes()
-        self.gates = {}
         self.devices = {}
         self.ports = {}
         self.extent = None
 
-    # templates in track units
-
-    def split(self, params):
-        rest = {key: value for key, value in params.items() if key != "kind"}
-        return self.templates[params["kind"]], rest
-
-    def pin_centre(self, params, name):
-        template, rest = self.split(params)
-        return np.asarray(template.pins(params=rest)[name].xy).mean(axis=0).astype(int)
-
-    def strap_tracks(self, params):
-        gate_y = self.pin_centre(params, "G")[1]
-        tracks = {}
-        for role in ("S", "D"):
-            offset = int(self.pin_centre(params, role)[1]) - gate_y
-            if offset % TRACK:
-                raise ValueError(f"{role} strap of {params} is off the routing tracks")
-            tracks[role] = offset // TRACK
-        return tracks
-
     # placement
 
     def place(self, name, params, x, n):
-        """Place a device with the centre of its gate strap at x on row n."""
+        """Place a device and keep its bounding box, from which the tests take the centroids."""
+        origin = super().place(name, params, x, n)
         template, rest = self.split(params)
-        gate = self.pin_centre(params, "G")
-        origin = np.array([x, self.xy(0, n)[1]]) - gate
-        instance = template.generate(name=name, params=rest)
-        self.design.place(instance, grid=self.placement, mn=self.placement.mn(origin))
         box = np.asarray(template.bbox(params=rest)) + origin
-        self.gates[name] = (int(x), self.xy(0, n)[1])
         self.devices[name] = tuple(int(value) for value in box.flatten())
 
     def place_on_stripe(self, name, params, m, n):
         """Place a one-finger device with its source stripe on track m and its gate on row n."""
         offset = self.pin_centre(params, "G")[0] - self.pin_centre(params, "S0")[0]
         self.place(name, params, self.xy(m, 0)[0] + offset, n)
-
-    def stack(self, m, n):
-        """Via1 on a vertical stripe and Via2 above it, with a Metal2 stub long enough for the minimum area."""
-        self.via(self.m12, m, n, "v", "h")
-        self.via(self.m23, m, n, "h", "v")
-        self.wire(self.m23, (m - 1, n), (m + 1, n))
-
-    def riser(self, m, n0, n1, taps):
-        """Metal3 riser on track m from row n0 to n1 with a Via2 onto each Metal2 row in taps."""
-        self.wire(self.m23, (m, n0), (m, n1))
-        for n in taps:
-            self.via(self.m23, m, n, "h", "v")
 
     def pin(self, name, grid, layer, start, stop):
         self.design.append(grid.pin(name=name, mn=[list(start), list(stop)], netname=name))
@@ -180,14 +140,14 @@ class BiasLayout(GridWiring):
         for m in (XND_TRACK + gate_step, DIODE_TRACK + gate_step):
             self.via(self.m12, m, SINK_ROW, "h", "h")
         sink_drain = SINK_ROW - 2
-        self.stack(XND_TRACK + drain_step, sink_drain)
+        self.stack(XND_TRACK + drain_step, sink_drain, "v")
         self.riser(XND_TRACK + drain_step, sink_drain, NBN_ROW, [NBN_ROW])
 
         # vbc: one riser from the ptap ring through the drains of XNB and XB to the cascode gate line
         vbc_sink = SINK_ROW - 3
         vbc_diode = DIODE_ROW + 2
-        self.stack(VBC_TRACK, vbc_sink)
-        self.stack(VBC_TRACK, vbc_diode)
+        self.stack(VBC_TRACK, vbc_sink, "v")
+        self.stack(VBC_TRACK, vbc_diode, "v")
         self.via(self.m12, DIODE_TRACK + gate_step, DIODE_ROW, "h", "h")
         self.wire(self.m23, (DIODE_TRACK + gate_step, DIODE_ROW), (VBC_TRACK, DIODE_ROW))
         reach = CASCODE_TRACK - 7, CASCODE_TRACK + 7

@@ -8,8 +8,7 @@ from laygo2.object.physical import Rect
 
 from pisgrid.export import write_cell
 from pisgrid.primitives.guard_ring import add_guard_ring
-from pisgrid.templates.geometry import GridWiring, Shapes
-from pisgrid.templates.mos import build_mos, mos_template
+from pisgrid.templates.mos import DevicePlacement, build_mos
 from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES
 
@@ -59,47 +58,24 @@ def device(kind, w, l=DRIVER_L, **extra):
     return dict(kind=kind, w=w, l=l, nf=1, gate="top", **extra)
 
 
-class UnitLayout(GridWiring):
+class UnitLayout(DevicePlacement):
     """Unit cell with the selb path and the seld path mirrored about the centre line at track 0."""
 
     def __init__(self, name="dac_unit", source_rows=SOURCE_ROWS):
         self.name = name
         self.source_rows = source_rows
         self.start(name)
-        self.templates = {kind: mos_template(kind) for kind in ("pmos", "nmos")}
-        self.shapes = Shapes()
-        self.gates = {}
 
     # templates in track units
-
-    def split(self, params):
-        rest = {key: value for key, value in params.items() if key != "kind"}
-        return self.templates[params["kind"]], rest
-
-    def gate_centre(self, params):
-        template, rest = self.split(params)
-        return np.asarray(template.pins(params=rest)["G"].xy).mean(axis=0).astype(int)
 
     def extent(self, params, layers):
         """Lowest and highest y of the given layers, relative to the gate strap centre."""
         boxes = [box for layer, _, box in build_mos(params).rects if layer in layers]
-        gate_y = self.gate_centre(params)[1]
+        gate_y = self.pin_centre(params, "G")[1]
         return min(box[1] for box in boxes) - gate_y, max(box[3] for box in boxes) - gate_y
 
-    def strap_tracks(self, params):
-        template, rest = self.split(params)
-        pins = template.pins(params=rest)
-        gate_y = self.gate_centre(params)[1]
-        tracks = {}
-        for role in ("S", "D"):
-            offset = int(np.asarray(pins[role].xy)[:, 1].mean()) - gate_y
-            if offset % TRACK:
-                raise ValueError(f"{role} strap of {params} is off the routing tracks")
-            tracks[role] = int(offset) // TRACK
-        return tracks
-
     def centred(self, params):
-        gate = self.gate_centre(params)
+        gate = self.pin_centre(params, "G")
         shapes = {}
         for layer, _, box in build_mos(params).rects:
             shapes.setdefault(layer, []).append((box[0] - gate[0], box[1] - gate[1], box[2] - gate[0], box[3] - gate[1]))
@@ -115,7 +91,7 @@ class UnitLayout(GridWiring):
     def side_reach(self, params, x):
         """Track of an ntap ring side clear of the implant of a device centred at x."""
         implant = max(box[2] for layer, _, box in build_mos(params).rects if layer in ("pSD", "Activ"))
-        right = x + implant - self.gate_centre(params)[0] + RULES["psd_to_nactiv_nwell"]
+        right = x + implant - self.pin_centre(params, "G")[0] + RULES["psd_to_nactiv_nwell"]
         return math.ceil((right + TAP_WIDTH // 2) / TRACK)
 
     def row_devices(self, switch):
@@ -139,35 +115,14 @@ class UnitLayout(GridWiring):
 
     # placement and wiring on the grids
 
-    def place(self, name, params, x, n):
-        """Place a device with the centre of its gate strap at x on row n."""
-        template, rest = self.split(params)
-        gate = self.gate_centre(params)
-        origin = np.array([x, self.xy(0, n)[1]]) - gate
-        instance = template.generate(name=name, params=rest)
-        self.design.place(instance, grid=self.placement, mn=self.placement.mn(origin))
-        self.gates[name] = (int(x), self.xy(0, n)[1])
-
     def column_x(self, column):
         return self.xy(COLUMNS[column], 0)[0] + TRACK // 2
-
-    def stack(self, m, n, lower="h"):
-        """Via1 and Via2 on one point, with a Metal2 stub long enough for the minimum area."""
-        self.via(self.m12, m, n, lower, "h")
-        self.via(self.m23, m, n, "h", "v")
-        self.wire(self.m23, (m - 1, n), (m + 1, n))
 
     def jog(self, stripe, riser, n):
         """Via1 on a stripe, a Metal2 stub outward past the riser, and Via2 onto the riser."""
         self.via(self.m12, stripe, n, "v", "h")
         self.via(self.m23, riser, n, "h", "v")
         self.wire(self.m23, (stripe, n), (2 * riser - stripe, n))
-
-    def riser(self, m, n0, n1, taps):
-        """Metal3 riser on track m from row n0 to n1 with a Via2 onto each Metal2 row in taps."""
-        self.wire(self.m23, (m, n0), (m, n1))
-        for n in taps:
-            self.via(self.m23, m, n, "h", "v")
 
     # the cell
 

@@ -93,3 +93,15 @@ class GridWiring:
 
     def xy(self, m, n):
         return [int(value) for value in self.m23.abs2phy[m, n]]
+
+    def stack(self, m, n, lower="h"):
+        """Via1 and Via2 on one point, with a Metal2 stub long enough for the minimum area."""
+        self.via(self.m12, m, n, lower, "h")
+        self.via(self.m23, m, n, "h", "v")
+        self.wire(self.m23, (m - 1, n), (m + 1, n))
+
+    def riser(self, m, n0, n1, taps):
+        """Metal3 riser on track m from row n0 to n1 with a Via2 onto each Metal2 row in taps."""
+        self.wire(self.m23, (m, n0), (m, n1))
+        for n in taps:
+            self.via(self.m23, m, n, "h", "v")

@@ -1,7 +1,9 @@
 # MOS templates for sg13_lv_nmos and sg13_lv_pmos
 
-from pisgrid.tech import RULES, snap, snap_up
-from pisgrid.templates.geometry import Shapes, shapes_template
+import numpy as np
+
+from pisgrid.tech import PITCH, RULES, snap, snap_up
+from pisgrid.templates.geometry import GridWiring, Shapes, shapes_template
 
 KINDS = ("pmos", "nmos")
 END_DIFFUSION = 340      # Cnt.c + Cnt.a + Cnt.f
@@ -190,3 +192,42 @@ def mos_template(kind):
     if kind not in KINDS:
         raise ValueError(f"no MOS template named {kind!r}")
     return shapes_template(f"sg13_lv_{kind}", lambda params: build_mos({**params, "kind": kind}))
+
+
+class DevicePlacement(GridWiring):
+    """MOS devices placed by the centre of their gate strap, with their straps counted in routing tracks."""
+
+    def start(self, name):
+        super().start(name)
+        self.templates = {kind: mos_template(kind) for kind in KINDS}
+        self.shapes = Shapes()
+        self.gates = {}
+
+    def split(self, params):
+        rest = {key: value for key, value in params.items() if key != "kind"}
+        return self.templates[params["kind"]], rest
+
+    def pin_centre(self, params, name):
+        template, rest = self.split(params)
+        return np.asarray(template.pins(params=rest)[name].xy).mean(axis=0).astype(int)
+
+    def strap_tracks(self, params):
+        track = PITCH["Metal2"]
+        gate_y = self.pin_centre(params, "G")[1]
+        tracks = {}
+        for role in ("S", "D"):
+            offset = int(self.pin_centre(params, role)[1]) - gate_y
+            if offset % track:
+                raise ValueError(f"{role} strap of {params} is off the routing tracks")
+            tracks[role] = int(offset) // track
+        return tracks
+
+    def place(self, name, params, x, n):
+        """Place a device with the centre of its gate strap at x on row n, and return its origin."""
+        template, rest = self.split(params)
+        gate = self.pin_centre(params, "G")
+        origin = np.array([x, self.xy(0, n)[1]]) - gate
+        instance = template.generate(name=name, params=rest)
+        self.design.place(instance, grid=self.placement, mn=self.placement.mn(origin))
+        self.gates[name] = (int(x), self.xy(0, n)[1])
+        return origin
