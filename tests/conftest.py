@@ -11,6 +11,9 @@ from pisgrid.primitives import unit_array
 
 pytest_plugins = ("pytester", "pisgrid.testing.misses")
 
+# show the values in failed asserts of the shared layout checks
+pytest.register_assert_rewrite("layout_helpers")
+
 ROOT = Path(__file__).resolve().parents[1]
 
 

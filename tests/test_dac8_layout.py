@@ -6,10 +6,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from layout_helpers import (ACTIV, GATPOLY, METAL2, METAL3, METAL4, PSD, assert_labels_on_own_nets, assert_on_grid,
+                            build, label_net, labels, names_at, region, shapes_of, trace)
 from pisgrid.blocks import dac8, dac_array, dac_bias, dac_unit
 from pisgrid.blocks.dac_slice import SliceLayout
-from pisgrid.checks.layout import METALS, Nets
-from pisgrid.export import export_gds
 from pisgrid.primitives.unit_array import UnitArray
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,12 +19,6 @@ UNITS = dac8.UNITS
 PORTS = {"vdd", "vss", "iref", "outp", "outn"} | {f"sel{unit}" for unit in range(UNITS)}
 DRAINS = {f"d{unit}" for unit in range(UNITS)}
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
 SOURCE_LENGTH = dac_array.SEGMENT["l"]
 
 # shapes shorter than this on both sides are via pads and template pieces, not wires
@@ -33,13 +27,7 @@ WIRE = 1000
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds") / "dac8.gds"
-    print(f"building {path}")
-    block = dac8.BlockLayout()
-    export_gds(block.build(), str(path))
-    result = kdb.Layout()
-    result.read(str(path))
-    return block, result
+    return build(dac8.BlockLayout(), tmp_path_factory.mktemp("gds"))
 
 
 @pytest.fixture(scope="module")
@@ -49,8 +37,7 @@ def layout(built):
 
 @pytest.fixture(scope="module")
 def nets(layout):
-    print("tracing the nets of the drawn block")
-    return Nets(layout, layout.top_cell())
+    return trace(layout, "block")
 
 
 @pytest.fixture(scope="module")
@@ -73,41 +60,6 @@ def array_box(built, cells):
                    (block.array_m + tracks["right_ptap"]) * TRACK, (block.array_n + tracks["top_ptap"]) * TRACK)
 
 
-def region(layout, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-
-
-def labels(layout):
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.setdefault(shape.text.string, []).append((info.layer, info.datatype, shape.text.position()))
-    return found
-
-
-def label_net(layout, nets, name):
-    """Return the net under a label, probed on the metal of the label's layer."""
-    (layer, _, point), = labels(layout)[name]
-    metal = [number for number, _ in METALS].index(layer)
-    net = nets.l2n.probe_net(nets.l2n.layer_by_name(f"metal{metal}"), point)
-    assert net is not None, f"label {name} sits on no metal"
-    return net
-
-
-def shapes_of(nets, net, layer):
-    return nets.l2n.shapes_of_net(net, nets.l2n.layer_by_name(layer), True).merged()
-
-
-def names_at(nets, layer, x, y):
-    return nets.names(nets.l2n.layer_by_name(layer), kdb.Point(x, y))
-
-
 def pmos_gates(layout):
     """Return the PMOS gate fingers of the source segments, whose poly runs vertically."""
     gates = region(layout, ACTIV) & region(layout, GATPOLY) & region(layout, PSD)
@@ -115,15 +67,9 @@ def pmos_gates(layout):
 
 
 def test_top_cell_and_grid(layout):
-    top = layout.top_cell()
-    assert top.name == "dac8"
+    assert layout.top_cell().name == "dac8"
     assert layout.cells() == 1
-    assert layout.dbu == pytest.approx(0.001)
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert_on_grid(layout)
 
 
 def test_ports_and_drains_are_labelled_on_metal(layout):
@@ -137,10 +83,7 @@ def test_ports_and_drains_are_labelled_on_metal(layout):
 
 
 def test_every_label_is_on_its_own_net(nets):
-    assert not nets.missed, f"labels on no metal: {nets.missed}"
-    for names in nets.labels.values():
-        print(f"net labelled {sorted(names)}")
-        assert len(names) == 1, f"labels {sorted(names)} share one net"
+    assert_labels_on_own_nets(nets)
     assert nets.all_labels() == PORTS | DRAINS
 
 

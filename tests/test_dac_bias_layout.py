@@ -3,18 +3,11 @@
 import klayout.db as kdb
 import pytest
 
+from layout_helpers import (ACTIV, GATPOLY, METAL3, NWELL, PSD, assert_labelled_on_metal, assert_labels_on_own_nets,
+                            assert_on_grid, assert_on_tracks, build, region, trace)
 from pisgrid.blocks import dac_bias
-from pisgrid.checks.layout import Nets
-from pisgrid.export import export_gds
 
 PORTS = {"vdd", "vss", "iref", "vbc"}
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
 
 # footprint of the ptap ring's implant, from the build at 23.04 um x 29.34 um, with a little margin
 MAX_WIDTH_UM = 23.5
@@ -24,13 +17,7 @@ MAX_AREA_UM2 = 690
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds") / "dac_bias.gds"
-    print(f"building {path}")
-    bias = dac_bias.BiasLayout()
-    export_gds(bias.build(), str(path))
-    result = kdb.Layout()
-    result.read(str(path))
-    return bias, result
+    return build(dac_bias.BiasLayout(), tmp_path_factory.mktemp("gds"))
 
 
 @pytest.fixture(scope="module")
@@ -40,46 +27,20 @@ def layout(built):
 
 @pytest.fixture(scope="module")
 def nets(layout):
-    print("tracing the nets of the drawn layout")
-    return Nets(layout, layout.top_cell())
-
-
-def region(layout, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return trace(layout, "layout")
 
 
 def test_top_cell_and_grid(layout):
-    top = layout.top_cell()
-    assert top.name == "dac_bias"
+    assert layout.top_cell().name == "dac_bias"
     assert layout.cells() == 1
-    assert layout.dbu == pytest.approx(0.001)
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert_on_grid(layout)
 
 
 def test_every_port_is_labelled_on_metal(layout, nets):
-    top = layout.top_cell()
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = (info.layer, info.datatype)
-    assert set(labels) == PORTS
-    for name, (layer, datatype) in labels.items():
-        assert layer in (8, 10, 30) and datatype == 2, name
+    assert_labelled_on_metal(layout, PORTS)
 
     # each label sits on drawn metal, and no two share a net
-    assert not nets.missed, f"labels on no metal: {nets.missed}"
-    for names in nets.labels.values():
-        print(f"net labelled {sorted(names)}")
-        assert len(names) == 1, f"labels {sorted(names)} share one net"
+    assert_labels_on_own_nets(nets)
     assert nets.all_labels() == PORTS
 
 
@@ -96,20 +57,7 @@ def test_main_writes_the_cell(tmp_path):
 
 
 def test_routing_is_on_the_tracks(layout):
-    # Metal2 runs across and Metal3 along the tracks, so every shape is centred on one
-    top = layout.top_cell()
-    track = dac_bias.TRACK
-    for spec, axis in ((METAL2, "y"), (METAL3, "x")):
-        index = layout.find_layer(*spec)
-        assert index is not None
-        count = 0
-        for shape in top.shapes(index).each():
-            box = shape.box
-            centre = box.center().y if axis == "y" else box.center().x
-            assert centre % track == 0, f"layer {spec} shape {box} is off the tracks"
-            count += 1
-        print(f"layer {spec}: {count} shapes on the tracks")
-        assert count > 0
+    assert_on_tracks(layout, dac_bias.TRACK)
 
 
 def test_footprint(layout):

@@ -5,37 +5,20 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
+from layout_helpers import (ACTIV, GATPOLY, PSD, assert_gate_nets_mirrored, assert_labelled_on_metal,
+                            assert_labels_on_own_nets, assert_on_grid, assert_on_tracks, build, labels, region, trace)
 from pisgrid.blocks import dac_slice, dac_unit
-from pisgrid.checks.layout import Nets
-from pisgrid.export import export_gds
-from test_dac_unit_layout import CONDUCTORS, assert_same, mirrored, net_shapes
 
 PORTS = {"vdd", "vss", "vbc", "d", "sel", "outp", "outn"}
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-
-
-def export(generator, folder):
-    folder.mkdir(exist_ok=True)
-    path = folder / f"{generator.name}.gds"
-    print(f"building {path}")
-    export_gds(generator.build(), str(path))
-    result = kdb.Layout()
-    result.read(str(path))
-    return generator, result
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     # build the unit on both sides of the slice, to catch a slice build that changes shared settings
     folder = tmp_path_factory.mktemp("gds")
-    before = export(dac_unit.UnitLayout(), folder / "before")
-    piece = export(dac_slice.SliceLayout(), folder)
-    after = export(dac_unit.UnitLayout(), folder / "after")
+    before = build(dac_unit.UnitLayout(), folder / "before")
+    piece = build(dac_slice.SliceLayout(), folder)
+    after = build(dac_unit.UnitLayout(), folder / "after")
     return dict(slice=piece, unit_before=before, unit_after=after)
 
 
@@ -46,15 +29,7 @@ def layout(built):
 
 @pytest.fixture(scope="module")
 def nets(layout):
-    print("tracing the nets of the drawn slice")
-    return Nets(layout, layout.top_cell())
-
-
-def region(layout, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return trace(layout, "slice")
 
 
 def fingers(layout):
@@ -69,38 +44,15 @@ def fingers(layout):
     return counts
 
 
-def labels(layout):
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text.string] = (info.layer, info.datatype)
-    return found
-
-
 def test_top_cell_and_grid(layout):
-    top = layout.top_cell()
-    assert top.name == "dac_slice"
+    assert layout.top_cell().name == "dac_slice"
     assert layout.cells() == 1
-    assert layout.dbu == pytest.approx(0.001)
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert_on_grid(layout)
 
 
 def test_every_port_is_labelled_on_metal(layout, nets):
-    found = labels(layout)
-    print(f"labels {sorted(found)}")
-    assert set(found) == PORTS
-    for name, (layer, datatype) in found.items():
-        assert layer in (8, 10, 30) and datatype == 2, name
-    assert not nets.missed, f"labels on no metal: {nets.missed}"
-    for names in nets.labels.values():
-        assert len(names) == 1, f"labels {sorted(names)} share one net"
+    assert_labelled_on_metal(layout, PORTS)
+    assert_labels_on_own_nets(nets)
 
 
 def test_no_source_segments(built, layout):
@@ -124,28 +76,11 @@ def test_cascode_source_is_the_d_line(built, nets):
 @pytest.mark.parametrize("first, second", [("XP", "XN"), ("XI2P", "XI3P")], ids=["selb-seld", "selx-sely"])
 def test_select_paths_are_mirror_images(built, nets, first, second):
     piece, _ = built["slice"]
-    a = net_shapes(nets, "metal0", *piece.gates[first])
-    b = net_shapes(nets, "metal0", *piece.gates[second])
-    print(f"{first} gate net: " + ", ".join(f"{a[name].count()} on {name}" for name in CONDUCTORS))
-    for name in ("poly", "metal0", "metal1", "metal2", "via0", "via1"):
-        assert not a[name].is_empty(), f"the gate net of {first} has nothing on {name}"
-    assert_same(a, mirrored(b), f"gate nets of {first} and {second}")
+    assert_gate_nets_mirrored(nets, piece.gates, first, second)
 
 
 def test_routing_is_on_the_tracks(layout):
-    # Metal2 runs across and Metal3 along the tracks, so every shape is centred on one
-    top = layout.top_cell()
-    for spec, axis in ((METAL2, "y"), (METAL3, "x")):
-        index = layout.find_layer(*spec)
-        assert index is not None
-        count = 0
-        for shape in top.shapes(index).each():
-            box = shape.box
-            centre = box.center().y if axis == "y" else box.center().x
-            assert centre % dac_unit.TRACK == 0, f"layer {spec} shape {box} is off the tracks"
-            count += 1
-        print(f"layer {spec}: {count} shapes on the tracks")
-        assert count > 0
+    assert_on_tracks(layout, dac_unit.TRACK)
 
 
 def test_devices_match_the_unit_without_its_source(built, layout):

@@ -5,27 +5,17 @@ import pytest
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from layout_helpers import (assert_gate_nets_mirrored, assert_labelled_on_metal, assert_on_grid, assert_on_tracks,
+                            assert_same, build, mirrored, net_shapes, trace)
 from pisgrid.blocks import dac_unit
-from pisgrid.checks.layout import Nets
 from pisgrid.export import ExportError, export_gds
 
 PORTS = {"vdd", "vss", "vbp", "vbc", "sel", "outp", "outn"}
 
-# layers of the net tracer, which counts metals and vias from 0 (metal0 is Metal1)
-CONDUCTORS = ["diffusion", "poly", "cont"] + [f"metal{n}" for n in range(4)] + [f"via{n}" for n in range(3)]
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds") / "dac_unit.gds"
-    print(f"building {path}")
-    unit = dac_unit.UnitLayout()
-    export_gds(unit.build(), str(path))
-    result = kdb.Layout()
-    result.read(str(path))
-    return unit, result
+    return build(dac_unit.UnitLayout(), tmp_path_factory.mktemp("gds"))
 
 
 @pytest.fixture(scope="module")
@@ -34,51 +24,17 @@ def layout(built):
 
 
 @pytest.fixture(scope="module")
-def nets(built):
-    _, result = built
-    print("tracing the nets of the drawn layout")
-    return Nets(result, result.top_cell())
-
-
-def net_shapes(nets, layer, x, y):
-    """Return every conductor of the net under (x, y) on the given layer, by layer name."""
-    net = nets.l2n.probe_net(nets.l2n.layer_by_name(layer), kdb.Point(x, y))
-    assert net is not None, f"no net on {layer} at ({x}, {y})"
-    return {name: nets.l2n.shapes_of_net(net, nets.l2n.layer_by_name(name), True) for name in CONDUCTORS}
-
-
-def mirrored(shapes):
-    return {name: region.transformed(kdb.Trans(kdb.Trans.M90, 0, 0)) for name, region in shapes.items()}
-
-
-def assert_same(first, second, what):
-    for name in CONDUCTORS:
-        difference = first[name] ^ second[name]
-        assert difference.is_empty(), f"{what} differ on {name}: {difference.area()} nm^2 in {difference.count()} shapes"
+def nets(layout):
+    return trace(layout, "layout")
 
 
 def test_top_cell_and_grid(layout):
-    top = layout.top_cell()
-    assert top.name == "dac_unit"
-    assert layout.dbu == pytest.approx(0.001)
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_box():
-                box = shape.box
-                assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert layout.top_cell().name == "dac_unit"
+    assert_on_grid(layout)
 
 
 def test_every_port_is_labelled_on_metal(layout):
-    top = layout.top_cell()
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels[shape.text.string] = (info.layer, info.datatype)
-    assert set(labels) == PORTS
-    for name, (layer, datatype) in labels.items():
-        assert layer in (8, 10, 30) and datatype == 2, name
+    assert_labelled_on_metal(layout, PORTS)
 
 
 def test_no_kit_cell_is_instantiated(layout):
@@ -109,20 +65,7 @@ def test_main_writes_the_cell(tmp_path):
 
 
 def test_routing_is_on_the_tracks(layout):
-    # Metal2 runs across and Metal3 along the tracks, so every shape is centred on one
-    top = layout.top_cell()
-    track = dac_unit.TRACK
-    for spec, axis in ((METAL2, "y"), (METAL3, "x")):
-        index = layout.find_layer(*spec)
-        assert index is not None
-        count = 0
-        for shape in top.shapes(index).each():
-            box = shape.box
-            centre = box.center().y if axis == "y" else box.center().x
-            assert centre % track == 0, f"layer {spec} shape {box} is off the tracks"
-            count += 1
-        print(f"layer {spec}: {count} shapes on the tracks")
-        assert count > 0
+    assert_on_tracks(layout, dac_unit.TRACK)
 
 
 def test_switch_pair_sits_on_the_centre_line(built):
@@ -136,12 +79,7 @@ def test_switch_pair_sits_on_the_centre_line(built):
 @pytest.mark.parametrize("first, second", [("XP", "XN"), ("XI2P", "XI3P")], ids=["selb-seld", "selx-sely"])
 def test_select_paths_are_mirror_images(built, nets, first, second):
     unit, _ = built
-    a = net_shapes(nets, "metal0", *unit.gates[first])
-    b = net_shapes(nets, "metal0", *unit.gates[second])
-    print(f"{first} gate net: " + ", ".join(f"{a[name].count()} on {name}" for name in CONDUCTORS))
-    for name in ("poly", "metal0", "metal1", "metal2", "via0", "via1"):
-        assert not a[name].is_empty(), f"the gate net of {first} has nothing on {name}"
-    assert_same(a, mirrored(b), f"gate nets of {first} and {second}")
+    assert_gate_nets_mirrored(nets, unit.gates, first, second)
 
 
 def test_select_nets_are_distinct(built, nets):
