@@ -7,6 +7,9 @@
 .param vdd=1.2
 * Solve with ngspice's default solver. KLU finds the matrix of the extracted dac8 singular at its first
 * operating point and returns NaN, while the default solver converges on it.
+* Go to gmin stepping without a plain Newton attempt whenever an operating point is solved from scratch.
+* On the extracted dac8 that attempt fails and cost a fifth of the iterations of a run at tt.
+.options noopiter
 
 * supplies and reference
 VDD vdd 0 {vdd}

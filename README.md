@@ -261,4 +261,28 @@ The layout check was added after that run. `signoff run signoff/dac.toml -j 2` w
 
 The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make layout-check` judges that size. In the sign-off run the check also found 1500 um^2 of PMOS gate in the GDS of `dac_array` and in signoff's extraction of it. The run at the same commit of `signoff/primitives.toml` ended SIGNOFF OPEN with drc, lvs and pex of `unit_array_4x4` passing, as before.
 
-The rows of the DAC's own specification stay open on `signoff/pending` until `dac8` is laid out and measured. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
+### dac8
+
+`signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit a1d1cc1 on 2026-12-22 signed off `dac_slice`, `dac_bias` and `dac8` and measured the rows of `dac8` on its extraction with wire resistance. The dc bench draws an ideal 10 uA out of iref, so the bias mirror inside the block sets every unit current. Each row holds sixteen figures at each corner, the eight units into outp with their select at 1 and into outn with their select at 0, and the table gives the least and the greatest.
+
+| Check or figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| drc of dac_slice, dac_bias and dac8, the kit's KLayout deck | no violation | pass, all three | | |
+| lvs of dac_slice, with sizes | match | 13 devices and 7 ports match | | |
+| lvs of dac_bias, with sizes | match | 12 devices and 4 ports match | | |
+| lvs of dac8, with sizes | match | 176 devices and 13 ports match | | |
+| pex of dac_slice and dac_bias, wiring capacitance | | 31.7 fF and 68.0 fF | | |
+| pex of dac8, wiring capacitance and resistors | | 810.4 fF, 9045 resistors | | |
+| dac8.area_um2 (area) | at most 10,000 um^2 | 6958.1 um^2 (107.0 um x 65.0 um) | | |
+| unit_current (uA), least to greatest | 9 to 11 | 10.0077 to 10.0093 | 10.0078 to 10.0092 | 10.0127 to 10.0145 |
+| compliance (%), least to greatest | at most 1 | 0.0300 to 0.0303 | 0.0754 to 0.0758 | 0.0285 to 0.0288 |
+| dac8_layout rows: centroid offset, dummy gaps, untied dummies, ntap ring, ptap ring | 0 nm, 0, 0, at least 1, at least 1 | 0 nm, 0, 0, 1, 1 | | |
+| dc.core_s (s), the bench's analysis time | | 154.3 | 55.7 | 170.7 |
+| fault cascode_gate_open | must fail compliance | caught: unit 3 carries 0.476 uA, 193.5 %, opened gate 0.91 V to 0.98 V | 0.770 uA, 137.9 %, 0.83 V to 0.90 V | 1.032 uA, 186.8 %, 1.00 V to 1.06 V |
+| faults dac8_dummy_column_deleted, dac8_ntap_ring_deleted, dac8_ptap_ring_deleted | must fail the layout check | caught with "dummy gap", "no closed ntap ring on vdd" and "no closed ptap ring on vss" | | |
+
+The same run caught every earlier fault again and repeated the figures of the unit and the array in the tables above. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0077 uA extracted, so the extraction adds 0.06 % (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn, with a spread of 0.0013 % (`docs/bus.md`, run at d89431d, whose output trees are the same). `make antenna` on the layouts of the same commit found no violation in any of the six.
+
+The dc bench takes up to 171 s a corner against the ceiling of 60 s in the plan's budget, and the opened-cascode fault up to 152 s. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
+
+The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.

@@ -68,7 +68,7 @@ A unit must deliver its current to `outn` as well as to `outp`. A unit whose out
 
 The sweep steps by 10 mV, so 0.6 V is a point of every sweep. The post script `pisgrid/measure/dac_dc.py` prints `i_unit_ua` (the current at 0.6 V) and `compliance_pct` (largest minus smallest current over the sweep, over the current at 0.6 V) for each of the sixteen, and `core_s`, the analysis time that ngspice reports on its one thread. The rows unit_current and compliance hold all sixteen at every corner.
 
-The bench uses ngspice's default solver. With KLU ngspice finds the matrix of the extracted block singular at the first operating point and returns NaN, also with plain sources on the select lines, while the default solver converges on the same netlist. On the schematic both solvers give the same figures.
+The bench uses ngspice's default solver. With KLU ngspice finds the matrix of the extracted block singular at the first operating point and returns NaN, also with plain sources on the select lines, while the default solver converges on the same netlist. On the schematic both solvers give the same figures. The deck sets `.options noopiter`, so an operating point that must be solved again after the select lines change goes straight to gmin stepping. The run still takes longer than the plan's budget allows (`docs/budget.md`).
 
 Before the figures are printed, the post script reads the deck and the cells of the run from the run folder and fails on any inner net that the deck probes (`v(xdut.NAME)`) and that is not a net of `dac8` in the netlist that was simulated, because ngspice makes a new node at 0 V for a missing name without an error. The clean deck probes no inner net.
 
