@@ -129,7 +129,7 @@ The slice holds one unit's cascode, switch pair and switch driver, drawn by the 
 
 A segment counts as a neighbour when it overlaps at least half of the side it faces and the gap between them is smaller than the segment itself. A dummy at a corner of the ring touches no active segment on a side, so a missing corner dummy does not count as a gap. Each ring is judged by its own kind and net. An ntap ring is Activ in the NWell without pSD, and a ptap ring is Activ under pSD outside every NWell, so the ptap ring can never stand in for a deleted ntap ring. When no such ring is found, the check takes the PMOS segments of the NWell that holds the most unit segments as the array, so the other figures are still printed.
 
-The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the supply ports, the drain nets (as ports of the array, or as inner nets of a block such as `dac8`) and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array` and the command bench `dac8_layout` on `dac8`, and each is given signoff's extraction in `$SIGNOFF_NETLIST` in that way. `dac8` labels d0 to d7 on the drain lines in its top cell for this.
+After them it prints `core_s`, the CPU time of the check, because every bench of the project prints its core seconds (`docs/budget.md`). The simulation benches print theirs as ngspice's analysis time. The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the supply ports, the drain nets (as ports of the array, or as inner nets of a block such as `dac8`) and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array` and the command bench `dac8_layout` on `dac8`, and each is given signoff's extraction in `$SIGNOFF_NETLIST` in that way. `dac8` labels d0 to d7 on the drain lines in its top cell for this.
 
 Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command, and three more do the same to the array inside `dac8` (named with the prefix `dac8_`). Each script finds the array as the closed ntap ring that encloses the most PMOS segments. `dummy_column_deleted` removes the leftmost column of dummies inside it, `ntap_ring_deleted` removes the diffusion and contacts of that ntap ring, and `ptap_ring_deleted` those of the ptap ring around its NWell. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
 
