@@ -283,6 +283,6 @@ The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make
 
 The same run caught every earlier fault again and repeated the figures of the unit and the array in the tables above. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0077 uA extracted, so the extraction adds 0.06 % (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn, with a spread of 0.0013 % (`docs/bus.md`, run at d89431d, whose output trees are the same). `make antenna` on the layouts of the same commit found no violation in any of the six.
 
-The dc bench takes up to 171 s a corner against the ceiling of 60 s in the plan's budget, and the opened-cascode fault up to 152 s. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
+The dc bench takes up to 171 s a corner in this run, and 108 s with `.options noopiter` in the CI run at 886814e, against the ceiling of 60 s in the plan's budget. The opened-cascode fault takes up to 111 s a corner in that CI run. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
 
 The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.

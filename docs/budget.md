@@ -2,14 +2,14 @@
 
 CI must end within 60 minutes on 2 cores. signoff runs every corner and sample of a row as its own run, a fault on a layout extracts its copy again, and the two sign-off configurations run one after the other in `.ci/run`. The table keeps the budget of the plan, one line for each kind of run, with the core time measured for each line that is built. A line whose measured time is over its ceiling is a problem of its bench, and it is listed below the table until the bench is mended.
 
-Core times come from each bench's own `core_s` (ngspice's analysis time on its one thread), and check times from `report.json`. Unless a line names another run, the figures come from `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit a1d1cc1 on 2026-12-22, on a machine of 8 cores that other runs shared.
+Core times come from each bench's own `core_s` (ngspice's analysis time on its one thread), and check times from `report.json`. The figures come from `.ci/run` at commit 886814e on 2026-12-22 in a fresh clone with an empty home, with signoff 1.6c and nothing else running on the machine of 8 cores, unless a line names another run.
 
 | Runs | Count | Ceiling of one run | Planned core minutes | Measured |
 |---|---|---|---|---|
 | unit cell, array, layout check and primitive library (measured at 21c7f33) | | | 8 | 331 s for the whole CI run at 21c7f33 |
-| drc, lvs and rc extraction of `dac8`, with `dac_slice` and `dac_bias` | 1 | 5 min | 5 | drc 19 s, lvs 10 s and pex 20 s of wall time for all five cells |
-| dc, sixteen operating points and sixteen sweeps | 3 | 1 min | 3 | 154 s (tt), 56 s (ss_hot), 171 s (ff_cold): 6.3 core minutes, over the ceiling at tt and ff_cold |
-| cascode_gate_open: extraction of the patched copy and dc | 1 + 3 | 1 min | 4 | dc 122 s (tt), 101 s (ss_hot), 152 s (ff_cold): 6.3 core minutes and the extraction, over the ceiling |
+| drc, lvs and rc extraction of `dac8`, with `dac_slice` and `dac_bias` | 1 | 5 min | 5 | drc 15 s, lvs 12 s and pex 16 s of wall time for all five cells |
+| dc, sixteen operating points and sixteen sweeps | 3 | 1 min | 3 | 83 s (tt), 40 s (ss_hot), 108 s (ff_cold): 3.9 core minutes, over the ceiling at tt and ff_cold |
+| cascode_gate_open: extraction of the patched copy and dc | 1 + 3 | 1 min | 4 | dc 99 s (tt), 77 s (ss_hot), 111 s (ff_cold): 4.8 core minutes and the extraction, over the ceiling at every corner |
 | layout check on `dac8` and its three faults | 4 | | | under 1 s of check a run |
 | step, sixteen edges and the glitch at 50 ps | 3 | 1.5 min | 4.5 | not built |
 | sndr at the corners | 3 | 3.5 min | 10.5 | not built |
@@ -21,14 +21,15 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | the width cut on sndr_stretch | 1 + 40 | 12 s | 9 | not built |
 | primitive library when complete | | | 10 | not built |
 | the DWA block of step 13 | | | 6 | not built |
-| signoff in all | | | 96.6, 48 minutes on 2 cores | the spec check took 529 s and the faults 424 s of wall time on 2 cores |
-| install, build, antenna deck and tests, serial | | | 7 | |
+| signoff in all | | | 96.6, 48 minutes on 2 cores | 711 s for `signoff/dac.toml` (spec 387 s, faults 323 s) and the rest for `signoff/primitives.toml` |
+| install, build, antenna deck and tests, serial | | | 7 | 245 s (setup 25 s, build 14 s, antenna 34 s, layout check 15 s, tests 157 s) |
+| CI in all | | | about 55 minutes on 2 cores | 974 s |
 
-The dc times of the run at a1d1cc1 are of the deck without `.options noopiter`, which the next commit added.
+The sign-off run at commit a1d1cc1, which made the figures of the README, ran the deck without `.options noopiter` while other runs shared the machine, and gave 154 s (tt), 56 s (ss_hot) and 171 s (ff_cold) for dc and 122 s, 101 s and 152 s for the fault.
 
 ## Over the ceiling
 
-The dc bench of `dac8` runs at 56 s to 171 s a corner against a ceiling of 60 s, and the opened-cascode fault at 101 s to 152 s. The extracted `dac8` has 9045 wire resistors from 0.0016 ohm to 9e14 ohm. On that netlist a point of an output sweep costs two Newton iterations, but when a change of the select lines flips the switch drivers, the first Newton attempt often fails and ngspice solves the operating point again with gmin stepping, about 150 iterations of 45 ms to 95 ms each. That happened 7 or 8 times in a run at tt and accounts for most of its time. With the wire resistors and capacitors taken out of the same netlist, only the first operating point needed gmin stepping. KLU, which the plan counts on, finds the matrix of the extracted block singular at the first operating point and returns NaN, so the bench cannot use it. KLU converged only on copies of the netlist whose resistor values were changed, which a bench cannot do to signoff's extraction.
+The dc bench of `dac8` runs at 40 s to 108 s a corner against a ceiling of 60 s, and the opened-cascode fault at 77 s to 111 s. The extracted `dac8` has 9045 wire resistors from 0.0016 ohm to 9e14 ohm. On that netlist a point of an output sweep costs two Newton iterations, but when a change of the select lines flips the switch drivers, the first Newton attempt often fails and ngspice solves the operating point again with gmin stepping, about 150 iterations of 45 ms to 95 ms each. That happened 7 or 8 times in a run at tt and accounts for most of its time. With the wire resistors and capacitors taken out of the same netlist, only the first operating point needed gmin stepping. KLU, which the plan counts on, finds the matrix of the extracted block singular at the first operating point and returns NaN, so the bench cannot use it. KLU converged only on copies of the netlist whose resistor values were changed, which a bench cannot do to signoff's extraction.
 
 These forms of the bench were run with ngspice-45 on one thread at tt, each on the deck and the extracted netlist that `signoff sim signoff/dac.toml dc --corner tt` left in its run folder for the layout of commit d89431d, whose extraction matches that of a1d1cc1 but for the iref label. The times vary with the load of the machine, so the Newton iterations, where ngspice printed them, are the fairer comparison.
 
