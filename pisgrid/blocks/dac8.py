@@ -42,8 +42,7 @@ class BlockLayout(GridWiring):
 
     def __init__(self):
         self.start("dac8")
-        self.grids = {grid.name: grid for grid in (self.m12, self.m23, self.m34)}
-        self.offsets = {}
+        self.roots = {}
 
     # cells drawn flat into the block
 
@@ -53,7 +52,6 @@ class BlockLayout(GridWiring):
         origin = np.array(self.xy(m, n)) - np.array(self.xy(0, 0))
         self.design.append(VirtualInstance(xy=origin, libname="pisgrid", cellname=design.cellname,
                                            native_elements=elements, name=name))
-        self.offsets[name] = (m, n)
 
     def label(self, grid, name, mn):
         self.design.append(grid.pin(name=name, mn=[list(point) for point in mn], netname=name))
@@ -142,7 +140,7 @@ class BlockLayout(GridWiring):
         self.insert("bias", bias_design, bias_m, bias_n)
 
         # vbc: the bias riser down to the gate line of the slices
-        (vbc_m, vbc_n), = [min(bias.ports["vbc"][2], key=lambda point: point[1])]
+        vbc_m, vbc_n = min(bias.ports["vbc"][2], key=lambda point: point[1])
         vbc_m, vbc_n = bias_m + vbc_m, bias_n + vbc_n
         if (vbc_m - centres[0]) % SLICE_PITCH != SLICE_PITCH // 2:
             raise ValueError(f"the vbc riser on track {vbc_m} does not come down between two slices")
@@ -163,7 +161,7 @@ class BlockLayout(GridWiring):
             self.wire(self.m12, (m, slice_top), (m, bias_n + bias.extent[1]))
 
         # iref: the bias riser over the array to the top of its left gate rail
-        (iref_m, iref_n), = [max(bias.ports["iref"][2], key=lambda point: point[1])]
+        iref_m, iref_n = max(bias.ports["iref"][2], key=lambda point: point[1])
         iref_m, iref_n = bias_m + iref_m, bias_n + iref_n
         iref_row = array_n + tracks["top_ptap"] + IREF_ABOVE
         rail = array_m + tracks["left_vbp"]
@@ -180,7 +178,7 @@ class BlockLayout(GridWiring):
         self.label(self.m23, "iref", [(iref_m, iref_low), (iref_m, iref_low + 2)])
         self.label(self.m23, "vdd", [(centres[0] - ntap, vdd_row), (centres[0] + ntap, vdd_row)])
         self.label(self.m12, "vss", [(feeds[0] + 1, slice_top), (feeds[0] + 1, array_n + tracks["bottom_ptap"])])
-        self.array_m, self.array_n, self.centres, self.right = array_m, array_n, centres, right
+        self.array_m, self.array_n, self.centres = array_m, array_n, centres
         return self.design
 
     def tree(self, output, centres, leaf_row):
@@ -209,7 +207,6 @@ class BlockLayout(GridWiring):
                     self.via(self.m34, m, rows[level + 1], "v", "h")
         root = points[0]
         self.label(self.m34, output, [(root - 1, rows[-1]), (root + 1, rows[-1])])
-        self.roots = getattr(self, "roots", {})
         self.roots[output] = (root, rows[-1])
 
 
