@@ -407,8 +407,9 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     add("## Compliance")
     add("")
     add("The compliance is (max - min) / I(0.6 V) x 100 of the current into outp over outp swept from 0.5 V to 0.7 V, "
-        "with outn at 0.6 V. For the opened cascode its gate is tied to vss, so the cascode is a closed switch and "
-        "the source alone must hold the current (design-review finding R4).")
+        "with outn at 0.6 V. The last three columns tie the cascode gate to vss, so the cascode is a closed switch and "
+        "the source alone must hold the current (design-review finding R4). That is a shorted gate. An opened gate "
+        "floats on the gate leakage of the PSP models instead (finding R17).")
     add("")
     add("| Corner | I(0.6 V) (uA) | Compliance (%) | Run | Cascode gate on vss: I(0.6 V) (uA) | Compliance (%) | Run |")
     add("|---|---|---|---|---|---|---|")
@@ -420,9 +421,10 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     worst_open = max(compliance[(corner, True)]["pct"] for corner in CORNERS)
     verdict = "stays under" if worst_open < 1.0 else "exceeds"
     add(f"With the cascode gate on vss the source alone {verdict} the 1 % limit at every corner (worst {worst_open:.2f} %). "
-        + ("An opened-cascode fault whose gate settles near vss is therefore not caught by the compliance row, and it "
-           "stays a listed miss. L was not shortened to catch it." if worst_open < 1.0 else
-           "An opened-cascode fault whose gate settles near vss is caught by the compliance row."))
+        + ("A cascode gate shorted to vss is therefore not caught by the compliance row, and L was not shortened to "
+           "catch it. The opened-cascode fault of dac8 leaves the gate unconnected, and the compliance row catches it "
+           "there." if worst_open < 1.0 else
+           "A cascode gate shorted to vss is caught by the compliance row."))
     add("")
 
     # Compare the mismatch figures
