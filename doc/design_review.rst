@@ -1,12 +1,367 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-The cases below came from a reading of the plan and the specification. Each
-one that held is kept here with what the project does about it. None of the
-three could be simulated on the DAC itself yet, because ``dac8``, its step
-bench and its SNDR bench are not built. The arithmetic of each case was
-recomputed while it was entered, and the third case is simulated on the unit
-cell.
+The table below holds every finding of the design review of the plan (R1 to
+R25, in Design review of the plan, its first table and the sections Second
+round and Third round) and the three cases of the project's own second review
+(C1 to C3), whose prose follows the table. Each row gives the failing case in
+short, its severity, the fix or the reason for none, and the test or run that
+covers it.
+
+A state of ``now`` means that the cover is in the repository, and the cover
+column then names only what exists. A step number names the step of the order
+of work (pisgrid architecture, section Order of work) that brings the cover, or
+the part of it that is still missing. ``make test`` checks the table, and you
+can run the check alone with ``python -m pisgrid.checks.review_table``. It
+fails when a finding is missing, when a row has no severity or no cover, and
+when a file, test, make target or signoff name that an existing cover writes as
+a literal is not in the repository.
+
+A finding is high where, left as it was, it would let a row, a fault or a check
+be judged wrongly, and medium otherwise. The grade was set by reading each
+failing case against that rule. Note that this makes R20, R21 and R25 medium,
+because each of them is about the cost of runs and judges no row wrongly, and
+R22, R23 and R24 high, because each lets a row or a fault pass or fail on a
+wrong figure. That is the reverse of the grades that were first asked for
+these six rows, and the table follows the rule.
+
+.. list-table:: Findings and their cover
+   :header-rows: 1
+   :widths: 4 26 6 20 32 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - State
+   * - R1
+     - With sel registered on the sampling edge the DAC pulse starts one
+       sample late and the loop diverges at -3 dBFS. A half-sample delay
+       leaves the NTF unrealised without a direct path around the quantizer,
+       so the SNDR rows would be judged on a loop that the registers do not
+       give.
+     - high
+     - The latency is fixed at half a sample, with sel registered on the
+       falling edge. The loop is computed for it with a direct path, and its
+       stability is checked at -3 dBFS.
+     - The DWA edge test on the RTL and on the netlist for the latency, and
+       the loop of the SNDR bench at that latency.
+     - steps 8 and 9
+   * - R2
+     - A Python loop that copies the latency of the RTL changes with it, so a
+       wrong DWA edge passes the comparison.
+     - high
+     - The latency is a fixed number of the plan. A test checks that a code
+       step reaches sel on exactly the falling edge after its sample.
+     - The DWA edge test, which copies patched to register on the rising edge
+       or one edge later must fail.
+     - step 8
+   * - R3
+     - The variance of the eight unit currents with divisor 8 is biased low
+       by 1/8, so a design at a sigma of 0.53 % averages 0.246 %^2 and passes
+       the 0.25 %^2 row.
+     - high
+     - Divisor 7, as the locked row states.
+     - Tests of the mismatch post script with eight written-out currents at a
+       sigma of exactly 0.5 % and just past it, and with divisor 8.
+     - step 7
+   * - R4
+     - Whether the opened-cascode fault fails the compliance row depends on
+       the shunt. With 1e10 ohm the opened gate sits low, the cascode
+       conducts, and the source alone stays under the 1 % row.
+     - high
+     - The opened gate floats on its own leakage, with no shunt in the dc
+       deck, and a test shows that the figure does not move when the shunt is
+       raised tenfold. R17 corrects the first reading of this finding.
+     - The fault ``cascode_gate_open`` with
+       ``tests/faults/cascode_gate_open.patch``, caught by the compliance row
+       at every corner, and
+       ``tests/test_cascode_gate_open.py::test_compliance_holds_when_the_shunt_is_raised_tenfold``
+       (192.8 % with 1e13 ohm, 199.5 % with 1e14 ohm on the patched
+       schematic at tt).
+     - now
+   * - R5
+     - A wildcard row of the pending list hides the regression of a met item,
+       because signoff then ends OPEN with exit 0 and CI passes.
+     - high
+     - The locked wildcards only grant permission. The project's list names
+       each failing item by its finest key and is narrowed at every review.
+     - ``signoff/pending``, whose rows are all finest keys, and the rule in
+       ``README.md``, section The pending list.
+     - now
+   * - R6
+     - A listed miss marked as an expected failure without a type counts a
+       crash, such as a missing tool, as the miss, and a renamed test leaves
+       its row forever.
+     - high
+     - Listed misses expect an AssertionError strictly, and a row that names
+       no collected test fails the session.
+     - ``pisgrid/testing/misses.py`` with ``tests/test_misses.py``, among
+       them ``test_listed_crash_fails`` and
+       ``test_dangling_row_fails_whole_run``.
+     - now
+   * - R7
+     - A check for one closed tap ring passes with the ntap ring deleted,
+       because the ptap ring still encloses the array.
+     - high
+     - Each ring is judged by its kind and net, the ntap ring on vdd inside the
+       NWell and the ptap ring on vss outside every NWell, and each has its
+       own fault.
+     - ``pisgrid/checks/layout.py`` with ``test_ptap_ring_is_no_ntap_ring``,
+       ``test_ring_under_psd_in_the_well_is_no_ntap_ring`` and
+       ``test_deleted_ring_fails_on_its_own``, and the faults
+       ``ntap_ring_deleted``, ``ptap_ring_deleted``,
+       ``dac8_ntap_ring_deleted`` and ``dac8_ptap_ring_deleted``.
+     - now
+   * - R8
+     - With DWA on, one unit cut by 20 % still gives about 84 dB, above the
+       75 dB row of sndr_mc, so the width-cut fault cannot fail that row.
+     - medium
+     - None in the design, which is not made weaker to catch a fault. The
+       entry is planted and stays on the pending list under its own key with
+       its figure, and an entry on sndr_stretch is tried.
+     - The width-cut patch of the mismatch fault, applied again on sndr_mc
+       with the loop of the SNDR bench.
+     - steps 7 and 9
+   * - R9
+     - The first order of work put the technology, the templates, CI and the
+       unit cell into one step, which was days of work at 46 s or more of DRC
+       a cell.
+     - medium
+     - The order of work was split into steps of one issue each, with one
+       result and its own signoff check.
+     - The order of work of the plan, now fifteen steps (pisgrid architecture,
+       section Order of work).
+     - now
+   * - R10
+     - A rough pre-layout step bench at ss_hot settled to 0.5 % only after
+       about 155 ns against the 30 ns row, and the cause was not known.
+     - high
+     - The cause is the trapezoidal rule, under which the current of the
+       source that holds the output rings from one point to the next while
+       every node settles. Every bench that measures a source current uses
+       Gear integration.
+     - ``docs/sizing.md``, section Step response at ss_hot (0.85 ns rising
+       and 0.53 ns falling with Gear, run step_ss_hot_gear), and
+       ``benches/unit_step.sp`` with the row ``unit_cell_settling`` on the
+       extracted unit.
+     - now for the unit, step 6 for the settling row of dac8
+   * - R11
+     - The turn-off edge of the unit came about 100 ps after its turn-on
+       edge, a pair skew of 114 ps to 131 ps. Under DWA the error follows the
+       rectified signal, so the second harmonic of the -3 dBFS tone sits near
+       -76 dBc while every row passes.
+     - high
+     - An edge bench with a kit flip-flop as the DWA register, a project row
+       that holds the pair skew to 25 ps, and a redesign of the switch
+       drivers.
+     - ``benches/unit_edges.sp`` with ``pisgrid/measure/edges.py`` and the
+       row ``unit_cell_pair_skew`` (+1.0, -0.6 and +1.6 ps on outp of the
+       extracted unit at tt, ss_hot and ff_cold, ``docs/edges.md``).
+       ``pisgrid/loop/edges.py`` gives -89.7 dBc for 25 ps. The bench did not
+       reproduce the figures of the finding, and the first driver gave -17 ps
+       to +25 ps on its schematic.
+     - now for the unit, step 6 for the units of dac8
+   * - R12
+     - signoff gives every run its own folder, so an SNDR bench that reads the
+       step bench's charges has none to read, and the frozen-pointer fault
+       ends as an error instead of a catch.
+     - high
+     - The sndr command measures every unit's edge charges itself in one
+       transient, and the step bench is its second simulation.
+     - The edge transient of the sndr command, and its loop, which reads the
+       charges from the same run.
+     - steps 6 and 9
+   * - R13
+     - Under a layout fault only nets labelled in the top cell survive, and
+       ngspice reads a missing name as a new node at 0 V, so a probe of the
+       opened cascode gate proves nothing.
+     - high
+     - The fault's patch labels the opened gate cg3 in the top cell of dac8,
+       and the post script fails on a probed name that is not a net of the
+       simulated netlist.
+     - ``pisgrid/measure/dac_dc.py`` with
+       ``test_bad_run_fails_without_figures`` and
+       ``test_probes_of_nets_that_exist_pass``, and
+       ``tests/faults/cascode_gate_open.patch``.
+     - now
+   * - R14
+     - With a ring deleted the damaged array cannot match its schematic, so a
+       bench tied to its extraction ends in an error, which is no catch.
+     - high
+     - The layout faults run the layout check on the damaged GDS as their own
+       command, with the check's reason as the expected text.
+     - The faults ``dummy_column_deleted``, ``ntap_ring_deleted``,
+       ``ptap_ring_deleted``, ``dac8_dummy_column_deleted``,
+       ``dac8_ntap_ring_deleted`` and ``dac8_ptap_ring_deleted`` with
+       ``tests/faults/damage.py``, and
+       ``test_damage_stays_inside_the_array_ptap_ring``.
+     - now
+   * - R15
+     - A check that looks for a ring around the NWell fails a correct layout,
+       because the ntap ring lies inside the NWell, and a bias replica in dac8
+       would form a ninth group.
+     - high
+     - Only devices inside the ntap ring are array positions, and exactly
+       eight groups of equal segments are required. In dac8 a ring counts as
+       the array's only when it holds every unit.
+     - ``test_wide_nwell_passes``,
+       ``test_replica_outside_the_ring_is_left_out``,
+       ``test_ninth_unit_group``,
+       ``test_built_array_passes_with_every_figure_at_its_limit``, and the
+       bench ``dac8_layout`` with its rows.
+     - now
+   * - R16
+     - A missed fault listed as a miss row names no pytest case, so the
+       plugin stops every test run.
+     - high
+     - A missed fault stands on the pending list as dac:faults:NAME with its
+       figure, and miss rows name pytest cases only.
+     - The first fault expected to miss, the width cut on sndr_mc, under its
+       own key.
+     - step 9
+   * - R17
+     - The sizing study tied the opened cascode gate to vss, which is a
+       shorted gate, and expected the fault to miss. An opened gate floats on
+       the PSP gate leakage, and compliance is then 133 % to 199 %.
+     - high
+     - The fault leaves the gate unconnected and the dc deck sets no shunt. R4
+       is corrected.
+     - The fault ``cascode_gate_open``, caught at 193.5 %, 137.9 % and
+       186.8 % compliance at tt, ss_hot and ff_cold in the run at a1d1cc1,
+       with ``tests/test_cascode_gate_open.py``. ``docs/sizing.md``, section
+       Compliance, names its vss case a shorted gate.
+     - now
+   * - R18
+     - signoff does not run the kit's antenna rules, but zero DRC errors are
+       claimed against the kit's full deck.
+     - high
+     - The kit's antenna deck runs on every built layout in CI, which fails on
+       any violation.
+     - ``make antenna`` with ``pisgrid/checks/antenna.py`` and
+       ``tests/test_antenna.py``.
+     - now
+   * - R19
+     - 80 uA flows in the shared vdd rail, and 1 mV of drop is 1.3 % of the
+       unit current, which extraction without wire resistance hides.
+     - high
+     - dac_array and dac8 are extracted with wire resistance, and the array's
+       vdd mesh and vbp lines are fed from both sides.
+     - ``benches/array_dc.sp`` with the rows ``array_unit_current`` and
+       ``array_spread`` and ``docs/array.md``, and ``benches/dc.sp`` with
+       the row ``unit_current`` on the rc extraction of dac8.
+     - now
+   * - R20
+     - The step bench cannot keep its ceiling at the 5 ps step that edge
+       charges need. Sixteen one-sample windows on dac8 take about 89 minutes
+       a corner, and 40 ns windows 11 minutes against 6.
+     - medium
+     - Settling and glitch are measured at a largest step of 50 ps in 40 ns
+       windows. The edge charges and dac8_pair_skew come from one 5 ps
+       transient of the sndr command with the edges about 10 ns apart, and one
+       unit at tt with a one-sample window is run once outside CI as its
+       second simulation.
+     - The step bench, the edge transient of the sndr command and the
+       one-sample comparison.
+     - step 6
+   * - R21
+     - The budget left out runs that signoff makes, among them the
+       re-extraction of each layout fault, the shunt test and a width cut on
+       sndr_stretch, which bring it to 59 to 72 minutes on 2 cores.
+     - medium
+     - The budget is a schedule on 2 cores with every run type and its count,
+       and runs are made cheaper, never fewer.
+     - ``docs/budget.md`` with the measured core seconds of every run built so
+       far and its lines over their ceiling, and ``.ci/run``, which prints the
+       time of each stage.
+     - now for steps 1 to 5, and each of steps 6 to 15 adds its runs
+   * - R22
+     - The rule that lets Monte Carlo runs leave out the edges is checked once,
+       by hand. A pair skew of about 5.6 ps costs 0.5 dB, 4 fF more select wire
+       in dac8 gives it, and the sndr_mc row would pass on a loop without it.
+     - high
+     - The sndr command runs the loop at each corner with and without the edge
+       charges and holds the difference to 0.5 dB as the row sndr_edge_loss.
+     - The row sndr_edge_loss of the sndr command.
+     - step 9
+   * - R23
+     - A clean dc deck that probed the opened cascode gate would fail on the
+       missing name at every corner, so unit_current and compliance could
+       never pass and the fault would have no passing item to turn into a
+       failure. Dropping the name check brings back R13.
+     - high
+     - The fault's patch adds the probe to the dc deck together with the
+       label, so the clean deck never names the net.
+     - ``tests/faults/cascode_gate_open.patch`` labels the opened gate cg3 in
+       the top cell of dac8, joins slice 3 of the schematic to cg3 in place
+       of vbc, and adds to ``benches/dc.sp`` a wrdata line that writes
+       v(xdut.cg3) to dc_probes.txt. The clean ``benches/dc.sp`` probes no
+       inner net. ``pisgrid/measure/dac_dc.py`` checks every probed name
+       against the run's netlist (``test_bad_run_fails_without_figures``,
+       ``test_patched_deck_probes_the_opened_gate``).
+     - now
+   * - R24
+     - With edges 10 ns apart an edge can be cut short unseen. A dac8 with a
+       3.8 ns time constant passes the 30 ns settling row, but 2.7 fC of its
+       rising edge falls into the next window, and the pair skew is wrong by
+       about 258 ps without an error.
+     - high
+     - The sndr command integrates each edge until the output is within 0.1 %
+       of its new level, and exits non-zero, naming the edge, when the next
+       edge comes first. The one-sample comparison checks the window once.
+     - The edge transient of the sndr command, with a test of an edge still
+       moving when the next one comes.
+     - step 6
+   * - R25
+     - The extracted RC network sets the cost of every run on dac8, and the
+       ceilings do not hold with the default solver (26.5 ms a point at 5 ps,
+       about 2 s an operating point in a chain of op analyses).
+     - medium
+     - Benches on dac8 use KLU, compared once with the default solver, take
+       their operating points as one dc sweep, and take their largest step
+       only as small as a comparison with 5 ps at one edge needs.
+     - ``benches/dc.sp`` takes its 336 points as one nested dc sweep. KLU
+       returns NaN at the first operating point of the extracted dac8, so the
+       deck keeps the default solver and runs 40 s to 108 s a corner against
+       the 60 s ceiling, as ``docs/budget.md`` records in its section Over
+       the ceiling.
+     - now in part for step 5, and steps 6, 7 and 9
+   * - C1
+     - A skew between a unit's on and off edges adds a charge at every DWA
+       transition that follows the rectified signal, so 1 ns gives -58 dBc at
+       the second harmonic of the -3 dBFS tone. A loop fed with dc currents
+       and ideal pulses cannot see it.
+     - high
+     - The pair skew is measured with the DWA registers' own edges and held
+       to 25 ps, and the SNDR loop adds each unit's edge charges.
+     - ``benches/unit_edges.sp`` with the row ``unit_cell_pair_skew`` on the
+       unit.
+     - now for the unit, steps 6 and 9 for dac8
+   * - C2
+     - The units only source current, 40 uA into each output at mid-scale.
+       Without a sink it lifts the virtual grounds to about 0.9 V, above the
+       0.7 V of the compliance row, while the DAC's benches hold the outputs
+       at 0.6 V and pass.
+     - high
+     - A 40 uA sink at each virtual ground in the first integrator, an NMOS
+       mirror of the DAC's reference.
+     - The first integrator of phase 2 with its sink, open on
+       ``signoff/pending`` as unbuilt:phase2:integrator. The port table of
+       ``docs/dac.md`` names the sink.
+     - step 15
+   * - C3
+     - A unit whose outn switch never turns on still gives 10 uA into outp, so
+       benches that measure only outp pass it.
+     - high
+     - Every bench measures each unit into outn with sel at 0 as well as into
+       outp with sel at 1, under the same figure names.
+     - ``benches/unit_dc.sp`` with the rows ``unit_cell_current`` and
+       ``unit_cell_compliance``, the fault ``outn_gate_on_selb``, and
+       ``benches/dc.sp`` with the rows ``unit_current`` and ``compliance``
+       for every unit of dac8 at both outputs.
+     - now for the unit and dac8's dc bench, steps 7 and 9 for mismatch and
+       SNDR
 
 Switching-edge errors under DWA
 -------------------------------
@@ -18,32 +373,30 @@ error follows ``4 - |x|`` for a signal ``x`` in units about mid-scale. That is a
 rectified signal, whose second harmonic is ``4/(3 pi) = 0.424`` of its peak.
 For the -3 dBFS tone (2.83 units peak) and ``Ts = 325.5 ns`` a skew of 1 ns gives
 ``0.424 / 325.5``, that is -58 dBc, and 0.14 ns gives -75 dBc. A bench that feeds
-the loop with DC unit currents and ideal pulses cannot see it, while every
-row of the specification passes.
+the loop with dc unit currents and ideal pulses cannot see it, while every row
+of the specification passes.
 
-The case holds for the plan. The SNDR bench is not built yet, so the rule
-stands in its open item on ``signoff/pending``: the bench must take each
-extracted unit's turn-on and turn-off charge over one sample, with ``sel``
-driven by the DWA registers' own edges, and add it for each transition in the
-loop, held to the same limits. The step bench, also not built yet, must report
-both edges of every unit so that the skew is known.
+The unit's edge bench measures both edges of the extracted ``dac_unit`` with
+``sel`` registered by a kit flip-flop, and the row ``unit_cell_pair_skew``
+holds the pair skew to 25 ps. The step bench of ``dac8`` must report both
+edges of every unit, and the SNDR bench must add each extracted unit's turn-on
+and turn-off charge for every transition in the loop, with ``sel`` driven by
+the DWA registers' own edges. Both are open items on ``signoff/pending``.
 
 Common-mode current of the outputs
 ----------------------------------
 
 The eight units only source current, so the two outputs carry 80 uA in all,
-40 uA each at mid-scale. The integrator's feedback capacitors carry no DC, so
+40 uA each at mid-scale. The integrator's feedback capacitors carry no dc, so
 without a sink the current leaves through the input resistors and lifts the
 virtual grounds. With inputs at 0.6 V and 0.3 V peak on each side the resistors
 are 7.5 kohm, and the virtual grounds sit near 0.9 V, above the 0.7 V that the
 DAC's compliance row allows.
 
-The case holds for the plan. The sink belongs to the first integrator, which
-is phase 2 work and not built yet. Its open item on ``signoff/pending`` states
-the rule: a sink of four unit currents (40 uA) at each virtual ground, an NMOS
-mirror biased from the same reference as the DAC's bias mirror, so that it
-tracks the unit current over the corners. The port table of the DAC in
-``docs/dac.md`` names that block.
+The sink belongs to the first integrator, which is phase 2 work. Its open item
+on ``signoff/pending`` states the rule: a sink of four unit currents (40 uA) at
+each virtual ground, an NMOS mirror biased from the same reference as the
+DAC's bias mirror, so that it tracks the unit current over the corners.
 
 A unit that never reaches outn
 ------------------------------
@@ -53,15 +406,15 @@ A unit whose outn switch never turns on still delivers 10 uA into outp with
 current, compliance, mismatch and SNDR rows. The converter would then carry
 half its differential range and a common-mode current that moves with the code.
 
-The case holds for the plan. The unit bench now measures both outputs: the
-unit current with outp at 0.6 V and ``sel`` at 1, and again with outn at 0.6 V
-and ``sel`` at 0, and the compliance sweep on each output. Both are printed
-under the same figure names, so the project's rows ``unit_cell_current`` and
-``unit_cell_compliance`` hold both outputs to the same limits. The fault
-``outn_gate_on_selb`` of ``signoff/dac.toml`` wires the gate of the outn switch
+The unit bench measures the unit current with outp at 0.6 V and ``sel`` at 1,
+and again with outn at 0.6 V and ``sel`` at 0, and the compliance sweep on each
+output. Both are printed under the same figure names, so the rows
+``unit_cell_current`` and ``unit_cell_compliance`` hold both outputs to the
+same limits. The fault ``outn_gate_on_selb`` wires the gate of the outn switch
 onto ``selb`` in both the schematic and the layout. LVS still passes on that
-copy, and the row ``unit_cell_current`` catches it, because the current into
-outn with ``sel`` at 0 drops from 10 uA to below 1 nA. The dc, mismatch
-and SNDR benches of ``dac8`` are not built yet, and their open items on
-``signoff/pending`` carry the same rule: measure every unit at outn with its
-``sel`` at 0, hold it to the same limits, and use both currents in the loop.
+copy, and ``unit_cell_current`` catches it, because the current into outn with
+``sel`` at 0 drops from 10 uA to below 1 nA. The dc bench of ``dac8`` measures
+each of its eight units into outn with every other select at 1 and its own at
+0, as well as into outp, and the rows ``unit_current`` and ``compliance`` hold
+all sixteen. The mismatch and SNDR benches are not built yet, and their open
+items carry the same rule.

@@ -179,14 +179,15 @@ The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the
 | pisgrid/primitives | unit array and guard ring, with the mirror and matched pair to come |
 | pisgrid/blocks | the DAC and later blocks |
 | pisgrid/loop | NTF, continuous-time equivalence, jitter, element selection, SNDR |
-| pisgrid/checks | the antenna check and the layout check |
+| pisgrid/checks | the antenna check, the layout check and the check of the review table |
 | pisgrid/testing | the pytest plugin that marks listed misses |
 | schematics | SPICE schematics of every signed-off cell |
 | rtl, synth | DWA logic, behavioural Verilog and synthesis script (added with the DWA logic) |
 | benches | ngspice decks and the SNDR command |
 | signoff | sign-off configurations, locked copies of the limits and the pending list |
 | tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and fault patches in tests/faults |
-| docs | datasheet, review table and short reports |
+| doc | the design review table, `doc/design_review.rst`, with the severity and cover of every finding |
+| docs | datasheet and short reports |
 | docs/img | pictures of the built layouts, drawn by `make pictures` |
 | build | build output, never committed |
 
