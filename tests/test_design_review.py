@@ -202,16 +202,19 @@ def test_untracked_file_is_not_in_the_repository(tmp_path):
     (root / "docs").mkdir(parents=True)
     (root / "docs" / "kept.md").write_text("kept\n")
     (root / "docs" / "left.md").write_text("left\n")
+    (root / "tests").mkdir()
+    (root / "tests" / "test_left.py").write_text("def test_left_out():\n    pass\n")
     for command in (["init", "-q"], ["add", "docs/kept.md"]):
         subprocess.run(["git", "-C", str(root), *command], check=True)
     planned = [cases.row(f"R{number}", state="step 2") for number in range(1, 26) if number != 9]
-    for literal, passes in (("docs/kept.md", True), ("docs/", True), ("docs/left.md", False)):
+    for literal, passes in (("docs/kept.md", True), ("docs/", True), ("docs/left.md", False),
+                            ("test_left_out", False), ("tests/test_left.py::test_left_out", False)):
         path = cases.write(tmp_path / "review.rst", planned + [cases.row("R9", cover=f"``{literal}``")])
         print(f"cover {literal}")
         if passes:
             review_table.check(path, root)
         else:
-            with pytest.raises(review_table.ReviewError, match="names docs/left.md"):
+            with pytest.raises(review_table.ReviewError, match=f"names {literal}, which is not"):
                 review_table.check(path, root)
 
 

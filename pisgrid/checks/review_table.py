@@ -80,9 +80,11 @@ def signoff_names(root):
     return names
 
 
-def defined_tests(root):
+def defined_tests(root, tracked):
     names = {}
     for source in sorted((root / "tests").glob("test_*.py")):
+        if source.relative_to(root).as_posix() not in tracked:
+            continue
         for name in re.findall(r"^def (test_\w+)\(", source.read_text(encoding="utf-8"), re.M):
             names.setdefault(name, []).append(source.relative_to(root).as_posix())
     return names
@@ -110,13 +112,13 @@ def tracked_paths(root):
 
 def missing_names(literals, root):
     """Return the literals of a cover that name nothing in the repository at root."""
-    signoff, tests, targets = signoff_names(root), defined_tests(root), make_targets(root)
     tracked = tracked_paths(root)
+    signoff, tests, targets = signoff_names(root), defined_tests(root, tracked), make_targets(root)
     missing = []
     for literal in literals:
         if "::" in literal:
             path, _, test = literal.partition("::")
-            found = path in tracked and path in tests.get(test.split("[")[0], [])
+            found = path in tests.get(test.split("[")[0], [])
         elif "/" in literal or literal.endswith(FILE_SUFFIXES):
             found = literal.rstrip("/") in tracked
         elif literal.startswith("test_"):
