@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from pisgrid.measure import MeasureError, finite_number, ngspice_version, records  # noqa: E402
 from pisgrid.measure.array import DATA, UNITS, read_currents  # noqa: E402
+from pisgrid.spice import net_of  # noqa: E402
 
 BENCH = ROOT / "benches" / "array_dc.sp"
 SCHEMATIC = ROOT / "schematics" / "dac_array.spice"
@@ -32,27 +33,22 @@ RATIO = (0.8, 1.25)
 
 # netlist of the extracted array
 
-def piece(net):
-    """Return the net that an extracted piece such as vdd__label8xt55 belongs to."""
-    return net.lower().split("__")[0]
-
-
 def source_node(line):
     """Return (device, unit, source net) of an active segment, or None for a dummy or any other line."""
     words = line.split()
     if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != "sg13_lv_pmos":
         return None
     device, first, gate, second = words[:4]
-    if piece(gate) == "vdd":
+    if net_of(gate) == "vdd":
         return None
-    if piece(gate) != "vbp":
+    if net_of(gate) != "vbp":
         raise MeasureError(f"{device}: gate on {gate}, neither vbp nor vdd")
 
     # Magic writes drain and source in the order it finds them. Take the source from the vdd side.
-    if piece(first) == "vdd" and piece(second) in UNITS:
-        return device.lower(), piece(second), first.lower()
-    if piece(second) == "vdd" and piece(first) in UNITS:
-        return device.lower(), piece(first), second.lower()
+    if net_of(first) == "vdd" and net_of(second) in UNITS:
+        return device.lower(), net_of(second), first.lower()
+    if net_of(second) == "vdd" and net_of(first) in UNITS:
+        return device.lower(), net_of(first), second.lower()
     raise MeasureError(f"{device}: expected one terminal on vdd and one on d0 to d7, found {first} and {second}")
 
 

@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT))
 from pisgrid.blocks import dac8  # noqa: E402
 from pisgrid.blocks.dac_unit import SWITCH  # noqa: E402
 from pisgrid.measure import MeasureError  # noqa: E402
+from pisgrid.spice import joined_lines, net_of  # noqa: E402
+from pisgrid.spice import number as spice_number  # noqa: E402
 from pisgrid.tech import WIDTH  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "dac8.gds"
@@ -41,26 +43,10 @@ RATIO = (0.7, 1.3)
 # largest spread of the units' bus resistance, in %, that counts as the same resistance for every unit
 SPREAD_LIMIT = 3.0
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
 MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
 
 
 # netlist
-
-def value(text):
-    """Return a SPICE number such as 4u or 30.1973 as a float, or None if it is not one."""
-    found = NUMBER.fullmatch(text)
-    if not found:
-        return None
-    number = float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
-    return number if math.isfinite(number) else None
-
-
-def piece(node):
-    """Return the net that an extracted node such as outp__label16xt5 belongs to."""
-    return node.lower().split("__")[0]
-
 
 def on_net(node, net):
     node = node.lower()
@@ -79,16 +65,8 @@ def read_netlist(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
 
-    # join continuation lines, keeping the number of the first
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
     resistors, transistors = [], []
-    for number, line in lines:
+    for number, line in joined_lines(path):
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
@@ -96,7 +74,7 @@ def read_netlist(path):
         where = f"{path}:{number}"
 
         if kind == "R":
-            ohms = value(words[3]) if len(words) >= 4 else None
+            ohms = spice_number(words[3]) if len(words) >= 4 else None
             if ohms is None or ohms <= 0 or any("=" not in word for word in words[4:]):
                 raise MeasureError(f"{where}: expected a resistor, two nodes and a positive value, "
                                    f"found {line.strip()!r}")
@@ -104,7 +82,7 @@ def read_netlist(path):
 
         elif kind == "X" and len(words) >= 6 and words[5].lower() in MOS:
             params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            sizes = [value(params.get(key, "")) for key in ("w", "l")]
+            sizes = [spice_number(params.get(key, "")) for key in ("w", "l")]
             if None in sizes:
                 raise MeasureError(f"{where}: {words[0]} has no readable w= and l=")
             transistors.append((words[0], *(word.lower() for word in words[1:4]), words[5].lower(), *sizes))
@@ -133,7 +111,7 @@ def leaves(transistors, output, units=dac8.UNITS):
         unit = slice_of(gate)
         if unit is None:
             raise MeasureError(f"{name}: gate {gate} carries no slice prefix such as xs3_")
-        if piece(other) != f"xs{unit}_ncas":
+        if net_of(other) != f"xs{unit}_ncas":
             raise MeasureError(f"{name}: gate {gate} of slice {unit}, but the other terminal is {other}, "
                                f"not xs{unit}_ncas")
         if unit not in found:

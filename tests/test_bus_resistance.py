@@ -82,12 +82,6 @@ def test_slice_of_gate_and_ncas_must_agree(tmp_path):
         bus.measure(resistors, transistors, "outp", units=2)
 
 
-@pytest.mark.parametrize("text, number", [("4u", 4e-6), ("0.13u", 1.3e-7), ("30.1973", 30.1973),
-                                          ("1meg", 1e6), ("2.5E3", 2500.0), ("3O", None), ("", None)])
-def test_spice_numbers(text, number):
-    assert bus.value(text) == (pytest.approx(number) if number else None)
-
-
 # spread, largest unit first and last
 @pytest.mark.parametrize("means", [[110.0, 100.0, 105.0, 100.0], [100.0, 105.0, 100.0, 110.0]])
 def test_spread(means):

@@ -125,6 +125,9 @@ def test_worst_unit_prints_the_same_first_or_last(tmp_path):
     ({"cells": "dac_dc_cells_no_dac8.spice"}, "no subcircuit dac8"),
     ({"deck": "dac_dc_probe_absent.sp"}, "v(xdut.cg4) probes cg4, which is not a net of dac8"),
     ({"deck": "dac_dc_probe_inner_absent.sp"}, "v(xdut.xs3.ncap) probes xs3.ncap"),
+    ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_garbled.txt"}, "dc_probes.txt:3: not a number"),
+    ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_no_voltage.txt"}, "no voltage among v-sweep i(vp)"),
+    ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_header_only.txt"}, "dc_probes.txt: 0 rows"),
 ], ids=lambda value: "-".join(f"{key}={name}" for key, name in value.items()) if isinstance(value, dict) else None)
 def test_bad_run_fails_without_figures(tmp_path, files, says):
     code, found, printed = post(run_folder(tmp_path, **files))

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from pisgrid.spice import joined_lines
+from pisgrid.spice import number as spice_number
+
 # SG13G2 layer numbers, from the kit's KLayout layer properties (sg13g2.lyp)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -200,15 +203,7 @@ class Nets:
 
 # Extracted netlist
 
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 PMOS_MODEL = "sg13_lv_pmos"
-
-
-def number(text):
-    found = re.fullmatch(r"([-+0-9.eE]+?)(meg|[munpf]?)", text.lower())
-    if not found:
-        raise ValueError(text)
-    return float(found[1]) * (1e6 if found[2] == "meg" else SCALE[found[2]])
 
 
 def read_netlist(path, cell):
@@ -216,16 +211,10 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such netlist")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     ports = None
     nets = set()
     area = 0.0
-    for line in lines:
+    for _, line in joined_lines(path):
         words = line.split()
         if not words:
             continue
@@ -240,10 +229,10 @@ def read_netlist(path, cell):
             nets.update(word for word in words[1:] if "=" not in word)
         if words[0][0] in "XxMm" and PMOS_MODEL in words:
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            try:
-                area += number(sizes["w"]) * number(sizes["l"]) * number(sizes.get("m", "1")) * 1e12
-            except (KeyError, ValueError):
-                raise LayoutError(f"{path}: cannot read the size of {words[0]}") from None
+            factors = [spice_number(sizes.get(key, "")) for key in ("w", "l")] + [spice_number(sizes.get("m", "1"))]
+            if None in factors:
+                raise LayoutError(f"{path}: cannot read the size of {words[0]}")
+            area += math.prod(factors) * 1e12
     if ports is None:
         raise LayoutError(f"{path}: no subcircuit {cell}")
     return ports, nets | set(ports), area

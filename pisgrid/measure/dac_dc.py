@@ -4,8 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-from pisgrid.measure import LOG, MeasureError, core_seconds, finite_number, print_core_seconds, run_post
+from pisgrid.measure import LOG, MeasureError, core_seconds, print_core_seconds, run_post
 from pisgrid.measure.dc import check_sweep, figures, read_table
+from pisgrid.measure.step import read_table as read_named_table
+from pisgrid.spice import joined_lines
 
 DATA = "dac_dc.txt"
 COLUMNS = ("v-sweep", "v(index)", "i(vp)", "i(vn)")
@@ -67,16 +69,7 @@ def unit_figures(sweeps):
 
 def logical_lines(path):
     """Yield the lines of a SPICE file with continuations joined and comments dropped, in lower case."""
-    joined = []
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+") and joined:
-            joined[-1] += " " + line.strip()[1:]
-        else:
-            joined.append(line.strip())
-    yield from (line.lower() for line in joined)
+    yield from (line.strip().lower() for _, line in joined_lines(path))
 
 
 def read_subcircuits(path):
@@ -143,26 +136,11 @@ def check_probes(folder):
 
 def read_probes(path):
     """Return {vector: (least, greatest)} of every voltage in a wrdata file with its vector names."""
-    path = Path(path)
-    header, rows = None, []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if header is None:
-            header = [word.lower() for word in words]
-            continue
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: expected {len(header)} columns, found {len(words)}")
-        rows.append([finite_number(word, path, number) for word in words])
-    if header is None or not rows:
-        raise MeasureError(f"{path}: no data")
-
-    columns = [index for index, name in enumerate(header) if name.startswith("v(")]
+    table = read_named_table(path, ())
+    columns = [name for name in table if name.lower().startswith("v(")]
     if not columns:
-        raise MeasureError(f"{path}: no voltage among {' '.join(header)}, write it with set wr_vecnames")
-    return {header[index]: (min(row[index] for row in rows), max(row[index] for row in rows))
-            for index in columns}
+        raise MeasureError(f"{path}: no voltage among {' '.join(table)}, write it with set wr_vecnames")
+    return {name.lower(): (min(table[name]), max(table[name])) for name in columns}
 
 
 def measure(folder):
