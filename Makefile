@@ -63,3 +63,10 @@ edges: $(STAMP)
 .PHONY: bus-resistance
 bus-resistance: build
 	$(PY) benches/bus_resistance.py
+
+.PHONY: dwa dwa-bench
+dwa: $(STAMP)
+	$(PY) -m pisgrid.measure.dwa synth
+
+dwa-bench: $(STAMP)
+	$(PY) -m pisgrid.measure.dwa bench
