@@ -45,18 +45,25 @@ these six rows, and the table follows the rule.
      - The latency is fixed at half a sample, with sel registered on the
        falling edge. The loop is computed for it with a direct path, and its
        stability is checked at -3 dBFS.
-     - The DWA edge test on the RTL and on the netlist for the latency, and
-       the loop of the SNDR bench at that latency.
-     - steps 8 and 9
+     - ``rtl/dwa.v`` registers sel and the pointer on the falling edge.
+       ``test_code_step_reaches_sel_on_the_falling_edge`` in
+       ``tests/test_dwa.py`` runs one code step on the RTL and on the
+       synthesised netlist and requires sel to change on the falling edge
+       after its sample. The loop of the SNDR bench at that latency comes
+       with step 9.
+     - now in part for step 8, and step 9
    * - R2
      - A Python loop that copies the latency of the RTL changes with it, so a
        wrong DWA edge passes the comparison.
      - high
      - The latency is a fixed number of the plan. A test checks that a code
        step reaches sel on exactly the falling edge after its sample.
-     - The DWA edge test, which copies patched to register on the rising edge
-       or one edge later must fail.
-     - step 8
+     - ``test_patched_edge_fails_the_edge_test`` applies
+       ``tests/faults/dwa_rising_edge.patch`` and
+       ``tests/faults/dwa_one_edge_late.patch`` to copies, and the edge test
+       must fail on the RTL and on the netlist of each. The edge test takes
+       its edge times from the testbench, not from the Python DWA.
+     - now
    * - R3
      - The variance of the eight unit currents with divisor 8 is biased low
        by 1/8, so a design at a sigma of 0.53 % averages 0.246 %^2 and passes

@@ -9,6 +9,7 @@ The first block is `dac8`, the 9-level (M = 8) thermometer current-steering feed
 You need the following on your machine:
 
 - ngspice, Magic, netgen and KLayout on PATH.
+- Yosys, Icarus Verilog (iverilog and vvp) and patch on PATH, for the DWA logic and its tests.
 - The IHP SG13G2 kit under `PDK_ROOT`, so that `$PDK_ROOT/ihp-sg13g2` exists.
 - `signoff` on PATH. The project needs this tool for its sign-off and never re-implements its checks.
 - Python 3.11 or later with the venv module, and make.
@@ -36,10 +37,12 @@ A few more targets serve the design work:
 | `make edges` | runs the edge bench on every driver of the edge study and prints its tables (`docs/edges.md`) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
 | `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port (`docs/bus.md`) |
+| `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (`docs/dwa.md`) |
+| `make dwa-bench` | runs the DWA testbench on the RTL and on the netlist against the Python DWA, with the edge test |
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist, runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
@@ -182,8 +185,8 @@ The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the
 | pisgrid/checks | the antenna check, the layout check and the check of the review table |
 | pisgrid/testing | the pytest plugin that marks listed misses |
 | schematics | SPICE schematics of every signed-off cell |
-| rtl, synth | DWA logic, behavioural Verilog and synthesis script (added with the DWA logic) |
-| benches | ngspice decks and the SNDR command |
+| rtl, synth | the DWA logic `rtl/dwa.v` and its Yosys script `synth/dwa.ys`, with the behavioural Verilog to come |
+| benches | ngspice decks, the DWA testbench and the SNDR command |
 | signoff | sign-off configurations, locked copies of the limits and the pending list |
 | tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and fault patches in tests/faults |
 | doc | the design review table, `doc/design_review.rst`, with the severity and cover of every finding |
@@ -285,5 +288,9 @@ The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make
 The same run caught every earlier fault again and repeated the figures of the unit and the array in the tables above. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0077 uA extracted, so the extraction adds 0.06 % (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn, with a spread of 0.0013 % (`docs/bus.md`, run at d89431d, whose output trees are the same). `make antenna` on the layouts of the same commit found no violation in any of the six.
 
 The dc bench takes up to 171 s a corner in this run, and 108 s with `.options noopiter` in the CI run at 886814e, against the ceiling of 60 s in the plan's budget. The opened-cascode fault takes up to 111 s a corner in that CI run. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
+
+### DWA logic
+
+`make dwa-bench` at commit 7132e45 on 2026-12-23 (Yosys 0.69, Icarus Verilog 13.0) synthesised `rtl/dwa.v` into 94 cells of sg13g2_stdcell with 1456.9 um^2 on the typical Liberty, matched the Python DWA in all 10,135 samples on the RTL and on the netlist, and took a code step to sel on the falling edge after its sample on both. The tests catch the three planted DWA faults (`docs/dwa.md`).
 
 The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.

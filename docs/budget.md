@@ -25,6 +25,8 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | install, build, antenna deck and tests, serial | | | 7 | 245 s (setup 25 s, build 14 s, antenna 34 s, layout check 15 s, tests 157 s) |
 | CI in all | | | about 55 minutes on 2 cores | 974 s |
 
+The DWA logic of step 8 runs inside `make test`. `make dwa-bench` (synthesis, 10,135 samples on the RTL and on the netlist, and the edge test) took 1.9 core s at commit 7132e45, and the whole of `tests/test_dwa.py`, which also runs the three patched copies, about 7 s.
+
 The sign-off run at commit a1d1cc1, which made the figures of the README, ran the deck without `.options noopiter` while other runs shared the machine, and gave 154 s (tt), 56 s (ss_hot) and 171 s (ff_cold) for dc and 122 s, 101 s and 152 s for the fault.
 
 ## Over the ceiling
@@ -45,3 +47,23 @@ These forms of the bench were run with ngspice-45 on one thread at tt, each on t
 | nested dc sweep with KLU | | | NaN at the first operating point |
 
 None of them meets the ceiling, and the bench keeps the nested sweep with `noopiter`, which changed no current by more than 4e-9 of its value and no compliance by more than 2e-5 of its value against the deck without it. `.options rshunt` is not used to help convergence, because the opened-cascode fault needs the opened gate to float on its own leakage. The mend that remains is a deck that changes the select lines without a fallback to gmin stepping, and it stays open here until it is found.
+
+### The sixteen operating points of one sample
+
+The mismatch bench of step 7 is meant to take the sixteen operating points of the dc bench (each unit alone into outp, then each unit alone into outn, both outputs held at 0.6 V) as one dc sweep of an index source within 8 core s. On the extraction of `dac8` at commit 7132e45 (`signoff sim signoff/dac.toml dc --corner tt`, signoff 1.6c), that sweep took 151.0 s and 2734 Newton iterations with the default solver and `.options noopiter`, because all 15 changes of the select lines fell back to gmin stepping. One operating point took 59 iterations and 3.6 s, of which 2.7 s were spent factoring the matrix.
+
+The cost of each iteration comes from the vdd net. signoff reduces Magic's network of it (2458 resistors among 1708 nodes) to the 388 nodes that devices and capacitors touch, and the reduced network holds 7571 of the block's 9045 resistors. Every LU factorization is therefore nearly that of a dense matrix of 388 rows. The following runs were made with ngspice-45 on one thread at tt, on that extraction or on the one of 2026-12-22, which differs from it only in the names of a few pieces of vdd, and on copies of the netlist that a bench cannot use, to find the cause. The copies of the netlist show where the cost lies and are no form of the bench.
+
+| Run | Newton iterations | Analysis time | Fallbacks to gmin stepping |
+|---|---|---|---|
+| the sweep, default solver | 2734 | 151 s to 169 s | 15 of 15 changes |
+| the same with itl2 = 400 | 7823 | 497 s | 15 |
+| the same with reltol = 1e-2, vntol = 1e-4, abstol = 1e-9 or gmin = 1e-15 | | | at each of the first 4 or 5 changes, where the runs were stopped |
+| KLU | | | singular matrix, gmin and source stepping fail |
+| KLU with pivrel = 1 | 2771 | 108 s | 15 |
+| copy with the vdd net joined into one node | 1134 | 8.6 s | 3 |
+| copy without any wire resistor | 536 | 1.3 s | 2 |
+| copy with Magic's own network, before signoff's reduction | 2383 | 40 s | 15 |
+
+Transients that change the select lines with edges of 100 ps under Gear integration stopped with `timestep too small` at node iref, on the extraction and on Magic's own network, while the copy with vdd joined ran the sixteen configurations in 42 time points and 5.2 s. Neither a looser tolerance nor KLU removes the fallbacks, while with the vdd net joined into one node 12 of the 15 changes converge without them. The reduced vdd network puts about 36 ohm between the vdd port and the array sources, so the Newton steps of a flipped driver can move the supply of every unit. At 40 ms an iteration, 8 s allows about 200 iterations for sixteen points, which needs each change of the selects to converge in about nine. No form of the deck found so far does that on this extraction, so the mismatch bench is not built, and its row stays open on `signoff/pending`. A stronger vdd grid in `dac8`, whose array sources now sit 2.2 mV below the port at tt, is the next lever to try.
+
