@@ -269,8 +269,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("synth", help="synthesise rtl/dwa.v and print its cell count and area")
-    run = commands.add_parser("bench", help="run the testbench and the edge test on the RTL and on the netlist")
-    run.add_argument("--netlist-only", action="store_true", help="leave the RTL out")
+    commands.add_parser("bench", help="run the testbench and the edge test on the RTL and on the netlist")
     args = parser.parse_args(argv)
 
     started = core_seconds()
@@ -279,8 +278,7 @@ def main(argv=None):
         cells, area = report(stat)
         print(f"dwa: {cells} cells, {area:.1f} um^2 on sg13g2_stdcell ({LIBERTY}), netlist {NETLIST}")
         if args.command == "bench":
-            designs = ([] if args.netlist_only else ["rtl"]) + [str(netlist)]
-            for design in designs:
+            for design in ("rtl", str(netlist)):
                 name = "rtl" if design == "rtl" else "netlist"
                 print(f"dwa: simulating the {name}")
                 count = bench(design, ROOT / FOLDER / name)
