@@ -137,6 +137,13 @@ def test_edge_just_inside_a_quarter_sample_passes():
     assert dwa.check_edge(hand_run([(time, 7)]), 1, 7) == time
 
 
+def test_edge_takes_the_first_change_after_the_rising_edge():
+    fall = 1_000_000 + PERIOD_PS // 2
+    assert dwa.check_edge(hand_run([(fall, 7), (fall + 10_000, 3)]), 1, 7) == fall
+    with pytest.raises(DwaError, match="changed to 00000011 at 1010000 ps"):
+        dwa.check_edge(hand_run([(1_010_000, 3), (fall, 7)]), 1, 7)
+
+
 def test_edge_to_the_wrong_word_fails():
     with pytest.raises(DwaError, match="changed to 00000011"):
         dwa.check_edge(hand_run([(1_000_000 + PERIOD_PS // 2, 3)]), 1, 7)
@@ -176,6 +183,16 @@ def test_written_steps_pass():
 def test_one_bit_off_fails_and_names_the_sample():
     path = CASES / "dwa_one_bit.out"
     with pytest.raises(DwaError, match=r"^sample 4: code 03 gave sel 01000000, the Python DWA gives 11000000"):
+        dwa.compare(dwa.read_run(path), codes_of(path))
+
+
+def test_first_of_two_wrong_samples_is_named(tmp_path):
+    lines = (CASES / "dwa_steps.out").read_text().splitlines()
+    lines[2] = lines[2][:-2] + "07"
+    lines[4] = lines[4][:-2] + "01"
+    path = tmp_path / "run.out"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DwaError, match="^sample 1:"):
         dwa.compare(dwa.read_run(path), codes_of(path))
 
 
