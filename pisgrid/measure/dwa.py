@@ -259,7 +259,7 @@ def step_run(design, folder, root=ROOT):
     return read_run(simulate(design, codes, folder, root)), 4, expected(codes)[4]
 
 
-def core_seconds():
+def cpu_seconds():
     """Return the CPU seconds of this process and of the tools it has run."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
@@ -272,7 +272,7 @@ def main(argv=None):
     commands.add_parser("bench", help="run the testbench and the edge test on the RTL and on the netlist")
     args = parser.parse_args(argv)
 
-    started = core_seconds()
+    started = cpu_seconds()
     try:
         netlist, stat = synthesise()
         cells, area = report(stat)
@@ -290,7 +290,7 @@ def main(argv=None):
     except DwaError as error:
         print(f"dwa: FAIL: {error}")
         return 1
-    print(f"dwa: {core_seconds() - started:.1f} core s")
+    print(f"dwa: {cpu_seconds() - started:.1f} core s")
     print("dwa: PASS")
     return 0
 
