@@ -1,22 +1,32 @@
 #!/usr/bin/env python3
-"""dac8 output bus resistance study"""
+"""dac8 output bus and vdd grid resistance"""
 
+import argparse
 import datetime
 import math
+import os
 import re
+import resource
 import shutil
 import statistics
 import subprocess
 import sys
+import tomllib
 from collections import deque
 from pathlib import Path
 
-import numpy as np
+# Hold OpenBLAS to one thread before numpy loads. Its threads spin while they wait, which made the
+# core seconds of the study several times its wall time.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+from scipy import sparse  # noqa: E402
+from scipy.sparse.linalg import splu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pisgrid.blocks import dac8  # noqa: E402
+from pisgrid.blocks import dac8, dac_array, dac_bias  # noqa: E402
 from pisgrid.blocks.dac_unit import SWITCH  # noqa: E402
 from pisgrid.measure import MeasureError  # noqa: E402
 from pisgrid.spice import joined_lines, net_of  # noqa: E402
@@ -25,6 +35,7 @@ from pisgrid.tech import WIDTH  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "dac8.gds"
 NETLIST = ROOT / "build" / "extracted" / "dac8.spice"
+SPEC = ROOT / "signoff" / "dac.toml"
 
 OUTPUTS = ("outp", "outn")
 
@@ -44,6 +55,26 @@ RATIO = (0.7, 1.3)
 SPREAD_LIMIT = 3.0
 
 MOS = ("sg13_lv_pmos", "sg13_lv_nmos")
+
+SUPPLY = "vdd"
+VDD_ROW = "vdd_grid"
+
+# source devices fed from vdd, by group, with one finger's size as the generators give it
+SOURCE_SIZES = {
+    "array segments": dac_array.SEGMENT,
+    "bias segments": dac_bias.SEGMENT,
+    "bias diode": dac_bias.DIODE,
+}
+
+# fingers of each group in dac8, because Magic extracts every finger as its own device
+SOURCE_COUNTS = {
+    "array segments": dac_array.UNITS * dac_array.SEGMENTS * dac_array.SEGMENT["nf"],
+    "bias segments": sum(len(row) for row in dac_bias.PATTERN) * dac_bias.SEGMENT["nf"],
+    "bias diode": dac_bias.DIODE["nf"],
+}
+
+# drain nets of the array's units, as dac8 labels them
+ARRAY_DRAINS = {f"d{unit}" for unit in range(dac_array.UNITS)}
 
 
 # netlist
@@ -140,15 +171,18 @@ def network(resistors, output):
     return found
 
 
-def resistances(edges, port, nodes):
-    """Return {node: ohm} between each node and port, from the Laplacian with port grounded."""
+def resistances(edges, port, nodes, role="node"):
+    """Return {node: ohm} between each node and port, from the Laplacian with port grounded.
+
+    role names the nodes in the failure messages, such as leaf or source node.
+    """
     names = sorted({node for _, first, second, _ in edges for node in (first, second)} | {port})
     if not edges:
         raise MeasureError(f"no resistor on {port}")
     if port not in {node for _, first, second, _ in edges for node in (first, second)}:
         raise MeasureError(f"port node {port} is on no resistor")
     if missing := sorted(set(nodes) - set(names)):
-        raise MeasureError(f"leaf {', '.join(missing)} is on no resistor of {port}")
+        raise MeasureError(f"{role} {', '.join(missing)} is on no resistor of {port}")
 
     # fail on any node that the port cannot reach
     neighbours = {name: set() for name in names}
@@ -164,19 +198,18 @@ def resistances(edges, port, nodes):
         raise MeasureError(f"network of {port} is not connected: {len(apart)} nodes cannot reach the port "
                            f"({', '.join(apart[:4])}{', ...' if len(apart) > 4 else ''})")
 
-    # build the Laplacian
+    # build the Laplacian, summing the entries of parallel resistors
     index = {name: number for number, name in enumerate(names)}
-    laplacian = np.zeros((len(names), len(names)))
-    for _, first, second, ohms in edges:
-        i, j = index[first], index[second]
-        laplacian[i, i] += 1 / ohms
-        laplacian[j, j] += 1 / ohms
-        laplacian[i, j] -= 1 / ohms
-        laplacian[j, i] -= 1 / ohms
+    first = np.array([index[node] for _, node, _, _ in edges])
+    second = np.array([index[node] for _, _, node, _ in edges])
+    conductance = 1.0 / np.array([ohms for *_, ohms in edges])
+    laplacian = sparse.coo_matrix((np.concatenate([conductance, conductance, -conductance, -conductance]),
+                                   (np.concatenate([first, second, first, second]),
+                                    np.concatenate([first, second, second, first]))),
+                                  shape=(len(names), len(names))).tocsc()
 
     # ground the port and inject a unit current at each node
-    keep = [index[name] for name in names if name != port]
-    reduced = laplacian[np.ix_(keep, keep)]
+    keep = np.array([index[name] for name in names if name != port])
     position = {name: row for row, name in enumerate(name for name in names if name != port)}
     wanted = [node for node in dict.fromkeys(nodes) if node != port]
     found = {port: 0.0}
@@ -184,7 +217,10 @@ def resistances(edges, port, nodes):
         currents = np.zeros((len(keep), len(wanted)))
         for column, node in enumerate(wanted):
             currents[position[node], column] = 1.0
-        volts = np.linalg.solve(reduced, currents)
+        try:
+            volts = splu(laplacian[keep][:, keep].tocsc()).solve(currents)
+        except RuntimeError as error:
+            raise MeasureError(f"cannot solve the network of {port}: {error}") from None
         for column, node in enumerate(wanted):
             found[node] = float(volts[position[node], column])
     return {node: found[node] for node in nodes}
@@ -202,12 +238,100 @@ def measure(resistors, transistors, output, units=dac8.UNITS):
     """Return {unit: ([(finger, leaf, ohm)], mean ohm)} of output."""
     fingers = leaves(transistors, output, units)
     nodes = [leaf for group in fingers.values() for _, leaf in group]
-    found = resistances(network(resistors, output), output, nodes)
+    found = resistances(network(resistors, output), output, nodes, "leaf")
     table = {}
     for unit, group in fingers.items():
         rows = [(name, leaf, found[leaf]) for name, leaf in group]
         table[unit] = (rows, statistics.fmean(ohms for _, _, ohms in rows))
     return table
+
+
+# vdd sources
+
+def sized_as(width, length, params):
+    return (math.isclose(width, params["w"] * 1e-9, rel_tol=1e-6)
+            and math.isclose(length, params["l"] * 1e-9, rel_tol=1e-6))
+
+
+def describe(counts):
+    return ", ".join(f"{count} {group}" for group, count in counts.items())
+
+
+def vdd_sources(transistors, expected):
+    """Return [(group, transistor, source node)] of the source devices on vdd.
+
+    Fail unless the count of each group is that of expected, {group: count}.
+    """
+    found = []
+    for name, drain, gate, source, model, width, length in transistors:
+        sized = [group for group, params in SOURCE_SIZES.items() if sized_as(width, length, params)]
+        if model != "sg13_lv_pmos" or not sized or on_net(gate, SUPPLY):
+            continue
+        ends = [node for node in (drain, source) if on_net(node, SUPPLY)]
+        if len(ends) != 1:
+            which = "drain and source both" if ends else "neither drain nor source"
+            raise MeasureError(f"{name}: sized as a source device, but {which} on {SUPPLY}")
+        other = source if ends[0] == drain else drain
+
+        # tell the array's segments from the bias mirror's by their drain, because both have one size
+        rest = [group for group in sized if group != "array segments"]
+        if "array segments" in sized and net_of(other) in ARRAY_DRAINS:
+            group = "array segments"
+        elif rest:
+            group = rest[0]
+        else:
+            raise MeasureError(f"{name}: sized as an array segment, but its drain {other} is on none of "
+                               f"{', '.join(sorted(ARRAY_DRAINS))}")
+        found.append((group, name, ends[0]))
+
+    # compare the count of each group with the generators'
+    counts = {group: sum(row[0] == group for row in found) for group in SOURCE_SIZES}
+    if counts != dict(expected):
+        raise MeasureError(f"found {len(found)} source devices on {SUPPLY} ({describe(counts)}), "
+                           f"expected {sum(expected.values())} ({describe(expected)})")
+    if not found:
+        raise MeasureError(f"no source device on {SUPPLY}")
+    return found
+
+
+def measure_vdd(resistors, transistors, expected):
+    """Return [(group, transistor, source node, ohm)] from the vdd port to each source device."""
+    found = vdd_sources(transistors, expected)
+    ohms = resistances(network(resistors, SUPPLY), SUPPLY, [node for *_, node in found], "source node")
+    return [(group, name, node, ohms[node]) for group, name, node in found]
+
+
+def worst_source(rows):
+    """Return (source node, ohm, [transistors]) of the largest resistance, the first node by name on a tie."""
+    _, _, node, ohms = min(rows, key=lambda row: (-row[3], row[2]))
+    return node, ohms, [name for _, name, other, _ in rows if other == node]
+
+
+def vdd_limit(path=SPEC, row=VDD_ROW):
+    """Return the max of a [[spec]] row of the signoff configuration."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        specs = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = [spec for spec in specs if spec.get("name") == row]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} [[spec]] rows named {row}, expected 1")
+    limit = found[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+        raise MeasureError(f"{path}: row {row} has no numeric max")
+    return float(limit)
+
+
+def vdd_verdict(rows, limit):
+    """Return the reason of a failure, or None when every source node is within limit."""
+    node, ohms, names = worst_source(rows)
+    if ohms > limit:
+        return (f"{SUPPLY} source resistance {ohms:.4f} ohm at {node} ({', '.join(names)}) is over the "
+                f"{VDD_ROW} limit of {limit} ohm")
+    return None
 
 
 # hand calculation
@@ -304,23 +428,26 @@ def print_hand(output, parts, total):
     print(f"  total = {total:.2f} ohm")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: bus_resistance.py [NETLIST]", file=sys.stderr)
-        return 2
+def print_vdd(rows):
+    print(f"{SUPPLY}: resistance from the port to the source node of each source device (ohm)")
+    print(f"  {'group':<16} {'devices':>7} {'least':>9} {'largest':>9}")
+    for group in SOURCE_SIZES:
+        values = [ohms for member, _, _, ohms in rows if member == group]
+        if values:
+            print(f"  {group:<16} {len(values):>7} {min(values):9.4f} {max(values):9.4f}")
+        else:
+            print(f"  {group:<16} {0:>7} {'-':>9} {'-':>9}")
+    node, ohms, names = worst_source(rows)
+    print(f"  worst source node {node} of {', '.join(names)}, {ohms:.4f} ohm")
 
-    # take the given netlist or extract the block
-    if argv:
-        netlist, version = Path(argv[0]), "a given netlist"
-    else:
-        netlist, version = extract()
-    shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
-    print(f"bus resistance of dac8 from {shown} ({version}) at commit {commit()} on {datetime.date.today()}")
-    resistors, transistors = read_netlist(netlist)
-    print(f"{len(resistors)} resistors and {len(transistors)} transistors read")
 
-    # measure each output and compare it with the hand calculation
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def output_study(resistors, transistors):
+    """Print the table and hand calculation of each output, and return the reasons of any failure."""
     failed = []
     for output in OUTPUTS:
         table = measure(resistors, transistors, output)
@@ -334,18 +461,85 @@ def main(argv=None):
             failed.append(f"{output} extracted over hand calculation is {ratio:.3f}, outside {RATIO[0]} to {RATIO[1]}")
         if spread(mean for _, mean in table.values()) > SPREAD_LIMIT:
             failed.append(f"{output} spread of the units is over {SPREAD_LIMIT} %")
+    return failed
+
+
+def vdd_study(resistors, transistors):
+    """Print the vdd table and its figures, and return the rows of the source devices."""
+    edges = network(resistors, SUPPLY)
+    nodes = {node for _, first, second, _ in edges for node in (first, second)}
+    print(f"{SUPPLY}: {len(edges)} resistors among {len(nodes)} nodes")
+
+    # solve for every source node
+    rows = measure_vdd(resistors, transistors, SOURCE_COUNTS)
+    print_vdd(rows)
+
+    # print the figure and the CPU time
+    _, ohms, _ = worst_source(rows)
+    print(f"vdd_source_ohm = {ohms:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"{SUPPLY}: CPU time of the study process")
+    print(f"core_s = {usage.ru_utime + usage.ru_stime:.3f}")
+    return rows
+
+
+def run_vdd(netlist):
+    print(f"{SUPPLY} grid of dac8 from {shown(netlist)}")
+    resistors, transistors = read_netlist(netlist)
+    print(f"{len(resistors)} resistors and {len(transistors)} transistors read")
+    vdd_study(resistors, transistors)
+    return 0
+
+
+def run_block(netlist=None):
+    # read the limit first, so a broken row fails before the extraction
+    limit = None if netlist else vdd_limit()
+
+    # take the given netlist or extract the block
+    if netlist:
+        version = "a given netlist"
+    else:
+        netlist, version = extract()
+    print(f"bus resistance of dac8 from {shown(netlist)} ({version}) at commit {commit()} "
+          f"on {datetime.date.today()}")
+    resistors, transistors = read_netlist(netlist)
+    print(f"{len(resistors)} resistors and {len(transistors)} transistors read")
+
+    # measure each output, and vdd when the block was extracted here
+    failed = output_study(resistors, transistors)
+    passed = (f"extracted over hand calculation within {RATIO[0]} to {RATIO[1]} and spread at most "
+              f"{SPREAD_LIMIT} % on both outputs")
+    if limit is not None:
+        rows = vdd_study(resistors, transistors)
+        if reason := vdd_verdict(rows, limit):
+            failed.append(reason)
+        passed += f", {SUPPLY} source resistance at most the {VDD_ROW} limit of {limit} ohm"
 
     if failed:
         for reason in failed:
             print(f"FAIL: {reason}")
         return 1
-    print(f"PASS: extracted over hand calculation within {RATIO[0]} to {RATIO[1]} and spread at most "
-          f"{SPREAD_LIMIT} % on both outputs")
+    print(f"PASS: {passed}")
     return 0
 
 
-if __name__ == "__main__":
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bus_resistance.py",
+                                     description="Resistance of the output buses and of the vdd grid of dac8, "
+                                                 "from its extracted wire resistance.")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("netlist", nargs="?", type=Path, metavar="NETLIST",
+                       help="study the output buses of this netlist instead of extracting dac8")
+    modes.add_argument("--vdd", type=Path, metavar="NETLIST",
+                       help="study only the vdd grid of this netlist, and leave the limit to signoff")
+    args = parser.parse_args(argv)
+
     try:
-        sys.exit(main())
-    except MeasureError as error:
-        raise SystemExit(f"error: {error}") from None
+        return run_vdd(args.vdd) if args.vdd else run_block(args.netlist)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,7 @@
-# Output bus resistance arithmetic
+# Output bus and vdd grid resistance arithmetic
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,155 @@ def test_ratio_verdict(measured, within):
 def test_zero_hand_calculation_fails():
     with pytest.raises(bus.MeasureError):
         bus.judge(86.5, 0.0)
+
+
+# vdd grid
+GRID = {"array segments": 1, "bias segments": 1, "bias diode": 1}
+
+
+def measure_vdd(name, expected=GRID):
+    print(f"case {name}")
+    resistors, transistors = bus.read_netlist(CASES / name)
+    rows = bus.measure_vdd(resistors, transistors, expected)
+    for group, transistor, node, ohms in rows:
+        print(f"{group}: {transistor} at {node}, {ohms:.4f} ohm")
+    return rows
+
+
+def test_vdd_grid_just_past_limit():
+    limit = bus.vdd_limit()
+    rows = measure_vdd("grid_past_limit.spice")
+    node, ohms, names = bus.worst_source(rows)
+    print(f"worst {node} of {names}, {ohms:.4f} ohm against {limit} ohm")
+    assert (node, names, ohms) == ("vdd__s0", ["X0"], pytest.approx(3.61))
+    assert 0 < ohms - limit < 0.02
+    assert bus.vdd_verdict(rows, limit) == ("vdd source resistance 3.6100 ohm at vdd__s0 (X0) is over the "
+                                            f"vdd_grid limit of {limit} ohm")
+
+
+def test_vdd_grid_just_under_limit():
+    limit = bus.vdd_limit()
+    rows = measure_vdd("grid_under_limit.spice")
+    node, ohms, _ = bus.worst_source(rows)
+    print(f"worst {node}, {ohms:.4f} ohm against {limit} ohm")
+    assert ohms == pytest.approx(3.59)
+    assert 0 < limit - ohms < 0.02
+    assert bus.vdd_verdict(rows, limit) is None
+
+
+@pytest.mark.parametrize("name", ["grid_worst_first.spice", "grid_worst_last.spice"])
+def test_vdd_worst_first_and_last(name):
+    rows = measure_vdd(name)
+    assert sorted(ohms for *_, ohms in rows) == pytest.approx([0.5, 1.5, 2.5])
+    assert bus.worst_source(rows) == ("vdd__s1", pytest.approx(2.5), ["X1"])
+
+
+# X0: 1 + 2 = 3 ohm in parallel with 2 + 4 = 6 ohm, 3 * 6 / (3 + 6) = 2 ohm.
+# X1: 0.5 ohm on to node a, which sees 1 ohm in parallel with 2 + 4 + 2 = 8 ohm, 0.5 + 8 / 9 = 1.3889 ohm.
+def test_vdd_two_parallel_paths():
+    rows = measure_vdd("grid_parallel.spice")
+    found = {transistor: (group, node, ohms) for group, transistor, node, ohms in rows}
+    assert found == {
+        "X0": ("array segments", "vdd__s0", pytest.approx(2.0)),
+        "X1": ("bias segments", "vdd__s1", pytest.approx(0.5 + 8 / 9)),
+        "X2": ("bias diode", "vdd__s2", pytest.approx(0.5)),
+    }
+    assert bus.worst_source(rows) == ("vdd__s0", pytest.approx(2.0), ["X0"])
+
+
+def test_vdd_port_missing():
+    with pytest.raises(bus.MeasureError, match="port node vdd is on no resistor"):
+        measure_vdd("grid_port_missing.spice")
+
+
+@pytest.mark.parametrize("name, says", [
+    ("grid_source_unreached.spice", "source node vdd__s9 is on no resistor of vdd"),
+    ("grid_source_island.spice",
+     r"network of vdd is not connected: 2 nodes cannot reach the port \(vdd__i1, vdd__s2\)"),
+])
+def test_vdd_source_unreached(name, says):
+    with pytest.raises(bus.MeasureError, match=says):
+        measure_vdd(name)
+
+
+def test_vdd_missing_file():
+    with pytest.raises(bus.MeasureError, match="grid_absent.spice: no such file"):
+        measure_vdd("grid_absent.spice")
+
+
+@pytest.mark.parametrize("name", ["grid_garbled_value.spice", "grid_garbled_short.spice"])
+def test_vdd_garbled_resistor(name):
+    with pytest.raises(bus.MeasureError, match=f"{name}:7: expected a resistor, two nodes and a positive value"):
+        measure_vdd(name)
+
+
+def test_vdd_dummy_left_out():
+    rows = measure_vdd("grid_dummy.spice")
+    assert [transistor for _, transistor, _, _ in rows] == ["X0", "X1", "X2"]
+    assert bus.worst_source(rows) == ("vdd__s1", pytest.approx(1.5), ["X1"])
+
+
+# the dummy with its gate off vdd, and a segment with its source off vdd
+@pytest.mark.parametrize("old, new, says", [
+    ("vdd__g3", "iref", "X3: sized as a source device, but drain and source both on vdd"),
+    ("d0 iref vdd__s0", "d0 iref xbias_nrs", "X0: sized as a source device, but neither drain nor source on vdd"),
+])
+def test_vdd_source_terminals_wrong(tmp_path, old, new, says):
+    path = tmp_path / "grid_terminals.spice"
+    path.write_text((CASES / "grid_dummy.spice").read_text().replace(old, new))
+    print(f"grid_dummy.spice with {old} as {new}")
+    resistors, transistors = bus.read_netlist(path)
+    with pytest.raises(bus.MeasureError, match=says):
+        bus.measure_vdd(resistors, transistors, GRID)
+
+
+@pytest.mark.parametrize("expected, says", [
+    ({"array segments": 2, "bias segments": 1, "bias diode": 1},
+     r"found 3 source devices on vdd \(1 array segments, 1 bias segments, 1 bias diode\), "
+     r"expected 4 \(2 array segments, 1 bias segments, 1 bias diode\)"),
+    ({"array segments": 1, "bias segments": 1, "bias diode": 0},
+     r"found 3 source devices on vdd \(1 array segments, 1 bias segments, 1 bias diode\), "
+     r"expected 2 \(1 array segments, 1 bias segments, 0 bias diode\)"),
+])
+def test_vdd_source_count_wrong(expected, says):
+    with pytest.raises(bus.MeasureError, match=says):
+        measure_vdd("grid_parallel.spice", expected)
+
+
+def test_vdd_source_counts_of_dac8():
+    assert bus.SOURCE_COUNTS == {"array segments": 64, "bias segments": 16, "bias diode": 1}
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "dac.toml: no such file"),
+    ("[[spec]\nname = 'vdd_grid'\n", "dac.toml: "),
+    ("[[spec]]\nname = 'other'\nmax = 3.6\n", "0 \\[\\[spec\\]\\] rows named vdd_grid, expected 1"),
+    ("[[spec]]\nname = 'vdd_grid'\nunit = 'ohm'\n", "row vdd_grid has no numeric max"),
+    ("[[spec]]\nname = 'vdd_grid'\nmax = '3.6'\n", "row vdd_grid has no numeric max"),
+])
+def test_vdd_limit_unreadable(tmp_path, text, says):
+    path = tmp_path / "dac.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bus.MeasureError, match=says):
+        bus.vdd_limit(path)
+
+
+# signoff's bench: exit 0 with the figure, even past the limit, or 1 with the reason
+@pytest.mark.parametrize("name, code, says", [
+    ("grid_parallel.spice", 0, "vdd_source_ohm = 2.0000\n"),
+    ("grid_past_limit.spice", 0, "vdd_source_ohm = 3.6100\n"),
+    ("grid_absent.spice", 1, "error: .*grid_absent.spice: no such file"),
+    ("grid_garbled_value.spice", 1, "error: .*grid_garbled_value.spice:7: expected a resistor"),
+    ("grid_port_missing.spice", 1, "error: port node vdd is on no resistor"),
+])
+def test_vdd_command_line(monkeypatch, capsys, name, code, says):
+    monkeypatch.setattr(bus, "SOURCE_COUNTS", GRID)
+    returned = bus.main(["--vdd", str(CASES / name)])
+    printed = capsys.readouterr().out
+    print(f"--vdd {name}: exit {returned}\n{printed}", end="")
+    assert returned == code
+    assert re.search(says, printed)
+    assert ("vdd_source_ohm = " in printed) is (code == 0)
+    if code == 0:
+        assert re.search(r"^core_s = \d+\.\d{3}$", printed, re.MULTILINE)

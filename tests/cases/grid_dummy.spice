@@ -1,0 +1,12 @@
+* grid_dummy, a dummy X3 of segment size with gate, drain and source on vdd
+.subckt grid vdd iref
+X0 d0 iref vdd__s0 vdd sg13_lv_pmos w=5u l=2.5u
+X3 vdd__d3 vdd__g3 vdd__e3 vdd sg13_lv_pmos w=5u l=2.5u
+X1 vdd__s1 iref xbias_nbn vdd sg13_lv_pmos w=5u l=2.5u
+X2 vbc vbc vdd__s2 vdd sg13_lv_pmos w=11u l=2u
+R0 vdd vdd__s0 1
+R1 vdd vdd__s1 1.5
+R2 vdd vdd__s2 0.5
+R3 vdd vdd__d3 0.2
+R4 vdd vdd__e3 3.7
+.ends grid

@@ -1,0 +1,9 @@
+* grid_port_missing, no node named vdd
+.subckt grid vdd iref
+X0 d0 iref vdd__s0 vdd sg13_lv_pmos w=5u l=2.5u
+X1 vdd__s1 iref xbias_nbn vdd sg13_lv_pmos w=5u l=2.5u
+X2 vbc vbc vdd__s2 vdd sg13_lv_pmos w=11u l=2u
+R0 vdd__n1 vdd__s0 1
+R1 vdd__n1 vdd__s1 1
+R2 vdd__n1 vdd__s2 1
+.ends grid

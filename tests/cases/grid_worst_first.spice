@@ -1,0 +1,9 @@
+* grid_worst_first, the worst source X1 at 2.5 ohm on the first lines
+.subckt grid vdd iref
+X1 vdd__s1 iref xbias_nbn vdd sg13_lv_pmos w=5u l=2.5u
+X0 d0 iref vdd__s0 vdd sg13_lv_pmos w=5u l=2.5u
+X2 vbc vbc vdd__s2 vdd sg13_lv_pmos w=11u l=2u
+R1 vdd vdd__s1 2.5
+R0 vdd vdd__s0 1.5
+R2 vdd vdd__s2 0.5
+.ends grid
