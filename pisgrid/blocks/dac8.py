@@ -176,7 +176,11 @@ class BlockLayout(GridWiring):
         # the cascode drain, and the wire on to the array's gate rail carries no current and drops nothing.
         iref_low = bias_n + min(n for _, n in bias.ports["iref"][2])
         self.label(self.m23, "iref", [(iref_m, iref_low), (iref_m, iref_low + 2)])
-        self.label(self.m23, "vdd", [(centres[0] - ntap, vdd_row), (centres[0] + ntap, vdd_row)])
+        # The supply is taken on the array's top Metal4 rail, so the current of the sources does not run
+        # through the long Metal2 line over the slices.
+        centre = array_m + (tracks["left_ptap"] + tracks["right_ptap"]) // 2
+        top = array_n + tracks["top_vdd"][1]
+        self.label(self.m34, "vdd", [(centre - 2, top), (centre + 2, top)])
         self.label(self.m12, "vss", [(feeds[0] + 1, slice_top), (feeds[0] + 1, array_n + tracks["bottom_ptap"])])
         self.array_m, self.array_n, self.centres = array_m, array_n, centres
         return self.design

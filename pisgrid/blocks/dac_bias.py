@@ -14,7 +14,7 @@ from pisgrid.tech import PITCH, RULES
 TRACK = PITCH["Metal2"]
 
 # device sizes in nm, as in the schematic
-SEGMENT = dict(kind="pmos", w=5000, l=2500, nf=2, straps=True, track=TRACK)
+SEGMENT = dict(kind="pmos", w=5000, l=2500, nf=2, straps=True, track=TRACK, sources=(-4, -3, -2, -1, 2, 3, 4))
 CASCODE = dict(kind="pmos", w=8000, l=500, nf=8, straps=True, track=TRACK)
 DIODE = dict(kind="pmos", w=11000, l=2000, nf=1)
 SINK = dict(kind="nmos", w=2000, l=2000, nf=1, gate="top")
@@ -40,6 +40,9 @@ SEGMENT_ROWS = (11, 25, 39, 53)
 DIODE_ROW = 11
 CASCODE_ROW = 40
 SINK_ROW = 7
+
+# Metal3 tracks of the vdd mesh over the segments, clear of the risers and of the tracks beside iref
+MESH_TRACKS = (4, 6, 8, 13, 15, 17, 19, 21, 23, 28, 30)
 
 # Metal3 risers of the two drain nets in each column, nrs on the inner side
 RISERS = {"nrs": (COLUMNS[0] + 1, COLUMNS[1]), "nbn": (COLUMNS[0], COLUMNS[1] + 1)}
@@ -114,8 +117,23 @@ class BiasLayout(DevicePlacement):
             self.wire(self.m23, (NTAP_SIDES[0], n), (NTAP_SIDES[1], n))
             for m in NTAP_SIDES:
                 self.via(self.m12, m, n, "v", "h")
-        for row in SEGMENT_ROWS[:2]:
-            self.via(self.m12, DIODE_TRACK, row + segment["S"], "v", "h")
+
+        # vdd: the further source lines of every row end past XB's source stripe, short of the vbc stub
+        self.source_lines = []
+        for row in SEGMENT_ROWS:
+            lines = [row + segment["S"] + offset for offset in (0, *SEGMENT["sources"])]
+            self.source_lines += lines
+            for n in lines[1:]:
+                self.wire(self.m23, (NTAP_SIDES[0], n), (DIODE_TRACK + 1, n))
+                self.via(self.m12, NTAP_SIDES[0], n, "v", "h")
+        for n in self.source_lines:
+            if n < SEGMENT_ROWS[2]:
+                self.via(self.m12, DIODE_TRACK, n, "v", "h")
+
+        # vdd: Metal3 mesh over the segments, on every source line
+        self.mesh_rows = (min(self.source_lines), max(self.source_lines))
+        for m in MESH_TRACKS:
+            self.riser(m, *self.mesh_rows, self.source_lines)
 
         # iref: gate line of every row to the riser, which also takes the cascode drain
         gate_vias = [column + offset for column in COLUMNS for offset in (-1, 2)]

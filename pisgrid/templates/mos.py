@@ -43,6 +43,13 @@ def check_params(params):
         raise ValueError("track and tied need the source and drain straps")
     if params.get("tied") and (nf % 2 or dummies or params.get("gate", "bottom") != "bottom"):
         raise ValueError("a tied segment needs an even finger count, no dummy fingers and its gate strap at the bottom")
+    sources = params.get("sources", ())
+    if sources and (track is None or params.get("tied")):
+        raise ValueError("more source straps need the track pitch and an untied device")
+    if any(not isinstance(offset, int) or isinstance(offset, bool) or offset in (0, 1) for offset in sources) \
+            or len(set(sources)) != len(sources):
+        raise ValueError(f"source strap offsets must be distinct whole tracks other than the source and drain "
+                         f"straps (0 and 1), got {sources!r}")
 
 
 def stripe_roles(nf, dummies):
@@ -172,6 +179,18 @@ def build_mos(params):
             box = shapes.add("Metal2", x0, y0, x1, y0 + STRAP_HEIGHT)
             shapes.pin(role, "Metal2", box)
             strap_boxes[role] = box
+
+        # more source straps, each with a Via1 on every source stripe, to cut the Via1 resistance
+        source = strap_boxes["S"]
+        xs = [centres[i] for i, r in enumerate(roles) if r == "S"]
+        for offset in params.get("sources", ()):
+            y0 = source[1] + offset * params["track"]
+            if y0 - 5 < m1_low + RULES["m1_endcap_via1"] or y0 + 195 > m1_high - RULES["m1_endcap_via1"]:
+                raise ValueError(f"source strap {offset} tracks from the source strap lies off the stripes of a "
+                                 f"{w} nm finger")
+            for x in xs:
+                shapes.add("Via1", x - 95, y0 + 5, x + 95, y0 + 195)
+            shapes.add("Metal2", source[0], y0, source[2], y0 + STRAP_HEIGHT)
 
     # dummy segment: gate, drain and source on one net
     if params.get("tied"):
