@@ -2,11 +2,11 @@ Design review
 =============
 
 The table below holds every finding of the design review of the plan (R1 to
-R25, in Design review of the plan, its first table and the sections Second
-round and Third round) and the three cases of the project's own second review
-(C1 to C3), whose prose follows the table. Each row gives the failing case in
-short, its severity, the fix or the reason for none, and the test or run that
-covers it.
+R32, in Design review of the plan, its first table and the sections Second
+round, Third round and Fourth round) and the three cases of the project's own
+second review (C1 to C3), whose prose follows the table. Each row gives the
+failing case in short, its severity, the fix or the reason for none, and the
+test or run that covers it.
 
 A state of ``now`` means that the cover is in the repository, and the cover
 column then names only what exists. A step number names the step of the order
@@ -24,6 +24,16 @@ because each of them is about the cost of runs and judges no row wrongly, and
 R22, R23 and R24 high, because each lets a row or a fault pass or fail on a
 wrong figure. That is the reverse of the grades that were first asked for
 these six rows, and the table follows the rule.
+
+Of the fourth round, R26, R27 and R28 are medium, because each is about the
+cost or the convergence of runs. R27 needs a reading. Its sweep fell back to
+gmin stepping at every code step but still finished, and the 2.2 mV drop of the
+first grid is seen by the dc rows, which stay on the resistive extraction, so
+no row is judged on a wrong figure. R29 to R32 are high. R30 lets noise decide
+the edge-loss row. R29 puts a listed miss under a key that no run reports, so
+the run that judges the fault ends FAIL with the fault on no row. R31 and R32
+turn rows that a design meets into errors, which counts as a wrong judgement,
+as it did for R12 and R14.
 
 .. list-table:: Findings and their cover
    :header-rows: 1
@@ -223,8 +233,9 @@ these six rows, and the table follows the rule.
      - A missed fault listed as a miss row names no pytest case, so the
        plugin stops every test run.
      - high
-     - A missed fault stands on the pending list as dac:faults:NAME with its
-       figure, and miss rows name pytest cases only.
+     - A missed fault stands on the pending list under the key of the
+       configuration that runs it, with its figure, and miss rows name pytest
+       cases only. R29 keys the width cut on sndr_mc under dac_c.
      - The first fault expected to miss, the width cut on sndr_mc, under its
        own key.
      - step 9
@@ -266,9 +277,9 @@ these six rows, and the table follows the rule.
      - medium
      - Settling and glitch are measured at a largest step of 50 ps in 40 ns
        windows. The edge charges and dac8_pair_skew come from one 5 ps
-       transient of the sndr command with the edges about 10 ns apart, and one
-       unit at tt with a one-sample window is run once outside CI as its
-       second simulation.
+       transient of the sndr command, and one unit at tt with a one-sample
+       window is run once outside CI as its second simulation. R31 sets the
+       edges of that transient 40 ns apart.
      - The step bench, the edge transient of the sndr command and the
        one-sample comparison.
      - step 6
@@ -334,6 +345,120 @@ these six rows, and the table follows the rule.
        the 60 s ceiling, as ``docs/budget.md`` records in its section Over
        the ceiling.
      - now in part for step 5, and steps 6, 7 and 9
+   * - R26
+     - On the resistive extraction signoff reduces the vdd network of dac8
+       to 388 nodes joined by 7,571 resistors, so a Newton iteration costs
+       about 45 ms against 1.4 ms with capacitance only, and KLU finds the
+       matrix singular. A 5 ps transient took 82 ms a point, so the
+       sixteen-edge transient of the sndr command would take about 45 minutes
+       a corner, and a mismatch sample of sixteen operating points took 151 s
+       against its 8 s ceiling.
+     - medium
+     - dac8 is signed off on two extractions. The dc rows stay on the
+       resistive one, and settling, glitch, dac8_pair_skew, mismatch, inl and
+       the sndr rows move to a capacitance-only configuration with its own
+       locked limits, the rows unchanged. The effect of wire resistance is
+       measured on both extractions at one point for each kind of figure, and
+       one unit's edge pair runs on the resistive extraction in CI as
+       settling_rc and pair_skew_rc.
+     - The capacitance-only configuration (signoff/dac_c.toml) lists dac8
+       with parasitics = "c" and includes the locked capacitance-only limits.
+       ``signoff/dac.toml`` keeps the rows ``unit_current`` and
+       ``compliance`` on the resistive extraction, and ``docs/dac.md``
+       compares the sixteen unit currents of the dc bench on both
+       extractions. The switching rows move with steps 6 and 9, the mismatch
+       row with step 7, and settling_rc and pair_skew_rc come with step 6.
+     - now in part, steps 6, 7 and 9
+   * - R27
+     - With about 36 ohm from the vdd port to the array sources, a
+       thermometer sweep of nine codes fell back to gmin stepping at all 8 of
+       8 code steps (66 s), also with the selects ramped in 0.012 V steps and
+       with the switch drivers on a separate ideal supply. With every vdd wire
+       resistor scaled by 0.1 no step fell back. The same grid drops the array
+       sources 2.2 mV below the port at tt.
+     - medium
+     - The vdd grid is strengthened to at most 3.6 ohm from the port to every
+       source of the array and the bias mirror, shown by the resistance study
+       with a hand count. The dc bench must then change its selects without a
+       fallback and keep its 60 s ceiling.
+     - The row ``vdd_grid`` of the bench ``grid`` in ``signoff/dac.toml``
+       holds grid.vdd_source_ohm to 3.6 ohm, measured by
+       ``benches/bus_resistance.py`` (``make bus-resistance``), with
+       ``tests/test_bus_resistance.py::test_vdd_grid_just_past_limit`` and
+       ``tests/test_bus_resistance.py::test_vdd_two_parallel_paths``.
+       ``docs/budget.md`` records the gmin fallbacks and Newton iterations of
+       the dc bench.
+     - now
+   * - R28
+     - Each step of the sixteen-configuration sweep turns one unit off and
+       another on, so every step is a large change, and the sweep costs
+       1.06 s on the capacitance-only netlist against 0.41 s for the nine
+       thermometer codes.
+     - medium
+     - The mismatch sample steps through the thermometer codes 0 to 8, one
+       more unit into outp at each step. The rise of the outp current and the
+       fall of the outn current at step k give unit k on each output, and the
+       unit sums give the INL directly. The sixteen-configuration form is the
+       second simulation on one sample.
+     - The thermometer sweep of the mismatch bench on the capacitance-only
+       extraction, and its comparison with the sixteen configurations on one
+       sample.
+     - step 7
+   * - R29
+     - The width cut on sndr_mc was listed as dac:faults:unit_width_cut_sndr,
+       but the capacitance-only configuration runs it and its report names
+       dac_c:faults:unit_width_cut_sndr. signoff matches keys exactly, so the
+       dac_c run ends SIGNOFF FAIL with the failing fault on no row, the dac
+       row stands for nothing, and the lock refuses it.
+     - high
+     - Every row and fault of the capacitance-only configuration is keyed
+       dac_c, on the pending list and in the examples of the plan.
+     - ``signoff/pending`` keys the open rows of the capacitance-only
+       configuration as dac_c:spec:settling, dac_c:spec:mismatch,
+       dac_c:spec:sndr and dac_c:spec:sndr_mc. Its faults come with steps 7
+       and 9.
+     - now in part, steps 7 and 9
+   * - R30
+     - Any change of the DAC values flips a later quantizer decision, and two
+       closed-loop runs then carry different noise. In a loop model errors of
+       1e-9 to 1e-6 LSB moved the SNDR by -0.40 dB to +0.21 dB over 20 runs
+       (0.15 dB rms), so a true edge loss of 0.3 dB reads 0.1 dB to 0.7 dB
+       against the 0.5 dB row.
+     - high
+     - The loss is computed from the run without edges, with the measured
+       charges applied to its own select sequence, as 10 log10(1 + P_err /
+       P_noise) in band. The closed-loop difference with 100 ps of skew
+       injected is its second simulation.
+     - The row sndr_edge_loss of the sndr command, and its comparison with the
+       closed-loop difference at 100 ps of injected skew.
+     - step 9
+   * - R31
+     - The settling row allows a single-pole time constant of 5.7 ns (0.5 % at
+       30 ns), while 0.1 % within 10 ns needs 1.4 ns or less. The example of
+       R24 (0.5 % at 20 ns) reaches 0.1 % only at 26 ns, so the sndr command
+       errors and sndr, dac8_pair_skew and sndr_edge_loss become errors on a
+       design that meets every row.
+     - high
+     - The edges are 40 ns apart, the 0.1 % time of a design at the limit
+       (640 ns for sixteen edges), and the largest step comes from the
+       one-edge comparison with 5 ps. At 5 ps throughout the transient would
+       take about 6 minutes a corner.
+     - The edge transient of the sndr command with its edges 40 ns apart, and
+       a test of a single-pole edge at the settling limit that must come
+       within 0.1 % before the next edge.
+     - step 6
+   * - R32
+     - The mismatch row takes the mean over its samples, and signoff stops
+       such a row when a figure is printed more than once in a sample with
+       different values. A bench that printed the variance of outp, of outn
+       and the larger of the two under one name would end the row and its
+       width-cut fault in an error.
+     - high
+     - The larger variance is printed under mismatch.unit_variance_pct2, and
+       the variance of each output under a name of its own.
+     - The post script of the mismatch bench, with a test that feeds a sample
+       with unequal outputs in both orders.
+     - step 7
    * - C1
      - A skew between a unit's on and off edges adds a charge at every DWA
        transition that follows the rectified signal, so 1 ns gives -58 dBc at

@@ -26,8 +26,8 @@ def replaced(finding, **cells):
 def test_project_table_has_every_finding_graded_and_covered():
     rows = check(TABLE)
     findings = [row[0] for row in rows]
-    assert findings[:25] == [f"R{number}" for number in range(1, 26)]
-    assert findings[25:] == ["C1", "C2", "C3"]
+    assert findings[:32] == [f"R{number}" for number in range(1, 33)]
+    assert findings[32:] == ["C1", "C2", "C3"]
     assert {row[2] for row in rows} == {"high", "medium"}
 
 
@@ -37,12 +37,12 @@ def test_review_md_is_gone():
 
 def test_written_table_passes(tmp_path):
     rows = check(cases.write(tmp_path / "review.rst", cases.ROWS))
-    assert len(rows) == 26
+    assert len(rows) == 33
     assert rows[3][4].startswith("The fault ``cascode_gate_open``")
 
 
 # rows that must fail
-@pytest.mark.parametrize("finding", ["R1", "R7", "R25"])
+@pytest.mark.parametrize("finding", ["R1", "R7", "R32"])
 def test_missing_finding_fails(tmp_path, finding):
     rows = [row for row in cases.ROWS if row[0] != finding]
     with pytest.raises(review_table.ReviewError, match=f"row {finding}: missing"):
@@ -206,7 +206,7 @@ def test_untracked_file_is_not_in_the_repository(tmp_path):
     (root / "tests" / "test_left.py").write_text("def test_left_out():\n    pass\n")
     for command in (["init", "-q"], ["add", "docs/kept.md"]):
         subprocess.run(["git", "-C", str(root), *command], check=True)
-    planned = [cases.row(f"R{number}", state="step 2") for number in range(1, 26) if number != 9]
+    planned = [cases.row(f"R{number}", state="step 2") for number in range(1, 33) if number != 9]
     for literal, passes in (("docs/kept.md", True), ("docs/", True), ("docs/left.md", False),
                             ("test_left_out", False), ("tests/test_left.py::test_left_out", False)):
         path = cases.write(tmp_path / "review.rst", planned + [cases.row("R9", cover=f"``{literal}``")])

@@ -8,7 +8,7 @@ from pathlib import Path
 
 COLUMNS = ("ID", "Failing case", "Severity", "Fix", "Cover", "State")
 SEVERITIES = ("high", "medium")
-FINDINGS = tuple(f"R{number}" for number in range(1, 26))
+FINDINGS = tuple(f"R{number}" for number in range(1, 33))
 STEPS = range(1, 16)
 FILE_SUFFIXES = (".py", ".sp", ".spi", ".spice", ".md", ".rst", ".toml", ".patch", ".txt")
 

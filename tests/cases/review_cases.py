@@ -8,8 +8,8 @@ def row(finding, severity="high", cover="``README.md``", state="now", failing="A
     return (finding, failing, severity, fix, cover, state)
 
 
-# R1 to R25 and one case of the project, with a cover of every kind of name
-ROWS = [row(f"R{number}", state=f"step {number % 15 + 1}", cover="A bench to come.") for number in range(1, 26)]
+# R1 to R32 and one case of the project, with a cover of every kind of name
+ROWS = [row(f"R{number}", state=f"step {number % 15 + 1}", cover="A bench to come.") for number in range(1, 33)]
 ROWS[3] = row("R4", cover="The fault ``cascode_gate_open`` with ``tests/faults/cascode_gate_open.patch``.")
 ROWS[5] = row("R6", severity="medium", cover="``tests/test_misses.py::test_listed_crash_fails``")
 ROWS[6] = row("R7", cover="``test_open_ring_fails`` and ``pisgrid/checks/layout.py``")
