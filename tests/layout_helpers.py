@@ -77,19 +77,29 @@ def assert_on_grid(layout):
                 assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
 
 
-def assert_on_tracks(layout, track):
-    # Metal2 runs across and Metal3 along the tracks, so every shape is centred on one
+def on_vdd(nets, spec, box):
+    """Whether the shape box of the metal spec lies on the net labelled vdd."""
+    tracer = f"metal{[number for number, _ in METALS].index(spec[0])}"
+    return names_at(nets, tracer, box.center().x, box.center().y) == {"vdd"}
+
+
+def assert_on_tracks(layout, track, nets):
+    # Metal2 runs across and Metal3 along the tracks, so every shape but the plates, straps and via
+    # arrays of the vdd grid is centred on one
     top = layout.top_cell()
     for spec, axis in ((METAL2, "y"), (METAL3, "x")):
         index = layout.find_layer(*spec)
         assert index is not None
-        count = 0
+        count = grid = 0
         for shape in top.shapes(index).each():
             box = shape.box
             centre = box.center().y if axis == "y" else box.center().x
-            assert centre % track == 0, f"layer {spec} shape {box} is off the tracks"
-            count += 1
-        print(f"layer {spec}: {count} shapes on the tracks")
+            if centre % track:
+                assert on_vdd(nets, spec, box), f"layer {spec} shape {box} is off the tracks and not on vdd"
+                grid += 1
+            else:
+                count += 1
+        print(f"layer {spec}: {count} shapes on the tracks, {grid} of the vdd grid off them")
         assert count > 0
 
 

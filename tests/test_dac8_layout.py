@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from layout_helpers import (ACTIV, GATPOLY, METAL2, METAL3, METAL4, PSD, assert_labels_on_own_nets, assert_on_grid,
-                            build, label_net, labels, names_at, region, shapes_of, trace)
+                            build, label_net, labels, names_at, on_vdd, region, shapes_of, trace)
 from pisgrid.blocks import dac8, dac_array, dac_bias, dac_unit
 from pisgrid.blocks.dac_slice import SliceLayout
 from pisgrid.primitives.unit_array import UnitArray
@@ -143,29 +143,33 @@ def test_area(layout):
     assert area <= limit
 
 
-def test_routing_is_on_the_tracks(layout):
+def test_routing_is_on_the_tracks(layout, nets):
     # A wire is centred on a track across its run. The Metal2 jumpers that tie the straps of the array's
-    # dummies join two tracks, so they are held to a track in x only and counted apart.
+    # dummies join two tracks, so they are held to a track in x only and counted apart. The plates,
+    # straps, bands and via arrays of the vdd grid lie between tracks and must be on vdd.
     top = layout.top_cell()
     for spec in (METAL2, METAL3, METAL4):
         index = layout.find_layer(*spec)
         assert index is not None
-        wires = pads = jumpers = 0
+        wires = pads = jumpers = grid = 0
         for shape in top.shapes(index).each():
             box = shape.box
             centre = box.center()
             if max(box.width(), box.height()) >= WIRE:
-                across = centre.y if box.width() > box.height() else centre.x
-                assert across % TRACK == 0, f"layer {spec} wire {box} is off the tracks"
-                wires += 1
+                if (centre.y if box.width() > box.height() else centre.x) % TRACK == 0:
+                    wires += 1
+                    continue
             elif spec == METAL2 and centre.x % TRACK == 0 and centre.y % TRACK == TRACK // 2:
                 jumpers += 1
-            else:
-                across = centre.y if box.width() >= box.height() else centre.x
-                assert across % TRACK == 0, f"layer {spec} shape {box} is off the tracks"
+                continue
+            elif (centre.y if box.width() >= box.height() else centre.x) % TRACK == 0:
                 pads += 1
-        print(f"layer {spec}: {wires} wires, {pads} pads and pieces, {jumpers} jumpers on the tracks")
-        assert wires > 0
+                continue
+            assert on_vdd(nets, spec, box), f"layer {spec} shape {box} is off the tracks and not on vdd"
+            grid += 1
+        print(f"layer {spec}: {wires} wires, {pads} pads and pieces, {jumpers} jumpers on the tracks, "
+              f"{grid} shapes of the vdd grid")
+        assert wires > 0 and grid > 0
 
 
 @pytest.mark.parametrize("output", ["outp", "outn"])

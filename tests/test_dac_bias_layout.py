@@ -56,8 +56,8 @@ def test_main_writes_the_cell(tmp_path):
     assert result.top_cell().name == "dac_bias"
 
 
-def test_routing_is_on_the_tracks(layout):
-    assert_on_tracks(layout, dac_bias.TRACK)
+def test_routing_is_on_the_tracks(layout, nets):
+    assert_on_tracks(layout, dac_bias.TRACK, nets)
 
 
 def test_footprint(layout):

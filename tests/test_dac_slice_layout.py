@@ -79,8 +79,8 @@ def test_select_paths_are_mirror_images(built, nets, first, second):
     assert_gate_nets_mirrored(nets, piece.gates, first, second)
 
 
-def test_routing_is_on_the_tracks(layout):
-    assert_on_tracks(layout, dac_unit.TRACK)
+def test_routing_is_on_the_tracks(layout, nets):
+    assert_on_tracks(layout, dac_unit.TRACK, nets)
 
 
 def test_devices_match_the_unit_without_its_source(built, layout):

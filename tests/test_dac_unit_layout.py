@@ -64,8 +64,8 @@ def test_main_writes_the_cell(tmp_path):
     assert result.top_cell().name == "dac_unit"
 
 
-def test_routing_is_on_the_tracks(layout):
-    assert_on_tracks(layout, dac_unit.TRACK)
+def test_routing_is_on_the_tracks(layout, nets):
+    assert_on_tracks(layout, dac_unit.TRACK, nets)
 
 
 def test_switch_pair_sits_on_the_centre_line(built):

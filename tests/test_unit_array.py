@@ -5,9 +5,12 @@ from fractions import Fraction
 import klayout.db as kdb
 import pytest
 
+from layout_helpers import on_vdd, trace
 from pisgrid.blocks import dac_array
 from pisgrid.primitives import unit_array
-from pisgrid.tech import PITCH
+from pisgrid.tech import PITCH, WIDTH
+
+WIRE_WIDTH = max(WIDTH.values())
 
 PORTS = {"vdd", "vss", "vbp"} | {f"d{unit}" for unit in range(8)}
 
@@ -102,24 +105,31 @@ def test_ports_are_labelled_on_metal(built):
 
 def test_wires_run_on_the_routing_tracks(built):
     # Metal3 runs vertically and Metal2 and Metal4 horizontally, each centred on a 420 nm track.
-    # Shapes under 1 um are via pads and template pieces, which are not wires.
+    # Shapes under 1 um are via pads and template pieces, which are not wires. The plates, straps and
+    # bands of the vdd grid lie between the tracks and must be on vdd.
     generator, layout = built
+    nets = trace(layout, "array")
     top = layout.top_cell()
     pitch = PITCH["Metal3"]
-    checked = 0
+    checked = grid = 0
     for number, axis in ((10, "y"), (30, "x"), (50, "y")):
         for shape in top.shapes(layer(layout, number)).each():
             box = shape.box
             if max(box.width(), box.height()) < 1000:
                 continue
             long_axis = "x" if box.width() > box.height() else "y"
-            if long_axis == axis:
+            if long_axis == axis and min(box.width(), box.height()) <= WIRE_WIDTH:
                 continue
             middle = (box.left + box.right) if axis == "x" else (box.bottom + box.top)
-            assert middle % (2 * pitch) == 0, f"layer {number} shape {box} is off the tracks"
+            if middle % (2 * pitch) or min(box.width(), box.height()) > WIRE_WIDTH:
+                assert on_vdd(nets, (number, 0), box), f"layer {number} shape {box} is off the tracks and not on vdd"
+                grid += 1
+                continue
             checked += 1
-    print(f"{checked} wires on tracks")
-    assert checked > 100
+    # every active segment has a drain riser of its own on a track
+    risers = sum(segment[2] is not None for segment in generator.segments)
+    print(f"{checked} wires on tracks, {grid} shapes of the vdd grid, {risers} active segments")
+    assert checked > risers and grid > 0
 
 
 def test_segment_and_dummy_counts(built):

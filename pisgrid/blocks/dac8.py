@@ -107,7 +107,7 @@ class BlockLayout(GridWiring):
         vbc = slice_cell.ports["vbc"][1]
         self.wire(self.m23, (centres[0] + vbc[0][0], vbc[0][1]), (centres[-1] + vbc[1][0], vbc[0][1]))
 
-        # vdd: a line over the slices' ntap rings, fed from the array's mesh above
+        # vdd: a line over the slices' ntap rings, fed from the array's straps above
         vdd_row = rows["ntap_top"]
         ntap = sides["ntap"]
         self.wire(self.m23, (centres[0] - ntap, vdd_row), (centres[-1] + ntap, vdd_row))
@@ -115,7 +115,8 @@ class BlockLayout(GridWiring):
             for offset in (-ntap, -ntap // 2, ntap // 2, ntap):
                 self.via(self.m12, m + offset, vdd_row, "h", "h")
         taken = set(centres)
-        feeds = [array_m + track for track in tracks["mesh"][1::3] if array_m + track not in taken]
+        feeds = [array_m + (m0 + m1) // 2 for m0, m1 in tracks["straps"][1:-1]]
+        feeds = [m for m in feeds if m not in taken]
         for m in feeds:
             self.wire(self.m23, (m, vdd_row), (m, array_n + tracks["bottom_vdd"][0]))
             self.via(self.m23, m, vdd_row, "h", "v")
@@ -147,14 +148,23 @@ class BlockLayout(GridWiring):
         self.wire(self.m23, (vbc_m, vbc[0][1]), (vbc_m, vbc_n))
         self.via(self.m23, vbc_m, vbc[0][1], "h", "v")
 
-        # vdd: the bias source lines on to the array's side rail
-        source = bias.strap_tracks(dac_bias.SEGMENT)["S"]
-        bias_sources = {bias_n + row + source for row in dac_bias.SEGMENT_ROWS}
-        shared = [array_n + row for row in tracks["source_rows"] if array_n + row in bias_sources]
-        if not shared:
-            raise ValueError("no source line of the bias mirror lies on a source line of the array")
-        for n in shared:
-            self.wire(self.m23, (bias_m + dac_bias.NTAP_SIDES[1], n), (array_m + tracks["left_vdd"], n))
+        # vdd: the bias line row's first source line on to the array's side rail
+        line = bias_n + dac_bias.LINE_ROW + bias.strap_tracks(dac_bias.SEGMENT_LINES)["S"]
+        if line - array_n not in tracks["source_rows"]:
+            raise ValueError("the source line of the bias mirror does not lie on a source row of the array")
+        self.wire(self.m23, (bias_m + dac_bias.NTAP_SIDES[1], line), (array_m + tracks["left_vdd"], line))
+
+        # vdd: the array's Metal4 bands on over the bias straps
+        array_x, array_y = np.array(self.xy(array_m, array_n)) - np.array(self.xy(0, 0))
+        bias_y = self.xy(bias_m, bias_n)[1] - self.xy(0, 0)[1]
+        rail = self.xy(array_m + tracks["left_vdd"], 0)[0]
+        straps = [self.track_span(bias_m + m0, bias_m + m1) for m0, m1 in dac_bias.STRAPS]
+        low, high = (bias_y + y for y in bias.strap_rows)
+        for y0, y1 in ((array_y + y0, array_y + y1) for y0, y1 in tracks["bands"]):
+            if low <= y0 and y1 <= high:
+                self.rect("Metal4", straps[0][0], y0, rail, y1)
+                for x0, x1 in straps:
+                    self.via_array("Metal3", "Metal4", (x0, y0, x1, y1), "v", "h")
 
         # vss: Metal1 straps from the bias ptap ring down to the slices'
         for m in (bias_m + 10, bias_m + bias.extent[2] - 10):
@@ -176,11 +186,13 @@ class BlockLayout(GridWiring):
         # the cascode drain, and the wire on to the array's gate rail carries no current and drops nothing.
         iref_low = bias_n + min(n for _, n in bias.ports["iref"][2])
         self.label(self.m23, "iref", [(iref_m, iref_low), (iref_m, iref_low + 2)])
-        # The supply is taken on the array's top Metal4 rail, so the current of the sources does not run
-        # through the long Metal2 line over the slices.
-        centre = array_m + (tracks["left_ptap"] + tracks["right_ptap"]) // 2
-        top = array_n + tracks["top_vdd"][1]
-        self.label(self.m34, "vdd", [(centre - 2, top), (centre + 2, top)])
+        # The supply is taken on the middle Metal4 band of the array, so the current of every source
+        # spreads from the centre of the grid.
+        centre = self.xy(array_m + (tracks["left_ptap"] + tracks["right_ptap"]) // 2, 0)[0]
+        y0, y1 = tracks["bands"][len(tracks["bands"]) // 2]
+        middle = array_y + (y0 + y1) // 2
+        self.design.append(Pin(xy=[[centre - 2 * TRACK, middle - 100], [centre + 2 * TRACK, middle + 100]],
+                               layer=["Metal4", "pin"], netname="vdd"))
         self.label(self.m12, "vss", [(feeds[0] + 1, slice_top), (feeds[0] + 1, array_n + tracks["bottom_ptap"])])
         self.array_m, self.array_n, self.centres = array_m, array_n, centres
         return self.design

@@ -14,7 +14,7 @@ from pisgrid.tech import PITCH, RULES
 TRACK = PITCH["Metal2"]
 
 # device sizes in nm, as in the schematic
-SEGMENT = dict(kind="pmos", w=5000, l=2500, nf=2, straps=True, track=TRACK, sources=(-4, -3, -2, -1, 2, 3, 4))
+SEGMENT = dict(kind="pmos", w=5000, l=2500, nf=2, straps=True, track=TRACK, plates=True)
 CASCODE = dict(kind="pmos", w=8000, l=500, nf=8, straps=True, track=TRACK)
 DIODE = dict(kind="pmos", w=11000, l=2000, nf=1)
 SINK = dict(kind="nmos", w=2000, l=2000, nf=1, gate="top")
@@ -41,8 +41,14 @@ DIODE_ROW = 11
 CASCODE_ROW = 40
 SINK_ROW = 7
 
-# Metal3 tracks of the vdd mesh over the segments, clear of the risers and of the tracks beside iref
-MESH_TRACKS = (4, 6, 8, 13, 15, 17, 19, 21, 23, 28, 30)
+# The cascode's nrs and iref lines cross the upper half of the third row, so that row takes source lines
+# on single tracks in place of the upper plate.
+LINE_ROW = 39
+SEGMENT_LINES = dict(SEGMENT, plates=False, sources=(-4, -3, -2, -1, 2, 3, 4))
+
+# vdd straps on Metal3 over the segments, first and last track, clear of the risers and of the tracks
+# beside iref
+STRAPS = ((3, 8), (13, 23), (28, 31))
 
 # Metal3 risers of the two drain nets in each column, nrs on the inner side
 RISERS = {"nrs": (COLUMNS[0] + 1, COLUMNS[1]), "nbn": (COLUMNS[0], COLUMNS[1] + 1)}
@@ -59,6 +65,7 @@ class BiasLayout(DevicePlacement):
     def __init__(self):
         self.start("dac_bias")
         self.devices = {}
+        self.origins = {}
         self.ports = {}
         self.extent = None
 
@@ -67,9 +74,15 @@ class BiasLayout(DevicePlacement):
     def place(self, name, params, x, n):
         """Place a device and keep its bounding box, from which the tests take the centroids."""
         origin = super().place(name, params, x, n)
+        self.origins[name] = origin
         template, rest = self.split(params)
         box = np.asarray(template.bbox(params=rest)) + origin
         self.devices[name] = tuple(int(value) for value in box.flatten())
+
+    def template_pin(self, params, name):
+        """Return the box of a device's pin, relative to its origin."""
+        template, rest = self.split(params)
+        return np.asarray(template.pins(params=rest)[name].xy)
 
     def place_on_stripe(self, name, params, m, n):
         """Place a one-finger device with its source stripe on track m and its gate on row n."""
@@ -85,7 +98,7 @@ class BiasLayout(DevicePlacement):
     # the cell
 
     def build(self):
-        segment = self.strap_tracks(SEGMENT)
+        segment = self.strap_tracks(SEGMENT_LINES)
         cascode = self.strap_tracks(CASCODE)
         if (CASCODE_ROW + cascode["S"], CASCODE_ROW + cascode["D"]) != (NRS_ROW, IREF_ROW):
             raise ValueError("the cascode straps are not on the nrs and iref rows")
@@ -95,7 +108,8 @@ class BiasLayout(DevicePlacement):
         drains = {"nrs": {}, "nbn": {}}
         for row, names in zip(SEGMENT_ROWS, PATTERN):
             for column, name in enumerate(names):
-                self.place(name, SEGMENT, self.xy(COLUMNS[column], 0)[0] + TRACK // 2, row)
+                params = SEGMENT_LINES if row == LINE_ROW else SEGMENT
+                self.place(name, params, self.xy(COLUMNS[column], 0)[0] + TRACK // 2, row)
                 net = "nrs" if name.startswith("XRS") else "nbn"
                 drains[net].setdefault(column, []).append(row + segment["D"])
 
@@ -111,29 +125,53 @@ class BiasLayout(DevicePlacement):
         if DIODE_TRACK + drain_step != VBC_TRACK:
             raise ValueError("the drains of XB and XNB are not on the vbc track")
 
-        # vdd: source line of every row to both sides of the ntap ring, and XB's source stripe onto it
-        for row in SEGMENT_ROWS:
-            n = row + segment["S"]
-            self.wire(self.m23, (NTAP_SIDES[0], n), (NTAP_SIDES[1], n))
-            for m in NTAP_SIDES:
-                self.via(self.m12, m, n, "v", "h")
+        # vdd: source lines of the line row, the first to both sides of the ntap ring and the others past
+        # XB's source stripe
+        first = LINE_ROW + segment["S"]
+        self.wire(self.m23, (NTAP_SIDES[0], first), (NTAP_SIDES[1], first))
+        for m in NTAP_SIDES:
+            self.via(self.m12, m, first, "v", "h")
+        self.source_lines = [first] + [first + offset for offset in SEGMENT_LINES["sources"]]
+        for n in self.source_lines[1:]:
+            self.wire(self.m23, (NTAP_SIDES[0], n), (DIODE_TRACK + 1, n))
+            self.via(self.m12, NTAP_SIDES[0], n, "v", "h")
 
-        # vdd: the further source lines of every row end past XB's source stripe, short of the vbc stub
-        self.source_lines = []
+        # vdd: plates of the other rows from the ring past XB's source stripe, short of the vbc stub
+        gate = int(self.pin_centre(SEGMENT, "G")[1])
+        plates = [(int(box[0][1]) - gate, int(box[1][1]) - gate)
+                  for box in (self.template_pin(SEGMENT, name) for name in ("S", "SU"))]
+        left, right = self.track_span(NTAP_SIDES[0], DIODE_TRACK + 1)
+        ring = self.track_span(NTAP_SIDES[0], NTAP_SIDES[0])
+        self.plates = []
         for row in SEGMENT_ROWS:
-            lines = [row + segment["S"] + offset for offset in (0, *SEGMENT["sources"])]
-            self.source_lines += lines
-            for n in lines[1:]:
-                self.wire(self.m23, (NTAP_SIDES[0], n), (DIODE_TRACK + 1, n))
-                self.via(self.m12, NTAP_SIDES[0], n, "v", "h")
-        for n in self.source_lines:
-            if n < SEGMENT_ROWS[2]:
-                self.via(self.m12, DIODE_TRACK, n, "v", "h")
+            if row == LINE_ROW:
+                continue
+            y = self.xy(0, row)[1]
+            for low, high in plates:
+                self.rect("Metal2", left, y + low, right, y + high)
+                self.plates.append((y + low, y + high))
+                self.via_array("Metal1", "Metal2", (ring[0], y + low, ring[1], y + high), "v", "h")
 
-        # vdd: Metal3 mesh over the segments, on every source line
-        self.mesh_rows = (min(self.source_lines), max(self.source_lines))
-        for m in MESH_TRACKS:
-            self.riser(m, *self.mesh_rows, self.source_lines)
+        # vdd: XB's source stripe onto every plate that crosses it
+        stripe = self.template_pin(DIODE, "S0") + self.origins["XB"]
+        x0, x1 = self.track_span(DIODE_TRACK, DIODE_TRACK)
+        for low, high in self.plates:
+            low = max(low, int(stripe[0][1]) + RULES["m1_endcap_via1"])
+            high = min(high, int(stripe[1][1]) - RULES["m1_endcap_via1"])
+            if high - low >= RULES["via1_size"] + 2 * RULES["mx_enc_via"]:
+                self.via_array("Metal1", "Metal2", (x0, low, x1, high), "v", "h")
+
+        # vdd: Metal3 straps over the segments, on every plate and source line
+        self.strap_rows = (min(low for low, _ in self.plates),
+                           max([high for _, high in self.plates] + [self.xy(0, self.source_lines[-1])[1] + 100]))
+        for m0, m1 in STRAPS:
+            x0, x1 = self.track_span(m0, m1)
+            self.rect("Metal3", x0, self.strap_rows[0], x1, self.strap_rows[1])
+            for low, high in self.plates:
+                self.via_array("Metal2", "Metal3", (x0, low, x1, high))
+            for n in self.source_lines:
+                y = self.xy(0, n)[1]
+                self.via_array("Metal2", "Metal3", (x0, y - 100, x1, y + 100))
 
         # iref: gate line of every row to the riser, which also takes the cascode drain
         gate_vias = [column + offset for column in COLUMNS for offset in (-1, 2)]

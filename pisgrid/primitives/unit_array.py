@@ -14,6 +14,10 @@ from pisgrid.templates.tap import TAP_WIDTH
 from pisgrid.tech import PITCH, RULES
 
 TRACK = PITCH["Metal2"]
+WIDTH = 200
+
+# tracks from a column's centre to the first track of a vdd strap
+STRAP_GAP = 4
 
 # second size of the primitive library, 4 units of 4 segments of 4u/1u in two fingers
 SIZES = {
@@ -84,7 +88,7 @@ class UnitArray(GridWiring):
 
         self.template = mos_template("pmos")
         base = {key: value for key, value in device.items() if key != "kind"}
-        self.active = dict(base, straps=True, track=TRACK)
+        self.active = dict(base, straps=True, track=TRACK, plates=True)
         self.dummy = dict(self.active, tied=True)
         self.start(name)
         self.shapes = Shapes()
@@ -99,12 +103,12 @@ class UnitArray(GridWiring):
         self.length = int(box[1][0])
         self.width = self.active["w"]
         gate_y = int(pins["G"][:, 1].mean())
-        source_y = int(pins["S"][:, 1].mean())
         drain_y = int(pins["D"][:, 1].mean())
-        if (source_y - gate_y) % TRACK or drain_y - source_y != TRACK:
+        if (drain_y - gate_y) % TRACK:
             raise ValueError("segment straps are not on the routing tracks")
         self.gate_y = gate_y
-        self.source_track = (source_y - gate_y) // TRACK
+        self.source_track = (drain_y - gate_y) // TRACK - 1
+        self.plates = [(int(pins[name][0][1]) - gate_y, int(pins[name][1][1]) - gate_y) for name in ("S", "SU")]
         self.gate_half = int(pins["G"][1][0] - pins["G"][0][0]) // 2
 
         # column pitch in an odd count of tracks, so the centre track is the drain strap's
@@ -122,12 +126,13 @@ class UnitArray(GridWiring):
                                         + TAP_WIDTH // 2) / TRACK)
         self.bottom_clearance = math.ceil((STRIPE_WIDTH // 2 + RULES["m1_space"] + TAP_WIDTH // 2) / TRACK)
 
-        # tracks of each column, counted from its centre
-        taken = {0, -(self.half - 1), self.half - 1}
-        self.mesh_tracks = sorted(taken)
-        free = sorted((i for i in range(-(self.half - 1), self.half) if i not in taken), key=lambda i: (abs(i), i))
+        # tracks of each column, counted from its centre: drain risers beside the centre, and vdd straps
+        # from STRAP_GAP tracks out, so a wide strap keeps a free track from the risers
+        free = sorted((i for i in range(-(STRAP_GAP - 2), STRAP_GAP - 1) if i), key=lambda i: (abs(i), i))
         if len(free) < self.rows:
             raise ValueError(f"{self.rows} rows need {self.rows} drain tracks in a column, only {len(free)} are free")
+        if self.half < STRAP_GAP:
+            raise ValueError(f"a column of {self.column_tracks} tracks leaves no room for the vdd straps")
         self.riser_tracks = sorted(free[:self.rows])
         reach = (self.gate_half - RULES["m1_endcap_via1"] - RULES["via1_size"] // 2) // TRACK
         self.gate_tracks = [i for i in (-2, 0, 2) if abs(i) <= reach] or [0]
@@ -174,32 +179,55 @@ class UnitArray(GridWiring):
                 dummy = row in (0, rows - 1) or column in (0, columns - 1)
                 self.place(column, row, dummy)
 
-        # source line of every row, to the vdd rails and the ntap ring
+        # source plates of every row on Metal2, to the vdd rails and the ntap ring
+        left, right = self.track_span(left_vdd[0], right_vdd[-1])
+        self.plate_rows = []
         for row in range(rows):
-            n = self.gate_track(row) + self.source_track
-            self.wire(self.m23, (left_vdd[0], n), (right_vdd[-1], n))
-            for m in left_vdd + right_vdd:
-                self.via(self.m23, m, n, "h", "v")
-            for m in (left_ring, right_ring):
-                self.via(self.m12, m, n, "v", "h")
+            y = self.xy(0, self.gate_track(row))[1]
+            for low, high in self.plates:
+                self.rect("Metal2", left, y + low, right, y + high)
+                self.plate_rows.append((y + low, y + high))
+                for m in left_vdd + right_vdd:
+                    x0, x1 = self.track_span(m, m)
+                    self.via_array("Metal2", "Metal3", (x0, y + low, x1, y + high))
+                for m in (left_ring, right_ring):
+                    x0, x1 = self.track_span(m, m)
+                    self.via_array("Metal1", "Metal2", (x0, y + low, x1, y + high), "v", "h")
 
-        # vdd rails up the sides and across the top and bottom
+        # vdd rails up the sides, and wide Metal4 rails across the top and bottom
         for m in left_vdd + right_vdd:
             self.wire(self.m34, (m, bottom_vdd[0]), (m, top_vdd[-1]))
-        for n in bottom_vdd + top_vdd:
-            self.wire(self.m34, (left_vdd[0], n), (right_vdd[-1], n))
-            for m in left_vdd + right_vdd:
-                self.via(self.m34, m, n, "v", "h")
+        rails = []
+        for group in (bottom_vdd, top_vdd):
+            low, high = self.xy(0, group[0])[1] - WIDTH // 2, self.xy(0, group[-1])[1] + WIDTH // 2
+            self.rect("Metal4", left, low, right, high)
+            rails.append((low, high))
 
-        # vdd mesh over every column
-        for column in range(columns):
-            for offset in self.mesh_tracks:
-                m = self.column_track(column) + offset
-                self.wire(self.m34, (m, bottom_vdd[0]), (m, top_vdd[-1]))
-                for n in bottom_vdd + top_vdd:
-                    self.via(self.m34, m, n, "v", "h")
-                for row in range(rows):
-                    self.via(self.m23, m, self.gate_track(row) + self.source_track, "h", "v")
+        # Metal4 bands over the plates
+        for low, high in self.plate_rows:
+            self.rect("Metal4", left, low, right, high)
+        for m in left_vdd + right_vdd:
+            x0, x1 = self.track_span(m, m)
+            for low, high in rails + self.plate_rows:
+                self.via_array("Metal3", "Metal4", (x0, low, x1, high), "v", "h")
+
+        # wide Metal3 straps between the columns, from the bottom rail to the top one
+        self.straps = []
+        for column in range(columns + 1):
+            outer = max(self.half - 1, STRAP_GAP)
+            if column == 0:
+                m0, m1 = self.column_track(0) - outer, self.column_track(0) - STRAP_GAP
+            elif column == columns:
+                m0, m1 = self.column_track(columns - 1) + STRAP_GAP, self.column_track(columns - 1) + outer
+            else:
+                m0, m1 = self.column_track(column - 1) + STRAP_GAP, self.column_track(column) - STRAP_GAP
+            x0, x1 = self.track_span(m0, m1)
+            self.rect("Metal3", x0, rails[0][0], x1, rails[1][1])
+            self.straps.append((m0, m1))
+            for low, high in self.plate_rows:
+                self.via_array("Metal2", "Metal3", (x0, low, x1, high))
+            for low, high in rails + self.plate_rows:
+                self.via_array("Metal3", "Metal4", (x0, low, x1, high), "v", "h")
 
         # vbp: gate line of every active row between the two side rails
         for m in (left_vbp, right_vbp):
@@ -257,8 +285,7 @@ class UnitArray(GridWiring):
                            bottom_ptap=bottom_ring - 2, top_ptap=top_ring + 2, bottom_vdd=bottom_vdd, top_vdd=top_vdd, left_vdd=left_vdd[0],
                            buses=buses, vbp_rows=[self.gate_track(row) for row in range(1, rows - 1)],
                            source_rows=[self.gate_track(row) + self.source_track for row in range(rows)],
-                           mesh=[self.column_track(column) + offset for column in range(columns)
-                                 for offset in self.mesh_tracks],
+                           straps=self.straps, bands=self.plate_rows,
                            risers=[self.column_track(column) + offset for column in range(1, columns - 1)
                                    for offset in self.riser_tracks])
         return self.design

@@ -48,6 +48,7 @@ RULES = {
     "mx_area": 144000,            # Mn.d, nm^2
     "via_size": 190,              # Vn.a
     "via_space": 220,             # Vn.b
+    "via_space_array": 290,       # V1.b1 to V4.b1, one direction of an array over 3 x 3
     "nwell_width": 620,           # NW.a
     "nwell_enc_pactiv": 310,      # NW.c
     "nwell_to_nactiv": 310,       # NW.d
@@ -121,14 +122,16 @@ def _via_geometry(lower, upper, rows=1, cols=1, lower_dir="square", upper_dir="s
     cut = VIAS[(lower, upper)]
     size = RULES["via1_size"] if cut == "Via1" else RULES["via_size"]
     space = RULES["via1_space"] if cut == "Via1" else RULES["via_space"]
-    pitch = size + space
-    width = cols * size + (cols - 1) * space
+    # Arrays of more than three columns take the wider space between columns, so that arrays stacked
+    # closely never read as one array over 3 x 3 at the narrow space.
+    col_space = RULES["via_space_array"] if cols > 3 else space
+    width = cols * size + (cols - 1) * col_space
     height = rows * size + (rows - 1) * space
     elements = {}
     for row in range(rows):
         for col in range(cols):
-            x0 = -width // 2 + col * pitch
-            y0 = -height // 2 + row * pitch
+            x0 = -width // 2 + col * (size + col_space)
+            y0 = -height // 2 + row * (size + space)
             elements[f"cut_{row}_{col}"] = Rect(xy=[[x0, y0], [x0 + size, y0 + size]], layer=[cut, "drawing"])
     for name, metal, direction in (("lower", lower, lower_dir), ("upper", upper, upper_dir)):
         if metal == "Metal1":

@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from pisgrid.tech import load_grids, load_templates, on_grid
+from pisgrid.tech import RESOLUTION_NM, RULES, load_grids, load_templates, on_grid, snap
 
 
 class Shapes:
@@ -90,6 +90,31 @@ class GridWiring:
 
     def via(self, grid, m, n, lower, upper):
         self.design.append(grid.via(mn=[m, n], params={"lower": lower, "upper": upper}))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"]))
+
+    def via_array(self, lower, upper, box, lower_dir="h", upper_dir="v"):
+        """Fill the box (x0, y0, x1, y1) in nm with as many cuts between lower and upper as the rules allow."""
+        size, space = (RULES["via1_size"], RULES["via1_space"]) if lower == "Metal1" else (RULES["via_size"], RULES["via_space"])
+        # keep a grid step more than the enclosure where the centre has to snap to the grid
+        x0, y0, x1, y1 = box
+        margin = [2 * RULES["mx_enc_via"] + (0 if (low + high) % (2 * RESOLUTION_NM) == 0 else 2 * RESOLUTION_NM)
+                  for low, high in ((x0, x1), (y0, y1))]
+        rows = (y1 - y0 - margin[1] + space) // (size + space)
+        cols = (x1 - x0 - margin[0] + space) // (size + space)
+        if cols > 3:
+            cols = (x1 - x0 - margin[0] + RULES["via_space_array"]) // (size + RULES["via_space_array"])
+        if rows < 1 or cols < 1:
+            raise ValueError(f"no {lower} to {upper} cut fits in {box}")
+        instance = self.vias[f"via_{lower}_{upper}"].generate(
+            params={"rows": rows, "cols": cols, "lower": lower_dir, "upper": upper_dir})
+        centre = np.array([snap((x0 + x1) / 2), snap((y0 + y1) / 2)])
+        self.design.place(instance, grid=self.placement, mn=self.placement.mn(centre))
+
+    def track_span(self, m0, m1, width=200):
+        """Return the x extent in nm of a strap that covers the tracks m0 to m1."""
+        return self.xy(m0, 0)[0] - width // 2, self.xy(m1, 0)[0] + width // 2
 
     def xy(self, m, n):
         return [int(value) for value in self.m23.abs2phy[m, n]]

@@ -44,8 +44,10 @@ def check_params(params):
     if params.get("tied") and (nf % 2 or dummies or params.get("gate", "bottom") != "bottom"):
         raise ValueError("a tied segment needs an even finger count, no dummy fingers and its gate strap at the bottom")
     sources = params.get("sources", ())
-    if sources and (track is None or params.get("tied")):
-        raise ValueError("more source straps need the track pitch and an untied device")
+    if sources and (track is None or params.get("tied") or params.get("plates")):
+        raise ValueError("more source straps need the track pitch, an untied device and no source plates")
+    if params.get("plates") and (track is None or params.get("gate", "bottom") != "bottom"):
+        raise ValueError("source plates need the track pitch and the gate strap at the bottom")
     if any(not isinstance(offset, int) or isinstance(offset, bool) or offset in (0, 1) for offset in sources) \
             or len(set(sources)) != len(sources):
         raise ValueError(f"source strap offsets must be distinct whole tracks other than the source and drain "
@@ -166,7 +168,7 @@ def build_mos(params):
             high = max(centres_y.values()) + STRAP_HEIGHT // 2
             if low < m1_low + RULES["m1_endcap_via1"] or high > m1_high - RULES["m1_endcap_via1"]:
                 raise ValueError(f"finger width {w} nm leaves no room for straps on {track} nm tracks")
-        for role in ("S", "D"):
+        for role in ("D",) if params.get("plates") else ("S", "D"):
             y0 = snap(centres_y[role] - STRAP_HEIGHT / 2)
             xs = [centres[i] for i, r in enumerate(roles) if r == role]
             for x in xs:
@@ -180,9 +182,35 @@ def build_mos(params):
             shapes.pin(role, "Metal2", box)
             strap_boxes[role] = box
 
+        # Source plates below and above the drain strap take a column of Via1 cuts on every source
+        # stripe. They keep the wide-metal space from the drain strap, because each is over 0.3 um tall.
+        xs = [centres[i] for i, r in enumerate(roles) if r == "S"]
+        if params.get("plates"):
+            drain = strap_boxes["D"]
+            x0 = min(drain[0], xs[0] - 95 - RULES["mx_endcap_via"])
+            x1 = max(drain[2], xs[-1] + 95 + RULES["mx_endcap_via"])
+            pitch = RULES["via1_size"] + RULES["via1_space"]
+            lowest = m1_low + RULES["m1_endcap_via1"]
+            highest = m1_high - RULES["m1_endcap_via1"]
+            top = drain[1] - RULES["mx_space_wide"]
+            below = [top - RULES["mx_enc_via"] - RULES["via1_size"] - index * pitch
+                     for index in range((top - RULES["mx_enc_via"] - RULES["via1_size"] - lowest) // pitch + 1)]
+            bottom = drain[3] + RULES["mx_space_wide"]
+            above = [bottom + RULES["mx_enc_via"] + index * pitch
+                     for index in range((highest - RULES["via1_size"] - bottom - RULES["mx_enc_via"]) // pitch + 1)]
+            if not below or not above:
+                raise ValueError(f"finger width {w} nm leaves no room for a source plate on each side of the drain")
+            for x in xs:
+                for y in below + above:
+                    shapes.add("Via1", x - 95, y, x + 95, y + RULES["via1_size"])
+            box = shapes.add("Metal2", x0, min(below) - RULES["mx_enc_via"], x1, top)
+            shapes.pin("S", "Metal2", box)
+            strap_boxes["S"] = box
+            box = shapes.add("Metal2", x0, bottom, x1, max(above) + RULES["via1_size"] + RULES["mx_enc_via"])
+            shapes.pin("SU", "Metal2", box)
+
         # more source straps, each with a Via1 on every source stripe, to cut the Via1 resistance
         source = strap_boxes["S"]
-        xs = [centres[i] for i, r in enumerate(roles) if r == "S"]
         for offset in params.get("sources", ()):
             y0 = source[1] + offset * params["track"]
             if y0 - 5 < m1_low + RULES["m1_endcap_via1"] or y0 + 195 > m1_high - RULES["m1_endcap_via1"]:
@@ -234,7 +262,7 @@ class DevicePlacement(GridWiring):
         track = PITCH["Metal2"]
         gate_y = self.pin_centre(params, "G")[1]
         tracks = {}
-        for role in ("S", "D"):
+        for role in ("D",) if params.get("plates") else ("S", "D"):
             offset = int(self.pin_centre(params, role)[1]) - gate_y
             if offset % track:
                 raise ValueError(f"{role} strap of {params} is off the routing tracks")
