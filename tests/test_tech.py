@@ -59,3 +59,30 @@ def test_grids_and_vias():
         templates["via_Metal2_Metal3"].generate(name="v", params={"rows": 0})
     with pytest.raises(ValueError):
         templates["via_Metal2_Metal3"].generate(name="v", params={"lower": "diagonal"})
+
+
+@pytest.mark.parametrize("rows, cols, space_x", [(5, 3, 220), (5, 4, 290), (1, 8, 290), (2, 2, 220)])
+def test_via_arrays_over_three_columns_take_the_wider_space(rows, cols, space_x):
+    cuts = sorted(element.xy[0][0] for element in tech._via_geometry("Metal2", "Metal3", rows, cols).values()
+                  if element.layer[0] == "Via2")
+    columns = sorted(set(cuts))
+    print(f"{rows} x {cols} cuts at x {columns}")
+    assert len(columns) == cols
+    assert all(right - left == tech.RULES["via_size"] + space_x for left, right in zip(columns, columns[1:]))
+
+
+def test_via_array_fills_a_plate_within_its_enclosure():
+    from pisgrid.templates.geometry import GridWiring
+
+    wiring = GridWiring()
+    wiring.start("plate")
+    wiring.via_array("Metal2", "Metal3", (0, 0, 3140, 1840))
+    instance, = wiring.design.virtual_instances.values()
+    cuts = [box for box in (element.xy for element in instance.native_elements.values()
+                            if element.layer[0] == "Via2")]
+    xs = sorted({int(cut[0][0]) for cut in cuts})
+    ys = sorted({int(cut[0][1]) for cut in cuts})
+    print(f"{len(xs)} columns and {len(ys)} rows of Via2 in a 3140 x 1840 nm plate")
+    assert (len(xs), len(ys)) == (7, 5)
+    with pytest.raises(ValueError):
+        wiring.via_array("Metal2", "Metal3", (0, 0, 150, 1840))

@@ -6,7 +6,7 @@ import pytest
 from pisgrid.primitives.guard_ring import build_guard_ring, guard_ring_template
 from pisgrid.templates.mos import build_mos, mos_template, stripe_roles
 from pisgrid.templates.tap import build_tap, tap_template
-from pisgrid.tech import on_grid
+from pisgrid.tech import RULES, on_grid
 
 
 def region(shapes, layer):
@@ -72,6 +72,32 @@ def test_tied_segment_joins_gate_source_and_drain():
     assert metal2.count() == 1
 
 
+def test_source_plates_take_a_column_of_cuts_on_every_source_stripe():
+    params = {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "plates": True}
+    shapes = build_mos(params)
+    lower, upper, drain = (shapes.pins[name][1] for name in ("S", "SU", "D"))
+    cuts = [box for layer, _, box in shapes.rects if layer == "Via1"]
+    print(f"lower plate {lower}, upper plate {upper}, drain strap {drain}, {len(cuts)} Via1 cuts")
+
+    # five cuts in each plate on both source stripes, and the drain strap's own cut
+    assert len(cuts) == 2 * (5 + 5) + 1
+    for plate in (lower, upper):
+        inside = [cut for cut in cuts if plate[1] <= cut[1] and cut[3] <= plate[3]]
+        assert len(inside) == 2 * 5
+
+    # the wide-metal space from the drain strap on both sides
+    assert drain[1] - lower[3] == RULES["mx_space_wide"]
+    assert upper[1] - drain[3] == RULES["mx_space_wide"]
+
+
+def test_source_lines_add_a_cut_on_every_source_stripe():
+    params = {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420}
+    plain = build_mos(params)
+    lines = build_mos({**params, "sources": (-2, 3)})
+    assert count(lines, "Via1") == count(plain, "Via1") + 2 * 2
+    assert count(lines, "Metal2") == count(plain, "Metal2") + 2
+
+
 def test_gate_strap_on_top_mirrors():
     bottom = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1})
     top = build_mos({"kind": "nmos", "w": 500, "l": 130, "nf": 1, "gate": "top"})
@@ -94,6 +120,14 @@ def test_gate_strap_on_top_mirrors():
     {"kind": "pmos", "w": 1000, "l": 1000, "nf": 2, "straps": True, "track": 420},
     {"kind": "pmos", "w": 5000, "l": 2500, "nf": 1, "straps": True, "tied": True},
     {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "tied": True},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "plates": True},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "plates": True, "gate": "top"},
+    {"kind": "pmos", "w": 1000, "l": 130, "nf": 2, "straps": True, "track": 420, "plates": True},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "sources": (1,)},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "sources": (2, 2)},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "sources": (6,)},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "sources": (2,)},
+    {"kind": "pmos", "w": 5000, "l": 2500, "nf": 2, "straps": True, "track": 420, "sources": (2,), "plates": True},
 ])
 def test_bad_mos_parameters_fail(params):
     with pytest.raises(ValueError):
