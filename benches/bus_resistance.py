@@ -28,6 +28,9 @@ sys.path.insert(0, str(ROOT))
 
 from pisgrid.blocks import dac8, dac_array, dac_bias  # noqa: E402
 from pisgrid.blocks.dac_unit import SWITCH  # noqa: E402
+from pisgrid.primitives.unit_array import STRAP_GAP, UnitArray  # noqa: E402
+from pisgrid.templates.geometry import array_size  # noqa: E402
+from pisgrid.templates.mos import build_mos  # noqa: E402
 from pisgrid.measure import MeasureError  # noqa: E402
 from pisgrid.spice import joined_lines, net_of  # noqa: E402
 from pisgrid.spice import number as spice_number  # noqa: E402
@@ -47,6 +50,9 @@ FINGER = (SWITCH["w"] * 1e-9, SWITCH["l"] * 1e-9)
 # libs.tech/parasitics/itf/sg13g2_typ.itf gives the same (RPSQ=0.088, RPV=9).
 SHEET = {"Metal3": 0.088, "Metal4": 0.088}
 VIA = {"Via2": 9.0, "Via3": 9.0}
+
+# the same rules a cut: "contact alldiffcont 17000" and "contact via1 9000"
+CUT = {"Cont": 17.0, "Via1": 9.0, **VIA}
 
 # bounds of extracted over hand-calculated leaf-to-root resistance
 RATIO = (0.7, 1.3)
@@ -358,6 +364,41 @@ def hand_path(output):
     return parts, sum(ohms for *_, ohms in parts)
 
 
+def hand_vdd_path():
+    """Return [(part, cuts, ohm)] of the path from the array source nearest the vdd port, and the total.
+
+    The port sits on the Metal4 band over the lower plate of the middle row, above the strap between the
+    two middle columns, and the outer source stripes of those columns lie under that strap. The path of
+    either stripe is its diffusion contacts, then the Via1 column into each plate and that plate's Via2
+    array into the strap, both plates in parallel, then the strap's Via3 array up to the port's band.
+    """
+    array = UnitArray("dac_array", dac_array.UNITS, dac_array.SEGMENTS, dac_array.ROWS, dict(dac_array.SEGMENT))
+    shapes = build_mos(dict(array.active, kind="pmos"))
+    stripe = shapes.pins["S0"][1]
+    plates = [shapes.pins[name][1] for name in ("S", "SU")]
+
+    def cuts(layer, box):
+        return sum(1 for name, _, (x0, y0, x1, y1) in shapes.rects
+                   if name == layer and box[0] <= x0 and x1 <= box[2] and box[1] <= y0 and y1 <= box[3])
+
+    # one strap spans the tracks between two columns, short of the risers on either side
+    tracks = array.column_tracks - 2 * STRAP_GAP + 1
+    width = (tracks - 1) * dac8.TRACK + WIDTH["Metal3"]
+    contacts = cuts("Cont", stripe)
+    parts = [("Cont", contacts, CUT["Cont"] / contacts)]
+    routes = []
+    for name, plate in zip(("lower", "upper"), plates):
+        via1 = cuts("Via1", (stripe[0], plate[1], stripe[2], plate[3]))
+        rows, cols = array_size("Metal2", (0, 0, width, plate[3] - plate[1]))
+        parts.append((f"Via1 into the {name} plate", via1, CUT["Via1"] / via1))
+        parts.append((f"Via2 of the {name} plate", rows * cols, CUT["Via2"] / (rows * cols)))
+        routes.append(CUT["Via1"] / via1 + CUT["Via2"] / (rows * cols))
+    rows, cols = array_size("Metal3", (0, 0, width, plates[0][3] - plates[0][1]))
+    parts.append(("Via3 to the port's band", rows * cols, CUT["Via3"] / (rows * cols)))
+    total = parts[0][2] + 1 / sum(1 / route for route in routes) + parts[-1][2]
+    return parts, total
+
+
 def judge(measured, expected, bounds=RATIO):
     """Return (measured over expected, whether that ratio lies within bounds)."""
     if not (math.isfinite(measured) and math.isfinite(expected)) or expected <= 0:
@@ -474,13 +515,23 @@ def vdd_study(resistors, transistors):
     rows = measure_vdd(resistors, transistors, SOURCE_COUNTS)
     print_vdd(rows)
 
+    # compare the nearest array source with the hand count of its path
+    parts, total = hand_vdd_path()
+    nearest = min(ohms for group, _, _, ohms in rows if group == "array segments")
+    print(f"{SUPPLY}: hand count of the path from the array source nearest the port")
+    for part, count, ohms in parts:
+        print(f"  {part}: {count} {'cut' if count == 1 else 'cuts'}, {ohms:.3f} ohm")
+    print(f"  in all {total:.3f} ohm, the two plates in parallel")
+    ratio, within = judge(nearest, total)
+    print(f"{SUPPLY}: nearest array source {nearest:.4f} ohm over the hand count {total:.3f} ohm is {ratio:.3f}")
+
     # print the figure and the CPU time
     _, ohms, _ = worst_source(rows)
     print(f"vdd_source_ohm = {ohms:.4f}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print(f"{SUPPLY}: CPU time of the study process")
     print(f"core_s = {usage.ru_utime + usage.ru_stime:.3f}")
-    return rows
+    return rows, ratio, within
 
 
 def run_vdd(netlist):
@@ -510,9 +561,12 @@ def run_block(netlist=None):
     passed = (f"extracted over hand calculation within {RATIO[0]} to {RATIO[1]} and spread at most "
               f"{SPREAD_LIMIT} % on both outputs")
     if limit is not None:
-        rows = vdd_study(resistors, transistors)
+        rows, ratio, within = vdd_study(resistors, transistors)
         if reason := vdd_verdict(rows, limit):
             failed.append(reason)
+        if not within:
+            failed.append(f"{SUPPLY} nearest array source over the hand count is {ratio:.3f}, outside "
+                          f"{RATIO[0]} to {RATIO[1]}")
         passed += f", {SUPPLY} source resistance at most the {VDD_ROW} limit of {limit} ohm"
 
     if failed:

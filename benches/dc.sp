@@ -56,5 +56,6 @@ wrdata dac_dc.txt v(index) i(vp) i(vn)
 
 * print the analysis time for core_s
 rusage time
+rusage totiter
 .endc
 .end

@@ -273,3 +273,19 @@ def test_vdd_command_line(monkeypatch, capsys, name, code, says):
     assert ("vdd_source_ohm = " in printed) is (code == 0)
     if code == 0:
         assert re.search(r"^core_s = \d+\.\d{3}$", printed, re.MULTILINE)
+
+
+def test_vdd_hand_count_of_the_nearest_source():
+    # 17/14 for the contacts, 9/5 + 9/35 for each plate with both plates in parallel, 9/35 for Via3
+    parts, total = bus.hand_vdd_path()
+    for part, count, ohms in parts:
+        print(f"{part}: {count} cuts, {ohms:.4f} ohm")
+    assert [count for _, count, _ in parts] == [14, 5, 35, 5, 35, 35]
+    expected = 17 / 14 + (9 / 5 + 9 / 35) / 2 + 9 / 35
+    assert total == pytest.approx(expected, rel=1e-9)
+    print(f"hand count {total:.4f} ohm")
+
+    # the extracted 2.3775 ohm of the nearest source passes, and half or twice of it does not
+    assert bus.judge(2.3775, total)[1]
+    assert not bus.judge(2 * 2.3775, total)[1]
+    assert not bus.judge(2.3775 / 2, total)[1]

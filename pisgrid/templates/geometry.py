@@ -72,6 +72,21 @@ def shapes_template(name, build):
     return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
 
 
+def array_size(lower, box):
+    """Return the rows and columns of the largest via array above lower that fits in box (x0, y0, x1, y1)."""
+    size, space = (RULES["via1_size"], RULES["via1_space"]) if lower == "Metal1" else (RULES["via_size"], RULES["via_space"])
+
+    # keep a grid step more than the enclosure where the centre has to snap to the grid
+    x0, y0, x1, y1 = box
+    margin = [2 * RULES["mx_enc_via"] + (0 if (low + high) % (2 * RESOLUTION_NM) == 0 else 2 * RESOLUTION_NM)
+              for low, high in ((x0, x1), (y0, y1))]
+    rows = (y1 - y0 - margin[1] + space) // (size + space)
+    cols = (x1 - x0 - margin[0] + space) // (size + space)
+    if cols > 3:
+        cols = (x1 - x0 - margin[0] + RULES["via_space_array"]) // (size + RULES["via_space_array"])
+    return rows, cols
+
+
 class GridWiring:
     """Wires, vias and coordinates on the routing grids of a generator's design."""
 
@@ -96,15 +111,8 @@ class GridWiring:
 
     def via_array(self, lower, upper, box, lower_dir="h", upper_dir="v"):
         """Fill the box (x0, y0, x1, y1) in nm with as many cuts between lower and upper as the rules allow."""
-        size, space = (RULES["via1_size"], RULES["via1_space"]) if lower == "Metal1" else (RULES["via_size"], RULES["via_space"])
-        # keep a grid step more than the enclosure where the centre has to snap to the grid
         x0, y0, x1, y1 = box
-        margin = [2 * RULES["mx_enc_via"] + (0 if (low + high) % (2 * RESOLUTION_NM) == 0 else 2 * RESOLUTION_NM)
-                  for low, high in ((x0, x1), (y0, y1))]
-        rows = (y1 - y0 - margin[1] + space) // (size + space)
-        cols = (x1 - x0 - margin[0] + space) // (size + space)
-        if cols > 3:
-            cols = (x1 - x0 - margin[0] + RULES["via_space_array"]) // (size + RULES["via_space_array"])
+        rows, cols = array_size(lower, box)
         if rows < 1 or cols < 1:
             raise ValueError(f"no {lower} to {upper} cut fits in {box}")
         instance = self.vias[f"via_{lower}_{upper}"].generate(
