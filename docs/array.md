@@ -30,15 +30,15 @@ The first layout of the array, with one source line a row and a Metal3/Metal4 me
 
 ## Figures at the corners
 
-The sign-off run `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit f28dc62 on 2026-12-22 measured the extracted array at every corner with the same bench, without mismatch.
+The sign-off run `signoff run signoff/dac.toml -j 4` with signoff 1.6c at commit 933e521 on 2026-12-23 measured the extracted array at every corner with the same bench, without mismatch.
 
 | Corner | Least and greatest unit current | Spread | Row array_unit_current (9 to 11 uA) | Row array_spread (at most 0.2 %) |
 |---|---|---|---|---|
-| tt | 9.9795 uA to 9.9798 uA | 0.0028 % | met | met |
-| ss_hot | 9.9818 uA to 9.9820 uA | 0.0023 % | met | met |
-| ff_cold | 9.9790 uA to 9.9793 uA | 0.0033 % | met | met |
+| tt | 9.9984 uA to 9.9985 uA | 0.0005 % | met | met |
+| ss_hot | 9.9972 uA to 9.9973 uA | 0.0004 % | met | met |
+| ff_cold | 10.0012 uA to 10.0013 uA | 0.0006 % | met | met |
 
-The spread is a systematic figure of the layout. The random spread of the segments is the mismatch row's concern and is measured on `dac8` in Monte Carlo.
+The spread is a systematic figure of the layout. The random spread of the segments is the concern of the mismatch row, which is not measured on `dac8` yet and stands open on `signoff/pending`.
 
 ## Running the study
 
