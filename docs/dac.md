@@ -44,7 +44,7 @@ The reference segments sit beside the array, in the bias mirror's own NWell and 
 | sel0 to sel7 | Metal3 from the input of each slice straight down to the bottom edge, 1.7 um |
 | vbc | the bias riser down to one Metal2 line across the cascode gates of all slices |
 | iref | the bias riser up past the array to the top of the array's left gate rail, with the port labelled on the riser beside the drain of the reference cascode |
-| vdd | the array's mesh, fed down on Metal3 to a Metal2 line over the slices' ntap rings |
+| vdd | two Metal2 plates a row of the array and the bias mirror, wide Metal3 straps and Metal4 bands joined by via arrays, with the port on the middle band of the array, and Metal3 lines from the array's straps down to a Metal2 line over the slices' ntap rings |
 | vss | Metal1 straps from the slices' ptap rings to the rings of the array and the bias mirror |
 
 The reference current leaves the block where iref is labelled. With the label on the line over the array, the 10 uA ran through the wire between the reference's gate line and the array's, and the extracted units carried 0.30 % more than the schematic at tt (10.032 uA against 10.002 uA, signoff run at commit d89431d). At gm/Id = 13.3 /V that is a gate offset of about 0.23 mV, which 10 uA makes across 23 ohm. With the label beside the drain of the reference cascode, the wire to the array carries no current, and `signoff sim signoff/dac.toml dc --corner tt` on the layout of the next commit gave 10.008 uA to 10.009 uA.
@@ -52,6 +52,30 @@ The reference current leaves the block where iref is labelled. With the label on
 Every junction of the output trees lies midway between the two branches it joins, so each unit reaches its output through the same length of wire and the same vias. The tree of outp is the mirror image of itself about its root, and so is the tree of outn. `docs/bus.md` gives the extracted resistance from each switch to its port.
 
 The select lines run on the track of the slice's own input and are not buffered. The compensation of the switch driver was tuned against a short select line (`docs/edges.md`, section Load on sel), and each line adds 1.7 um of Metal3 to the 2.9 um of the slice's input track. The step bench of `dac8`, step 6 of the order of work, will measure every unit's edges with this wiring.
+
+The vdd grid holds every source of the array and of the bias mirror within 2.97 ohm of the port, which the row `vdd_grid` limits to 3.6 ohm. Output buses (section vdd grid) gives the layers, the measured resistance and its hand count.
+
+## Two extractions
+
+`dac8` is signed off on two extractions of the same layout. `signoff/dac.toml` extracts it with wire resistance (`parasitics = "rc"`) and holds the dc rows (unit_current and compliance), the area, the vdd grid and the layout rows, together with `dac_unit` and `dac_array`. `signoff/dac_c.toml` extracts `dac8`, `dac_array`, `dac_slice` and `dac_bias` with capacitance only (`parasitics = "c"`), and carries the switching and Monte Carlo rows of its own locked limits file (settling, mismatch, sndr and sndr_mc, and the stretch rows inl, glitch and sndr_stretch), none of which has its bench yet. The resistive netlist costs about 27 ms a Newton iteration and the capacitance-only one about 1.4 ms (Run budget), which is why the switching and Monte Carlo rows run on the second.
+
+The dc bench is listed in `signoff/dac_c.toml` as well, so that `signoff sim` can run it there, and no row of that file uses it. The table compares the sixteen unit currents of the two extractions at tt, from `signoff sim signoff/dac.toml dc --corner tt` and `signoff sim signoff/dac_c.toml dc --corner tt` with signoff 1.6c at commit f7ad657 on 2026-12-23.
+
+| Unit | Output | With wire resistance (uA) | Capacitance only (uA) | Difference |
+|---|---|---|---|---|
+| 0 | outp | 10.0019 | 10.0022 | -0.0025 % |
+| 1 | outp | 10.0021 | 10.0022 | -0.0009 % |
+| 2 | outp | 10.0023 | 10.0022 | +0.0011 % |
+| 3 | outp | 10.0025 | 10.0022 | +0.0034 % |
+| 4 | outp | 10.0027 | 10.0022 | +0.0049 % |
+| 5 | outp | 10.0028 | 10.0022 | +0.0057 % |
+| 6 | outp | 10.0028 | 10.0022 | +0.0057 % |
+| 7 | outp | 10.0026 | 10.0022 | +0.0042 % |
+| 0 to 7 | outn | the same as on outp to 0.00001 uA | 10.0022 | the same as on outp |
+
+Without wire resistance every unit carries 10.0022 uA, and the sixteen agree to 0.0000014 %. With it the units spread by 0.0083 % and their mean is 0.0027 % higher. The first layout gave 10.0077 uA to 10.0093 uA with wire resistance, 0.06 % above the capacitance-only 10.0022 uA, with its array sources 2.2 mV below the vdd port at tt.
+
+The spread follows the wiring of each unit's drain. The 10 uA of a unit runs from its segments through its bus and d line to its slice's cascode, so the segments sit above the cascode source by the drop of that wire and see a smaller source-to-drain voltage. The drop depends on where the slice's d line meets the bus, and unit 0, whose bus is lengthened on Metal2 to its slice left of the array, has the largest. A solve of the extracted d networks, with 1.25 uA drawn at every segment finger and the cascode source held, gives a rise of 440 uV (d5) to 679 uV (d0), which at the unit's gds/Id of 0.368 /V (Source array, section DC figures at tt) predicts unit 5 at 0.0084 % above unit 0. The measured difference is 0.0082 %. The same solve of the vdd network gives source drops of 19.8 uV to 20.2 uV for the units and 26.9 uV for the reference segments, and with the reference's own drain line it predicts a mean shift 0.0075 % below the measured one. That common part is a gain error of a few ppm, and it was not traced further. The solves were run on the extraction of commit f7ad657 as a diagnostic and are not part of any bench.
 
 ## Every unit is measured at both outputs
 
@@ -68,7 +92,7 @@ A unit must deliver its current to `outn` as well as to `outp`. A unit whose out
 
 The sweep steps by 10 mV, so 0.6 V is a point of every sweep. The post script `pisgrid/measure/dac_dc.py` prints `i_unit_ua` (the current at 0.6 V) and `compliance_pct` (largest minus smallest current over the sweep, over the current at 0.6 V) for each of the sixteen, and `core_s`, the analysis time that ngspice reports on its one thread. The rows unit_current and compliance hold all sixteen at every corner.
 
-The bench uses ngspice's default solver. With KLU ngspice finds the matrix of the extracted block singular at the first operating point and returns NaN, also with plain sources on the select lines, while the default solver converges on the same netlist. On the schematic both solvers give the same figures. The deck sets `.options noopiter`, so an operating point that must be solved again after the select lines change goes straight to gmin stepping. The run still takes longer than the plan's budget allows (`docs/budget.md`).
+The bench uses ngspice's default solver. KLU found the matrix of the first layout's extraction singular at the first operating point, and on the layout now it needed 352 s and 48,295 Newton iterations at ff_cold against 76 s and 1,947 with the default solver (Run budget). The deck sets `.options noopiter`, so an operating point that must be solved again after the select lines change goes straight to gmin stepping, and it prints ngspice's total of Newton iterations after the analysis time. The bench keeps its 60 s ceiling at tt and ss_hot and runs over it at ff_cold (Run budget, section Over the ceiling).
 
 Before the figures are printed, the post script reads the deck and the cells of the run from the run folder and fails on any inner net that the deck probes (`v(xdut.NAME)`) and that is not a net of `dac8` in the netlist that was simulated, because ngspice makes a new node at 0 V for a missing name without an error. The clean deck probes no inner net.
 
