@@ -44,6 +44,7 @@ test: $(STAMP)
 
 dac: build
 	signoff run signoff/dac.toml
+	signoff run signoff/dac_c.toml
 
 clean:
 	rm -rf build

@@ -361,7 +361,7 @@ as it did for R12 and R14.
        measured on both extractions at one point for each kind of figure, and
        one unit's edge pair runs on the resistive extraction in CI as
        settling_rc and pair_skew_rc.
-     - The capacitance-only configuration (signoff/dac_c.toml) lists dac8
+     - The capacitance-only configuration ``signoff/dac_c.toml`` lists dac8
        with parasitics = "c" and includes the locked capacitance-only limits.
        ``signoff/dac.toml`` keeps the rows ``unit_current`` and
        ``compliance`` on the resistive extraction, and ``docs/dac.md``
@@ -384,11 +384,15 @@ as it did for R12 and R14.
      - The row ``vdd_grid`` of the bench ``grid`` in ``signoff/dac.toml``
        holds grid.vdd_source_ohm to 3.6 ohm, measured by
        ``benches/bus_resistance.py`` (``make bus-resistance``), with
-       ``tests/test_bus_resistance.py::test_vdd_grid_just_past_limit`` and
-       ``tests/test_bus_resistance.py::test_vdd_two_parallel_paths``.
-       ``docs/budget.md`` records the gmin fallbacks and Newton iterations of
-       the dc bench.
-     - now
+       ``tests/test_bus_resistance.py::test_vdd_grid_just_past_limit``,
+       ``tests/test_bus_resistance.py::test_vdd_two_parallel_paths`` and
+       ``tests/test_bus_resistance.py::test_vdd_hand_count_of_the_nearest_source``.
+       The grid of plates, straps and bands gives 2.97 ohm (signoff run at
+       commit 933e521). ``docs/budget.md`` records the gmin fallbacks and
+       Newton iterations of the dc bench, which still falls back at 0 to 7
+       select changes a corner and runs over its 60 s ceiling at ff_cold and
+       under the opened-cascode fault.
+     - now in part: the grid now, the fallbacks open
    * - R28
      - Each step of the sixteen-configuration sweep turns one unit off and
        another on, so every step is a large change, and the sweep costs

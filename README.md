@@ -22,7 +22,7 @@ The last line that `signoff` prints is its verdict. Only SIGNOFF PASS is signed 
 You need two commands, both run from the root of the repository:
 
 ```
-make dac     # build the DAC and sign it off
+make dac     # build the DAC and sign off both of its extractions
 make test    # run the tests
 ```
 
@@ -36,13 +36,13 @@ A few more targets serve the design work:
 | `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
 | `make edges` | runs the edge bench on every driver of the edge study and prints its tables (`docs/edges.md`) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
-| `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port (`docs/bus.md`) |
+| `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port and from the vdd port to every source (`docs/bus.md`) |
 | `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (`docs/dwa.md`) |
 | `make dwa-bench` | runs the DWA testbench on the RTL and on the netlist against the Python DWA, with the edge test |
 
-Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml`. A whole sign-off run takes minutes, so you can start it in the background. It empties `build/signoff/dac/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
+Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml` and `signoff run signoff/dac_c.toml`. The first signs off `dac_unit`, `dac_array` and `dac8` extracted with wire resistance and judges the dc rows, the area, the vdd grid, the layout rows and their faults. The second signs off `dac8` and its three cells extracted with capacitance only and judges the switching and Monte Carlo rows of the specification, whose benches are not built yet. A whole sign-off run takes minutes, so you can start it in the background. Each run empties its folder `build/signoff/dac/` or `build/signoff/dac_c/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs the sign-off of the DAC and of the primitive library whole on 2 cores (`-j 2`) and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when the sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time, and the whole run must end within 60 minutes on 2 cores. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs `signoff run` whole with two jobs (`-j 2`) on `signoff/primitives.toml`, `signoff/dac.toml` and `signoff/dac_c.toml`, and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when a sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time. The run must end within 60 minutes on 2 cores, which is a budget that `docs/budget.md` keeps with the measured stage times, not a check of `.ci/run`. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
@@ -83,7 +83,9 @@ The sizing study in `docs/sizing.md` gives the operating point of every device a
 
 ![dac_array](docs/img/dac_array.png)
 
-The sources of every row run on a Metal2 line that is tied to a Metal3 mesh over every column and to Metal3 rails on both sides, and Metal4 rails join the mesh at the top and the bottom, so vdd is fed from both sides of the array. The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
+The pictures of `dac_array`, `dac_bias`, `dac8` and `unit_array_4x4` were drawn by `make pictures` from the layouts of commit 933e521.
+
+The sources of every row run on two Metal2 plates, one below and one above the drain straps, each joined to every source stripe by a column of Via1 cuts. Wide Metal3 straps between the columns and Metal3 rails on both sides tie the plates together through Via2 arrays, and a Metal4 band over every plate and wide Metal4 rails at the top and the bottom join the straps through Via3 arrays, so vdd reaches every source through a grid of a few ohms (`docs/bus.md`, section vdd grid). The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -110,7 +112,7 @@ The schematic `schematics/dac_array.spice` lists every segment and every dummy a
 
 The slice holds one unit's cascode, switch pair and switch driver, drawn by the generator of `dac_unit` without the source rows, so its devices and wiring are those of the unit. Its ports are vdd, vss, vbc, d (the cascode source, fed by the unit's drain line from the array), sel, outp and outn. The bias mirror makes the cascode bias vbc from the reference current and holds iref at the gate voltage of the source segments through a copy of one unit. Its reference segments sit beside the array and not in it, so an error of the reference moves every unit together as a gain error (`docs/dac.md`, section Bias mirror). The outputs run as two binary trees on Metal4, so every unit reaches its port through the same wire, and the select lines drop straight from each slice's input to the bottom edge.
 
-`dac8` is extracted with wire resistance (`parasitics = "rc"`). The dc bench `benches/dc.sp` runs sixteen configurations in one nested dc sweep: unit k into outp with sel k at 1 and every other select at 0, and unit k into outn with sel k at 0 and every other select at 1, each output swept from 0.5 V to 0.7 V with the other held at 0.6 V. Its post script `pisgrid/measure/dac_dc.py` prints the current at 0.6 V and the compliance of each of the sixteen, so the rows unit_current and compliance judge every unit on both outputs. It also fails when the deck probes an inner net that the simulated netlist lacks.
+`dac8` is signed off on two extractions of the same layout (`docs/dac.md`, section Two extractions). `signoff/dac.toml` extracts it with wire resistance (`parasitics = "rc"`) for the dc rows, and `signoff/dac_c.toml` with capacitance only for the switching and Monte Carlo rows. The vdd grid joins every source of the array and of the bias mirror to the port, which is labelled on the middle Metal4 band over the array, through Metal2 plates, wide Metal3 straps, Metal4 bands and via arrays, and the row `vdd_grid` holds the largest resistance from the port to a source to 3.6 ohm (`docs/bus.md`, section vdd grid). The dc bench `benches/dc.sp` runs sixteen configurations in one nested dc sweep: unit k into outp with sel k at 1 and every other select at 0, and unit k into outn with sel k at 0 and every other select at 1, each output swept from 0.5 V to 0.7 V with the other held at 0.6 V. Its post script `pisgrid/measure/dac_dc.py` prints the current at 0.6 V and the compliance of each of the sixteen, so the rows unit_current and compliance judge every unit on both outputs. It also fails when the deck probes an inner net that the simulated netlist lacks.
 
 ## The layout check
 
@@ -267,30 +269,36 @@ The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make
 
 ### dac8
 
-`signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit a1d1cc1 on 2026-12-22 signed off `dac_slice`, `dac_bias` and `dac8` and measured the rows of `dac8` on its extraction with wire resistance. The dc bench draws an ideal 10 uA out of iref, so the bias mirror inside the block sets every unit current. Each row holds sixteen figures at each corner, the eight units into outp with their select at 1 and into outn with their select at 0, and the table gives the least and the greatest.
+`signoff run signoff/dac.toml -j 4` with signoff 1.6c at commit 933e521 on 2026-12-23 signed off `dac_unit`, `dac_array`, `dac_slice`, `dac_bias` and `dac8` and measured the rows of `dac8` on its extraction with wire resistance. It ended SIGNOFF PASS. The dc bench draws an ideal 10 uA out of iref, so the bias mirror inside the block sets every unit current. Each row holds sixteen figures at each corner, the eight units into outp with their select at 1 and into outn with their select at 0, and the table gives the least and the greatest.
 
 | Check or figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| drc of dac_slice, dac_bias and dac8, the kit's KLayout deck | no violation | pass, all three | | |
+| drc of the five cells, the kit's KLayout deck | no violation | pass, all five | | |
 | lvs of dac_slice, with sizes | match | 13 devices and 7 ports match | | |
 | lvs of dac_bias, with sizes | match | 12 devices and 4 ports match | | |
+| lvs of dac_array, with sizes | match | 60 devices and 11 ports match | | |
 | lvs of dac8, with sizes | match | 176 devices and 13 ports match | | |
-| pex of dac_slice and dac_bias, wiring capacitance | | 31.7 fF and 68.0 fF | | |
-| pex of dac8, wiring capacitance and resistors | | 810.4 fF, 9045 resistors | | |
+| pex of dac_array, wiring capacitance and resistors | | 472.5 fF, 8643 resistors | | |
+| pex of dac8, wiring capacitance and resistors | | 878.4 fF, 11189 resistors | | |
 | dac8.area_um2 (area) | at most 10,000 um^2 | 6958.1 um^2 (107.0 um x 65.0 um) | | |
-| unit_current (uA), least to greatest | 9 to 11 | 10.0077 to 10.0093 | 10.0078 to 10.0092 | 10.0127 to 10.0145 |
-| compliance (%), least to greatest | at most 1 | 0.0300 to 0.0303 | 0.0754 to 0.0758 | 0.0285 to 0.0288 |
+| vdd_grid (ohm), largest from the vdd port to a source | at most 3.6 | 2.9737 | | |
+| unit_current (uA), least to greatest | 9 to 11 | 10.0019 to 10.0028 | 10.0034 to 10.0041 | 10.0055 to 10.0065 |
+| compliance (%), least to greatest | at most 1 | 0.0298 to 0.0300 | 0.0743 to 0.0746 | 0.0284 to 0.0285 |
+| array_unit_current (uA) of dac_array, least to greatest | 9 to 11 | 9.9984 to 9.9985 | 9.9972 to 9.9973 | 10.0012 to 10.0013 |
+| array_spread (%) of dac_array | at most 0.2 | 0.0005 | 0.0004 | 0.0006 |
 | dac8_layout rows: centroid offset, dummy gaps, untied dummies, ntap ring, ptap ring | 0 nm, 0, 0, at least 1, at least 1 | 0 nm, 0, 0, 1, 1 | | |
-| dc.core_s (s), the bench's analysis time | | 154.3 | 55.7 | 170.7 |
-| fault cascode_gate_open | must fail compliance | caught: unit 3 carries 0.476 uA, 193.5 %, opened gate 0.91 V to 0.98 V | 0.770 uA, 137.9 %, 0.83 V to 0.90 V | 1.032 uA, 186.8 %, 1.00 V to 1.06 V |
+| dc.core_s (s), the bench's analysis time | | 49.6 | 39.7 | 72.9 |
+| fault cascode_gate_open | must fail compliance | caught: unit 3 carries 0.486 uA, 192.4 %, opened gate 0.91 V to 0.98 V | 0.784 uA, 136.9 %, 0.83 V to 0.90 V | 1.059 uA, 184.8 %, 1.00 V to 1.06 V |
 | faults dac8_dummy_column_deleted, dac8_ntap_ring_deleted, dac8_ptap_ring_deleted | must fail the layout check | caught with "dummy gap", "no closed ntap ring on vdd" and "no closed ptap ring on vss" | | |
 
-The same run caught every earlier fault again and repeated the figures of the unit and the array in the tables above. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0077 uA extracted, so the extraction adds 0.06 % (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn, with a spread of 0.0013 % (`docs/bus.md`, run at d89431d, whose output trees are the same). `make antenna` on the layouts of the same commit found no violation in any of the six.
+The same run caught the four earlier faults again, and the unit rows gave the figures of the table above to within 0.0001 uA, 0.0001 % and 0.01 ps. The array rows changed with the array's new vdd grid, and `docs/array.md` compares the extracted array with its schematic. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0019 uA extracted (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %, with the extracted figures of `signoff sim signoff/dac.toml dc --corner tt` at commit f7ad657). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn (`docs/bus.md`). `make antenna` on the layouts of commit 933e521 found no violation in any of the six.
 
-The dc bench takes up to 171 s a corner in this run, and 108 s with `.options noopiter` in the CI run at 886814e, against the ceiling of 60 s in the plan's budget. The opened-cascode fault takes up to 111 s a corner in that CI run. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
+`signoff run signoff/dac_c.toml -j 2` at commit f7ad657 on 2026-12-23, whose layouts are those of 933e521, passed drc, lvs and pex of `dac_array`, `dac_slice`, `dac_bias` and `dac8` with capacitance only and ended SIGNOFF OPEN, with its four binding rows (settling, mismatch, sndr and sndr_mc) open on `signoff/pending` because their benches are not built yet.
+
+The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
 
 ### DWA logic
 
 `make dwa-bench` at commit 7132e45 on 2026-12-23 (Yosys 0.69, Icarus Verilog 13.0) synthesised `rtl/dwa.v` into 94 cells of sg13g2_stdcell with 1456.9 um^2 on the typical Liberty, matched the Python DWA in all 10,135 samples on the RTL and on the netlist, and took a code step to sel on the falling edge after its sample on both. The tests catch the three planted DWA faults (`docs/dwa.md`).
 
-The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
+The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc of `signoff/dac_c.toml`) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
