@@ -155,7 +155,7 @@ class BlockLayout(GridWiring):
         self.wire(self.m23, (bias_m + dac_bias.NTAP_SIDES[1], line), (array_m + tracks["left_vdd"], line))
 
         # vdd: the array's Metal4 bands on over the bias straps
-        array_x, array_y = np.array(self.xy(array_m, array_n)) - np.array(self.xy(0, 0))
+        array_y = self.xy(array_m, array_n)[1] - self.xy(0, 0)[1]
         bias_y = self.xy(bias_m, bias_n)[1] - self.xy(0, 0)[1]
         rail = self.xy(array_m + tracks["left_vdd"], 0)[0]
         straps = [self.track_span(bias_m + m0, bias_m + m1) for m0, m1 in dac_bias.STRAPS]
