@@ -200,7 +200,7 @@ GDS, waveforms and extraction output are never committed.
 
 ## The pending list
 
-`signoff/pending` lists everything that is not met or not built yet. Each row is a key, white space and a reason, and `#` starts a comment line. The list starts from the locked copy, and your copy may only drop or narrow rows, or add rows whose reason starts with `tool:`. The wildcards of the locked list (such as `dac:spec:*`) only grant permission. Name each failing item by the finest key that `report.json` gives (`dac:spec:settling`, not `dac:spec:*`), because a wildcard over a met item would hide its regression under SIGNOFF OPEN. A row is dropped as soon as its item passes, and signoff fails a row under which nothing fails.
+`signoff/pending` lists everything that is not met or not built yet. Each row is a key, white space and a reason, and `#` starts a comment line. The list starts from the locked copy, and your copy may only drop or narrow rows, or add rows whose reason starts with `tool:`. The wildcards of the locked list (such as `dac_c:faults:*`) only grant permission. Name each failing item by the finest key that `report.json` gives, under the configuration that judges it (`dac_c:spec:settling`, not `dac_c:spec:*` and not `dac:spec:settling`), because a wildcard over a met item would hide its regression under SIGNOFF OPEN. A row is dropped as soon as its item passes, and signoff fails a row under which nothing fails.
 
 Rows under `unbuilt:` name parts that do not exist yet, such as `unbuilt:dwa:rtl`.
 
