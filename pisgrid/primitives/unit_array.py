@@ -203,8 +203,12 @@ class UnitArray(GridWiring):
             self.rect("Metal4", left, low, right, high)
             rails.append((low, high))
 
-        # Metal4 bands over the plates
+        # Metal4 bands over the plates, each joined to a rail that it would pass closer than the wide-metal space
         for low, high in self.plate_rows:
+            if low - rails[0][1] < RULES["mx_space_wide"]:
+                low = rails[0][1]
+            if rails[1][0] - high < RULES["mx_space_wide"]:
+                high = rails[1][0]
             self.rect("Metal4", left, low, right, high)
         for m in left_vdd + right_vdd:
             x0, x1 = self.track_span(m, m)
