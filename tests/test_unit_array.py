@@ -8,7 +8,7 @@ import pytest
 from layout_helpers import on_vdd, trace
 from pisgrid.blocks import dac_array
 from pisgrid.primitives import unit_array
-from pisgrid.tech import PITCH, WIDTH
+from pisgrid.tech import PITCH, RULES, WIDTH
 
 WIRE_WIDTH = max(WIDTH.values())
 
@@ -189,3 +189,13 @@ def test_main_usage():
     assert unit_array.main([]) == 2
     assert unit_array.main(["nokit_array", "out.gds"]) == 2
     assert dac_array.main([]) == 2
+
+
+def test_metal4_keeps_the_wide_metal_space(built):
+    # the bands and rails are wider than 0.3 um, so every Metal4 gap must be at least Mn.e
+    generator, layout = built
+    metal4 = kdb.Region(layout.top_cell().begin_shapes_rec(layer(layout, 50))).merged()
+    close = metal4.space_check(RULES["mx_space_wide"])
+    print(f"{metal4.count()} Metal4 shapes, {close.count()} gaps under {RULES['mx_space_wide']} nm")
+    assert metal4.count() > 0
+    assert close.is_empty()

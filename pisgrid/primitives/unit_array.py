@@ -203,16 +203,21 @@ class UnitArray(GridWiring):
             self.rect("Metal4", left, low, right, high)
             rails.append((low, high))
 
-        # Metal4 bands over the plates, each joined to a rail that it would pass closer than the wide-metal space
-        for low, high in self.plate_rows:
+        # Metal4 bands over the plates. A band that would pass a rail closer than the wide-metal space is
+        # joined to it and takes no Via3 on the side rails, whose pads would leave a notch outside the band.
+        joined = []
+        for band in self.plate_rows:
+            low, high = band
             if low - rails[0][1] < RULES["mx_space_wide"]:
                 low = rails[0][1]
             if rails[1][0] - high < RULES["mx_space_wide"]:
                 high = rails[1][0]
+            if (low, high) != band:
+                joined.append(band)
             self.rect("Metal4", left, low, right, high)
         for m in left_vdd + right_vdd:
             x0, x1 = self.track_span(m, m)
-            for low, high in rails + self.plate_rows:
+            for low, high in rails + [band for band in self.plate_rows if band not in joined]:
                 self.via_array("Metal3", "Metal4", (x0, low, x1, high), "v", "h")
 
         # wide Metal3 straps between the columns, from the bottom rail to the top one
