@@ -83,7 +83,7 @@ The sizing study in `docs/sizing.md` gives the operating point of every device a
 
 ![dac_array](docs/img/dac_array.png)
 
-The pictures of `dac_array`, `dac_bias`, `dac8` and `unit_array_4x4` were drawn by `make pictures` from the layouts of commit 933e521.
+The pictures of `dac_array`, `dac_bias` and `dac8` were drawn by `make pictures` from the layouts of commit 933e521, and that of `unit_array_4x4` from the layout of commit 6651ee3.
 
 The sources of every row run on two Metal2 plates, one below and one above the drain straps, each joined to every source stripe by a column of Via1 cuts. Wide Metal3 straps between the columns and Metal3 rails on both sides tie the plates together through Via2 arrays, and a Metal4 band over every plate and wide Metal4 rails at the top and the bottom join the straps through Via3 arrays, so vdd reaches every source through a grid of a few ohms (`docs/bus.md`, section vdd grid). The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
 
