@@ -149,7 +149,9 @@ as it did for R12 and R14.
      - The order of work was split into steps of one issue each, with one
        result and its own signoff check.
      - The order of work of the plan, now fifteen steps (pisgrid architecture,
-       section Order of work).
+       section Order of work), each with its own sign-off check in
+       ``signoff/dac.toml``, ``signoff/dac_c.toml`` or
+       ``signoff/primitives.toml``, which ``.ci/run`` runs whole.
      - now
    * - R10
      - A rough pre-layout step bench at ss_hot settled to 0.5 % only after

@@ -91,6 +91,17 @@ def test_existing_cover_naming_what_is_there_passes(tmp_path, literal):
     check(cases.write(tmp_path / "review.rst", replaced("R9", cover=f"``{literal}``")))
 
 
+@pytest.mark.parametrize("state", ["now", "now in part, steps 6 and 9"])
+def test_existing_cover_naming_nothing_fails(tmp_path, state):
+    path = cases.write(tmp_path / "review.rst", replaced("R9", cover="The order of work of the plan.", state=state))
+    with pytest.raises(review_table.ReviewError, match="row R9: the cover of a row in state now names no file"):
+        check(path)
+
+
+def test_planned_cover_may_name_nothing_yet(tmp_path):
+    check(cases.write(tmp_path / "review.rst", replaced("R9", cover="The step bench of dac8.", state="step 6")))
+
+
 def test_planned_cover_may_name_what_is_not_built(tmp_path):
     path = cases.write(tmp_path / "review.rst", replaced("R9", cover="``benches/step.sp``", state="step 6"))
     check(path)

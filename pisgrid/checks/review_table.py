@@ -160,8 +160,11 @@ def check(path, root):
             if int(step) not in STEPS:
                 problems.append(f"row {finding}: step {step} is not in the order of work")
 
-        # an existing cover names only what is in the repository
+        # an existing cover names at least one thing, and only what is in the repository
         if state.startswith("now"):
+            if not LITERAL.findall(cover):
+                problems.append(f"row {finding}: the cover of a row in state now names no file, test, target "
+                                f"or signoff name as a literal")
             for literal in missing_names(LITERAL.findall(cover), root):
                 problems.append(f"row {finding}: the cover names {literal}, which is not in the repository")
 
