@@ -2,15 +2,15 @@
 
 CI must end within 60 minutes on 2 cores. signoff runs every corner and sample of a row as its own run, a fault on a layout extracts its copy again, and `.ci/run` runs the three sign-off configurations one after the other, each with two jobs: `signoff/primitives.toml`, `signoff/dac.toml` (`dac8` with wire resistance) and `signoff/dac_c.toml` (`dac8` with capacitance only). The table keeps the budget of the plan, one line for each kind of run, with the core time measured for each line that is built. A line whose measured time is over its ceiling is a problem of its bench, and it is listed below the table until the bench is mended.
 
-Core times come from each bench's own `core_s` (ngspice's analysis time on its one thread, or the CPU time of a command), and check times from `report.json`. Unless a line names another run, the figures come from `signoff run signoff/dac.toml -j 4` with signoff 1.6c at commit 933e521 on 2026-12-23, on the machine of 8 cores with other runs beside it, and from the CI run named in the section CI run.
+Core times come from each bench's own `core_s` (ngspice's analysis time on its one thread, or the CPU time of a command), and check times from `report.json`. Unless a line names another run, the figures come from `.ci/run` at commit 60ab801 on 2026-12-23 in a fresh clone with an empty home, with signoff 1.6c on the machine of 8 cores, where signoff runs with two jobs.
 
 | Runs | Extraction | Count | Ceiling of one run | Planned core minutes | Measured |
 |---|---|---|---|---|---|
-| unit cell, array, layout check and primitive library | | | | 8 | see the section CI run |
-| drc, lvs and extraction of `dac8` and its cells, once a configuration | rc and c | 2 | 5 min | 3 | `dac.toml`: drc 8 s, lvs 2 s, pex 6 s of wall time for its five cells; `dac_c.toml` at f7ad657: drc 10 s, lvs 6 s, pex 5 s for its four |
+| unit cell, array, layout check and primitive library | | | | 8 | unit and array spec runs inside the 245 s of spec below, primitive library 8 s |
+| drc, lvs and extraction of `dac8` and its cells, once a configuration | rc and c | 2 | 5 min | 3 | `dac.toml`: drc 11 s, lvs 2 s, pex 11 s of wall time for its five cells; `dac_c.toml`: drc 10 s, lvs 5 s, pex 5 s for its four |
 | grid, the vdd study on the extraction | rc | 1 | | | 0.8 core s |
-| dc, sixteen operating points and sixteen sweeps | rc | 3 | 1 min | 3 | 49.6 s (tt), 39.7 s (ss_hot), 72.9 s (ff_cold): 2.7 core minutes, over the ceiling at ff_cold |
-| cascode_gate_open: extraction of the patched copy and dc | rc | 1 + 3 | 1 min | 4 | dc 79.3 s (tt), 77.2 s (ss_hot), 76.5 s (ff_cold): 3.9 core minutes and the extraction, over the ceiling at every corner |
+| dc, sixteen operating points and sixteen sweeps | rc | 3 | 1 min | 3 | 46.7 s (tt), 41.5 s (ss_hot), 61.1 s (ff_cold): 2.5 core minutes, over the ceiling at ff_cold |
+| cascode_gate_open: extraction of the patched copy and dc | rc | 1 + 3 | 1 min | 4 | dc 81.8 s (tt), 71.2 s (ss_hot), 57.9 s (ff_cold): 3.5 core minutes and the extraction, over the ceiling at tt and ss_hot |
 | settling_rc and pair_skew_rc | rc | 1 | 5 min | 5 | not built |
 | layout check on `dac8` and its three faults | | 4 | | 0.1 | under 1 s of check a run |
 | step, thirty-two edges and the glitch at 50 ps | c | 3 | 1.5 min | 4.5 | not built |
@@ -23,9 +23,9 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | the width cut on sndr_stretch | c | 1 + 40 | 12 s | 8.5 | not built |
 | primitive library when complete | | | | 10 | not built |
 | the DWA block of step 13 | | | | 6 | not built |
-| signoff in all | | | | 94, 47 minutes on 2 cores | `dac.toml` 404 s of wall time on 4 jobs (spec 139 s, faults 264 s) |
-| install, build, antenna deck and tests, serial | | | | 7 | see the section CI run |
-| CI in all | | | | about 54 minutes on 2 cores | see the section CI run |
+| signoff in all | | | | 94, 47 minutes on 2 cores | 502 s of wall time: `primitives.toml` 8 s, `dac.toml` 483 s (spec 245 s, faults 238 s), `dac_c.toml` 11 s |
+| install, build, antenna deck and tests, serial | | | | 7 | 180 s (packages and tools 2 s, setup 17 s, build 11 s, antenna 27 s, layout check 12 s, tests 112 s) |
+| CI in all | | | | about 54 minutes on 2 cores | 683 s, 11.4 minutes |
 
 The DWA logic of step 8 runs inside `make test`. `make dwa-bench` (synthesis, 10,135 samples on the RTL and on the netlist, and the edge test) took 1.9 core s at commit 7132e45, and the whole of `tests/test_dwa.py`, which also runs the three patched copies, about 7 s.
 
@@ -47,17 +47,18 @@ The dc bench is one nested sweep of 336 points and prints ngspice's analysis tim
 
 | Run | Corner | Analysis time | Newton iterations | Fallbacks at a select change |
 |---|---|---|---|---|
-| `signoff sim signoff/dac.toml dc --corner tt` at f7ad657, alone on the machine | tt | 55.1 s | 1485 | 1 |
-| signoff run at 933e521 | tt | 49.6 s | not printed before f7ad657 | 1 |
-| signoff run at 933e521 | ss_hot | 39.7 s | | 0 |
-| signoff run at 933e521 | ff_cold | 72.9 s | | 7 |
-| signoff run at 933e521, cascode_gate_open | tt, ss_hot, ff_cold | 79.3 s, 77.2 s, 76.5 s | | 4, 2, 6 |
+| dc | tt | 46.7 s | 1485 | 1 |
+| dc | ss_hot | 41.5 s | 1206 | 0 |
+| dc | ff_cold | 61.1 s | 1947 | 7 |
+| cascode_gate_open | tt | 81.8 s | 2883 | 5 |
+| cascode_gate_open | ss_hot | 71.2 s | 2503 | 2 |
+| cascode_gate_open | ff_cold | 57.9 s | 1986 | 6 |
 
-With the first grid the bench fell back at 7 or 8 select changes at tt and took 83 s to 154 s there (CI run at 886814e and signoff run at a1d1cc1). With the grid now, tt and ss_hot keep the 60 s ceiling. At ff_cold 7 of the 15 select changes still fall back, and under the opened-cascode fault, whose gate floats on its leakage, 2 to 6 do.
+With the first grid the bench fell back at 7 or 8 select changes at tt and took 83 s to 154 s there (CI run at 886814e and signoff run at a1d1cc1). With the grid now, tt and ss_hot keep the 60 s ceiling. At ff_cold 7 of the 15 select changes still fall back, and under the opened-cascode fault, whose gate floats on its leakage, 2 to 6 do. `signoff run signoff/dac.toml -j 4` at commit 933e521, with other runs on the machine, gave 49.6 s, 39.7 s and 72.9 s for dc and 79.3 s, 77.2 s and 76.5 s for the fault.
 
 ## Over the ceiling
 
-The dc bench at ff_cold and the opened-cascode fault at every corner run over 60 s. These forms were run at ff_cold with ngspice-45 on one thread, on the deck and netlist of the signoff run at 933e521. The first six ran side by side on the machine, so their times are longer than a run alone, and the iterations are the fairer comparison.
+The dc bench at ff_cold and the opened-cascode fault at tt and ss_hot run over 60 s, and the fault at ff_cold came within 2.1 s of it. These forms were run at ff_cold with ngspice-45 on one thread, on the deck and netlist of the signoff run at 933e521. The first six ran side by side on the machine, so their times are longer than a run alone, and the iterations are the fairer comparison.
 
 | Form | Newton iterations | Analysis time | Fallbacks |
 |---|---|---|---|
