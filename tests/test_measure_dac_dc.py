@@ -128,6 +128,7 @@ def test_worst_unit_prints_the_same_first_or_last(tmp_path):
     ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_garbled.txt"}, "dc_probes.txt:3: not a number"),
     ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_no_voltage.txt"}, "no voltage among v-sweep i(vp)"),
     ({"deck": "dac_dc_probe_present.sp", "probes": "dac_dc_probes_header_only.txt"}, "dc_probes.txt: 0 rows"),
+    ({"deck": "dac_dc_probe_present.sp"}, "dc_probes.txt: no such file, though run.sp writes it with wrdata"),
 ], ids=lambda value: "-".join(f"{key}={name}" for key, name in value.items()) if isinstance(value, dict) else None)
 def test_bad_run_fails_without_figures(tmp_path, files, says):
     code, found, printed = post(run_folder(tmp_path, **files))
@@ -137,20 +138,38 @@ def test_bad_run_fails_without_figures(tmp_path, files, says):
 
 
 # probe check
-def test_probes_of_nets_that_exist_pass(tmp_path):
-    code, found, printed = post(run_folder(tmp_path, deck="dac_dc_probe_present.sp"))
+def test_clean_deck_needs_no_probe_file(tmp_path):
+    code, found, printed = post(run_folder(tmp_path))
     assert code == 0
-    assert "inner nets probed: xdut.cg3, xdut.xs3.ncas" in printed
+    assert not (tmp_path / dac_dc.PROBES).exists()
+    assert "probe" not in printed
     assert len(values(found, "i_unit_ua")) == 16
+
+
+def test_clean_deck_ignores_a_probe_file_it_does_not_write(tmp_path):
+    code, found, printed = post(run_folder(tmp_path, probes="dac_dc_probes.txt"))
+    assert code == 0
+    assert "probe" not in printed
     assert "probe_v" not in dict(found)
 
 
-def test_probe_file_prints_the_greatest_voltage(tmp_path):
-    code, found, printed = post(run_folder(tmp_path, deck="dac_dc_probe_present.sp", probes="dac_dc_probes.txt"))
+# probe files in either order of the sweep: the reversed one ends on neither the least nor the greatest cg3
+@pytest.mark.parametrize("probes", ["dac_dc_probes.txt", "dac_dc_probes_reversed.txt"])
+def test_probe_file_prints_the_range_and_the_greatest_voltage(tmp_path, probes):
+    code, found, printed = post(run_folder(tmp_path, deck="dac_dc_probe_present.sp", probes=probes))
     assert code == 0
+    assert "inner nets probed: xdut.cg3, xdut.xs3.ncas" in printed
+    assert len(values(found, "i_unit_ua")) == 16
     assert values(found, "probe_v") == [1.1, 0.7]
     assert "probe v(xdut.cg3) runs from 0.0 V to 1.1 V" in printed
     assert "probe v(xdut.xs3.ncas) runs from 0.6 V to 0.7 V" in printed
+
+
+def test_probe_reader_takes_the_least_and_greatest_in_either_order():
+    forward = dac_dc.read_probes(CASES / "dac_dc_probes.txt")
+    reversed_order = dac_dc.read_probes(CASES / "dac_dc_probes_reversed.txt")
+    print(f"forward {forward}, reversed {reversed_order}")
+    assert forward == reversed_order == {"v(xdut.cg3)": (0.0, 1.1), "v(xdut.xs3.ncas)": (0.6, 0.7)}
 
 
 # bench on the schematic at tt

@@ -10,9 +10,9 @@ from pisgrid.measure.dc import MeasureError
 TAU = 2e-9
 
 
-def exponential(rising, tau=TAU, edge=20e-9, stop=200e-9, sample=10e-12):
+def exponential(rising, tau=TAU, edge=20e-9, stop=200e-9, sample=10e-12, levels=(0.0, 10e-6)):
     times = [index * sample for index in range(int(stop / sample) + 1)]
-    low, high = (0.0, 10e-6) if rising else (10e-6, 0.0)
+    low, high = levels if rising else levels[::-1]
     values = [low if time < edge else high + (low - high) * math.exp(-(time - edge) / tau) for time in times]
     return times, values
 
@@ -43,11 +43,46 @@ def test_late_excursion_sets_the_time(sign):
     assert settle == pytest.approx(40e-9, abs=20e-12)
 
 
-# bad input
-def test_zero_step_fails():
+# the smallest step: 1 % of the larger level, and never below 1 nA
+@pytest.mark.parametrize("levels, switches", [
+    ((10e-6, 10.11e-6), True),
+    ((10e-6, 10.09e-6), False),
+    ((0.0, 1.1e-9), True),
+    ((0.0, 0.9e-9), False),
+    ((5e-12, 0.205e-9), False),
+])
+@pytest.mark.parametrize("rising", [True, False])
+def test_steps_either_side_of_the_smallest(levels, switches, rising):
+    times, values = exponential(rising, levels=levels)
+    print(f"levels {levels[0]:g} A and {levels[1]:g} A, rising {rising}")
+    if switches:
+        _, height = step.settling(times, values, 20e-9, 200e-9, rises=rising)
+        assert abs(height) == pytest.approx(levels[1] - levels[0], rel=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="the current does not switch: its levels before the edge and "
+                                               "at the end of the window are"):
+            step.settling(times, values, 20e-9, 200e-9, rises=rising)
+
+
+def test_flat_current_does_not_switch():
     times = [index * 1e-9 for index in range(300)]
-    with pytest.raises(MeasureError, match="zero"):
+    with pytest.raises(MeasureError, match="does not switch: its levels .* are 1e-06 A and 1e-06 A"):
         step.settling(times, [1e-6] * 300, 20e-9, 200e-9)
+
+
+# a step the wrong way fails, a step either way passes when no way is asked for
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_the_wrong_way_fails(rising):
+    times, values = exponential(rising)
+    says = "must fall but rises from 0 A to 1e-05 A" if rising else "must rise but falls from 1e-05 A to "
+    with pytest.raises(MeasureError, match=says):
+        step.settling(times, values, 20e-9, 200e-9, rises=not rising)
+    for rises in (rising, None):
+        settle, _ = step.settling(times, values, 20e-9, 200e-9, rises=rises)
+        assert settle == pytest.approx(TAU * math.log(1 / 0.005), rel=1e-3)
+
+
+# bad input
 
 
 def test_window_outside_the_run_fails():

@@ -1,16 +1,23 @@
 # Unit step bench figures
 
 import math
+import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from pisgrid.measure import LOG, step
 
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "unit_step.sp"
 CASES = Path(__file__).parent / "cases"
 UNIT = 10e-6
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
+RUN_SECONDS = 300
 
 
 def write_run(folder, tau_p, tau_n, sample=0.1e-9, log="core_run.log"):
@@ -94,3 +101,78 @@ def test_clock_without_an_edge_fails(tmp_path):
     flat = [text[0]] + [" ".join([words[0], "0"] + words[2:]) for words in (line.split() for line in text[1:])]
     (tmp_path / "unit_step.txt").write_text("\n".join(flat) + "\n")
     assert step.main([str(tmp_path)]) == 1
+
+
+# outputs that do not switch, and outputs that switch the wrong way
+@pytest.mark.parametrize("case, says", [
+    ("step_stuck_high.txt", "outp at the rising clock edge does not switch: its levels before the edge and at "
+                            "the end of the window are 1e-05 A and 1.00002e-05 A"),
+    ("step_stuck_low.txt", "outp at the rising clock edge does not switch: its levels before the edge and at "
+                           "the end of the window are 5e-12 A and 2.05e-10 A"),
+    ("step_wrong_way.txt", "outp at the rising clock edge must rise but falls from 1e-05 A to 5e-12 A"),
+])
+def test_output_that_does_not_switch_or_switches_the_wrong_way_fails(tmp_path, capsys, case, says):
+    shutil.copy(CASES / case, tmp_path / "unit_step.txt")
+    shutil.copy(CASES / "core_run.log", tmp_path / LOG)
+    assert step.main([str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines == [f"error: {says}"]
+
+
+def test_outn_the_wrong_way_fails_on_its_own_name(tmp_path, capsys):
+    write_run(tmp_path, 1e-9, 1e-9)
+    text = (tmp_path / "unit_step.txt").read_text().splitlines()
+    flipped = [text[0]] + [" ".join(words[:3] + [f"{UNIT - float(words[3]):.9e}"])
+                           for words in (line.split() for line in text[1:])]
+    (tmp_path / "unit_step.txt").write_text("\n".join(flipped) + "\n")
+    assert step.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert out.startswith("error: outn at the rising clock edge must fall but rises from 0 A to 1e-05 A")
+
+
+# bench on the schematic at tt
+def kit():
+    """Return the ngspice folder of the kit, failing (never skipping) when the simulator or the kit is missing."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    for path in [folder / "models" / "cornerMOSlv.lib"] + [folder / "osdi" / name for name in OSDI]:
+        assert path.is_file(), f"{path}: no such file"
+    return folder
+
+
+def replace_line(text, line, new):
+    assert text.count(line + "\n") == 1, f"{DECK.name} does not hold {line!r} once"
+    return text.replace(line + "\n", new + "\n")
+
+
+def test_schematic_at_tt_switches_and_meets_the_row(tmp_path, limits):
+    models = kit()
+
+    # write the deck with the kit and includes by absolute path
+    text = DECK.read_text()
+    text = replace_line(text, ".lib cornerMOSlv.lib mos_tt", f".lib {models}/models/cornerMOSlv.lib mos_tt\n.temp 27")
+    text = replace_line(text, ".include ../schematics/dac_unit.spice", f".include {ROOT}/schematics/dac_unit.spice")
+    text = replace_line(text, ".include unit_bias.spi", f".include {ROOT}/benches/unit_bias.spi")
+    (tmp_path / "run.sp").write_text(text)
+    osdi = "".join(f"osdi {models}/osdi/{name}\n" for name in OSDI)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n{osdi}")
+
+    # simulate, then run the post script as signoff does
+    print(f"running {DECK.name} on the schematic at tt in {tmp_path}")
+    with open(tmp_path / LOG, "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=RUN_SECONDS)
+    assert done.returncode == 0, f"ngspice exited with {done.returncode}, see {tmp_path / LOG}"
+    post = subprocess.run([sys.executable, "-m", "pisgrid.measure.step"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    print(post.stdout + post.stderr)
+    assert post.returncode == 0
+
+    # check the four figures against the row
+    _, high = limits("unit_cell_settling")
+    settles = [float(line.split(" = ")[1]) for line in post.stdout.splitlines() if line.startswith("settle_ns = ")]
+    assert len(settles) == 4
+    assert all(0 < settle < high for settle in settles)

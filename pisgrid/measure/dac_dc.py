@@ -134,6 +134,11 @@ def check_probes(folder):
     return probed
 
 
+def writes_probes(folder):
+    """Return whether the deck writes the probe file with a wrdata line."""
+    return any(line.split()[:2] == ["wrdata", PROBES] for line in logical_lines(Path(folder) / DECK))
+
+
 def read_probes(path):
     """Return {vector: (least, greatest)} of every voltage in a wrdata file with its vector names."""
     table = read_named_table(path, ())
@@ -148,7 +153,13 @@ def measure(folder):
     probed = check_probes(folder)
     found = unit_figures(read_sweeps(folder / DATA))
     seconds = core_seconds(folder)
-    probes = read_probes(folder / PROBES) if (folder / PROBES).exists() else {}
+
+    # read the probe file only when this deck writes it, so that a file left from another run is never printed
+    probes = {}
+    if writes_probes(folder):
+        if not (folder / PROBES).is_file():
+            raise MeasureError(f"{folder / PROBES}: no such file, though {DECK} writes it with wrdata {PROBES}")
+        probes = read_probes(folder / PROBES)
     return found, seconds, probed, probes
 
 

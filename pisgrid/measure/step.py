@@ -48,10 +48,18 @@ def crossing(times, values, level, start, stop):
     raise MeasureError(f"no crossing of {level:g} between {start:g} s and {stop:g} s")
 
 
-def settling(times, values, edge, stop, band=0.005, tail=10e-9):
-    """Return (settling time in s from edge, step) for the step that starts at edge.
+# The step must be at least 1 % of the larger level, as in the edge bench: a unit that switches moves
+# nearly all of its on level, while a stuck output moves by coupling and drift only. The 1 nA floor refuses
+# two levels that are both near zero, where 1 % of nothing means nothing.
+MIN_STEP_RATIO = 0.01
+MIN_STEP = 1e-9
 
-    The levels before and after the step are the means over tail before edge and before stop.
+
+def settling(times, values, edge, stop, band=0.005, tail=10e-9, rises=None, name="the current"):
+    """Return (settling time in s from edge, step) for the step in A that starts at edge.
+
+    The levels before and after the step are the means over tail before edge and before stop. A step
+    below MIN_STEP_RATIO of the larger level or below MIN_STEP fails, and so does a step against rises.
     """
     def mean(low, high):
         chosen = [value for time, value in zip(times, values) if low <= time <= high]
@@ -63,8 +71,12 @@ def settling(times, values, edge, stop, band=0.005, tail=10e-9):
         raise MeasureError(f"the window {edge:g} s to {stop:g} s does not fit the run and its {tail:g} s tails")
     initial, final = mean(edge - tail, edge), mean(stop - tail, stop)
     step = final - initial
-    if step == 0:
-        raise MeasureError("the step is zero")
+    if abs(step) < max(MIN_STEP_RATIO * max(abs(initial), abs(final)), MIN_STEP):
+        raise MeasureError(f"{name} does not switch: its levels before the edge and at the end of the window "
+                           f"are {initial:g} A and {final:g} A")
+    if rises is not None and (step > 0) != rises:
+        raise MeasureError(f"{name} must {'rise' if rises else 'fall'} but {'falls' if rises else 'rises'} "
+                           f"from {initial:g} A to {final:g} A")
     limit = band * abs(step)
 
     # Find the last sample outside the band, then where the signal enters it.
@@ -88,6 +100,10 @@ RUN_END = 420e-9
 EDGE_SEARCH = 5e-9
 MIN_CLOCK_SWING = 0.5
 
+# output, column and whether it rises at the rising clock edge: sel follows the clock through two
+# inverters, and sel high steers the unit into outp
+OUTPUTS = (("outp", "i(vp)", True), ("outn", "i(vn)", False))
+
 
 def unit_step(folder, name="unit_step.txt", band=0.005):
     """Return [(output, edge, settle_ns)] of the unit step bench's run folder."""
@@ -101,8 +117,10 @@ def unit_step(folder, name="unit_step.txt", band=0.005):
     found = []
     for edge, stop, label in ((RISING_EDGE, FALLING_EDGE, "rising"), (FALLING_EDGE, RUN_END, "falling")):
         launched = crossing(times, clock, half, edge - EDGE_SEARCH, edge + EDGE_SEARCH)
-        for output, column in (("outp", "i(vp)"), ("outn", "i(vn)")):
-            settle, _ = settling(times, table[column], launched, stop, band=band)
+        for output, column, rises_on_rising in OUTPUTS:
+            rises = rises_on_rising == (label == "rising")
+            settle, _ = settling(times, table[column], launched, stop, band=band, rises=rises,
+                                 name=f"{output} at the {label} clock edge")
             found.append((output, label, settle * 1e9))
     return found
 
