@@ -35,6 +35,18 @@ def test_unreadable_report_fails(name, message):
         report(name)
 
 
+# reports that parse but are refused by the reader
+@pytest.mark.parametrize("name, message", [
+    ("antenna_wrong_root.lyrdb", r"root element is <report>, not <report-database>"),
+    ("antenna_no_categories.lyrdb", r"no rule categories, so the deck ran no rule"),
+    ("antenna_stray_entry.lyrdb", r"unexpected <entry> in <items>"),
+    ("antenna_item_without_rule.lyrdb", r"an item without a rule name"),
+])
+def test_malformed_report_fails(name, message):
+    with pytest.raises(antenna.AntennaError, match=message):
+        report(name)
+
+
 def test_report_of_another_cell_fails():
     with pytest.raises(antenna.AntennaError, match="not dac_array"):
         antenna.read_report(CASES / "antenna_clean.lyrdb", "dac_array")

@@ -363,9 +363,19 @@ def test_model_follows_half_the_skew_difference(tone, outp_beyond, outn_beyond):
 def test_opposite_skew_gives_the_same_harmonic(tone, run):
     edges = MEASURED[run]
     forward, backward = reading(tone, edges), reading(tone, swapped(edges))
-    print(f"{run}: {forward['error']:.3f} dBc, swapped {backward['error']:.3f} dBc")
+    print(f"{run}: error {forward['error']:.3f} dBc, swapped {backward['error']:.3f} dBc")
     assert swapped(edges).pair_skews()[0] == pytest.approx(-edges.pair_skews()[0])
     assert backward["error"] == pytest.approx(forward["error"], abs=0.1)
+
+
+# The ideal DAC's own H2 at -154.5 dBc adds to the whole spectrum with a sign, so reversing the skew
+# moves this reading by up to 0.22 dB on the final driver. Its tt and ss_hot runs are listed misses.
+@pytest.mark.parametrize("run", list(MEASURED), ids=run_id)
+def test_opposite_skew_gives_the_same_harmonic_in_the_whole_spectrum(tone, run):
+    edges = MEASURED[run]
+    forward, backward = reading(tone, edges), reading(tone, swapped(edges))
+    print(f"{run}: whole spectrum {forward['skewed']:.3f} dBc, swapped {backward['skewed']:.3f} dBc, "
+          f"ideal {forward['ideal']:.3f} dBc")
     assert backward["skewed"] == pytest.approx(forward["skewed"], abs=0.1)
 
 

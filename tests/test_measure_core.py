@@ -17,8 +17,9 @@ def run_folder(folder, case):
     return folder
 
 
-# one rusage, and one after each of two analyses
-@pytest.mark.parametrize("case, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25)])
+# one rusage, one after each of two analyses, and the same two with the larger one first
+@pytest.mark.parametrize("case, seconds", [("core_run.log", 1.75), ("core_two_analyses.log", 1.25),
+                                           ("core_last_not_largest.log", 0.5)])
 def test_last_analysis_time_is_taken(tmp_path, case, seconds):
     assert core_seconds(run_folder(tmp_path, case)) == seconds
 

@@ -18,7 +18,14 @@ FIRST_EDGE = 20.025e-9
 # sel from a source in place of the register, its 60 ps edges centred 150 ps after the first clock edge and
 # 350 ps after the second, which adds 200 ps to the pair skew of outp and takes 200 ps from that of outn
 SEL_RISE, SEL_FALL, SEL_EDGE = 150e-12, 350e-12, 60e-12
+BUILT_IN_PS = (SEL_FALL - SEL_RISE) * 1e12
 RUN_SECONDS = 600
+# Tolerances in ps, fixed well inside the 50 ps width of unit_cell_pair_skew. The tt run of ngspice-45
+# puts the charges of the pwl run 2.6 ps off the built-in skew, sums outp and outn to 0.12 ps at most,
+# and sets the two methods 3.4 ps apart at most.
+BUILT_IN_TOLERANCE = 4.0
+SUM_TOLERANCE = 1.0
+AGREEMENT = 5.0
 
 
 def kit():
@@ -61,12 +68,17 @@ def write_deck(folder, kit_folder, pwl_sel):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n{osdi}")
 
 
-def test_charge_and_crossing_skews_agree_at_tt(tmp_path):
+@pytest.fixture(scope="module")
+def skews(tmp_path_factory):
+    """Return the pair skews in ps from the charges and from the crossings, by (run, output)."""
     kit_folder = kit()
-    runs = {"flip_flop": tmp_path / "flip_flop", "pwl_sel": tmp_path / "pwl_sel"}
+    base = tmp_path_factory.mktemp("unit_edges")
+    runs = {"flip_flop": base / "flip_flop", "pwl_sel": base / "pwl_sel"}
     for name, folder in runs.items():
         write_deck(folder, kit_folder, pwl_sel=name == "pwl_sel")
+
     # two runs side by side, each on one thread
+    print(f"running ngspice on {', '.join(runs)} in {base}")
     logs = {name: open(folder / "run.log", "w") for name, folder in runs.items()}
     started = {name: subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=logs[name],
                                       stderr=subprocess.STDOUT)
@@ -87,20 +99,37 @@ def test_charge_and_crossing_skews_agree_at_tt(tmp_path):
                   f"on short {result.q_on_short * 1e15:.4f} fC, off beyond {result.q_off_beyond * 1e15:.4f} fC, "
                   f"pair skew {result.pair_skew * 1e12:.3f} ps from the charges, "
                   f"{crossed[result.output] * 1e12:.3f} ps from the 50 % crossings")
+    return charge, crossing
 
-    # sel late by 150 ps on the rise and 350 ps on the fall: the two methods agree within 15 %, and outn is
-    # the mirror of outp
-    for output in ("outp", "outn"):
-        assert crossing["pwl_sel", output] == pytest.approx(charge["pwl_sel", output], rel=0.15), output
-    assert charge["pwl_sel", "outp"] > 0 and crossing["pwl_sel", "outp"] > 0
-    assert charge["pwl_sel", "outn"] < 0 and crossing["pwl_sel", "outn"] < 0
 
-    # A pair that steers its whole current from one output to the other has equal and opposite skews on
-    # outp and outn in either method, so what the sum of the two leaves over is that method's own error
-    # (for the crossings, mostly the gate feedthrough that moves them and that the charges cancel); the two
-    # methods may then differ on one output by both sums together.
-    tolerance = (abs(crossing["flip_flop", "outp"] + crossing["flip_flop", "outn"])
-                 + abs(charge["flip_flop", "outp"] + charge["flip_flop", "outn"]))
-    print(f"flip-flop: the methods may differ by {tolerance:.3f} ps")
-    for output in ("outp", "outn"):
-        assert crossing["flip_flop", output] == pytest.approx(charge["flip_flop", output], abs=tolerance), output
+# sel late by 150 ps on the rise and 350 ps on the fall
+def test_pwl_run_gives_its_built_in_skew(skews):
+    charge, _ = skews
+    for output, built_in in (("outp", BUILT_IN_PS), ("outn", -BUILT_IN_PS)):
+        offset = charge["pwl_sel", output] - built_in
+        print(f"pwl_sel {output}: {charge['pwl_sel', output]:.3f} ps, {offset:+.3f} ps from the built-in "
+              f"{built_in:+.0f} ps, tolerance {BUILT_IN_TOLERANCE:g} ps")
+    for output, built_in in (("outp", BUILT_IN_PS), ("outn", -BUILT_IN_PS)):
+        assert charge["pwl_sel", output] == pytest.approx(built_in, abs=BUILT_IN_TOLERANCE), output
+
+
+# The pair steers its whole current from one output to the other, so the charges of outp and outn
+# give equal and opposite skews in either run.
+def test_outn_mirrors_outp_in_the_charges(skews):
+    charge, _ = skews
+    for run in ("flip_flop", "pwl_sel"):
+        total = charge[run, "outp"] + charge[run, "outn"]
+        print(f"{run}: outp and outn sum to {total:+.3f} ps, tolerance {SUM_TOLERANCE:g} ps")
+    for run in ("flip_flop", "pwl_sel"):
+        assert abs(charge[run, "outp"] + charge[run, "outn"]) <= SUM_TOLERANCE, run
+
+
+# The gate feedthrough moves the 50 % crossings and cancels in the charges, so the crossings of outp
+# and outn sum to about -5 ps. They are held to the charges of the same output instead.
+def test_charge_and_crossing_skews_agree_at_tt(skews):
+    charge, crossing = skews
+    for key in charge:
+        print(f"{key[0]} {key[1]}: the crossings are {crossing[key] - charge[key]:+.3f} ps from the charges, "
+              f"tolerance {AGREEMENT:g} ps")
+    for key in charge:
+        assert crossing[key] == pytest.approx(charge[key], abs=AGREEMENT), key
