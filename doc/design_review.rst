@@ -6,16 +6,20 @@ R32, in Design review of the plan, its first table and the sections Second
 round, Third round and Fourth round) and the three cases of the project's own
 second review (C1 to C3), whose prose follows the table. Each row gives the
 failing case in short, its severity, the fix or the reason for none, and the
-test or run that covers it.
+test or run that covers it. The figures of the failing cases are those of the
+Design review of the plan, measured or estimated by its reviewers in each
+round, and were not run again for this table. A figure in a cover names the
+run or commit that made it.
 
 A state of ``now`` means that the cover is in the repository, and the cover
 column then names only what exists. A step number names the step of the order
 of work (pisgrid architecture, section Order of work) that brings the cover, or
 the part of it that is still missing. ``make test`` checks the table, and you
-can run the check alone with ``python -m pisgrid.checks.review_table``. It
-fails when a finding is missing, when a row has no severity or no cover, and
-when a file, test, make target or signoff name that an existing cover writes as
-a literal is not in the repository.
+can run the check alone with
+``.venv/bin/python -m pisgrid.checks.review_table``. It fails when a finding
+is missing, when a row has no severity or no cover, and when a file, test, make
+target or signoff name that an existing cover writes as a literal is not in
+the repository.
 
 A finding is high where, left as it was, it would let a row, a fault or a check
 be judged wrongly, and medium otherwise. The grade was set by reading each
@@ -89,14 +93,16 @@ as it did for R12 and R14.
        conducts, and the source alone stays under the 1 % row.
      - high
      - The opened gate floats on its own leakage, with no shunt in the dc
-       deck, and a test shows that the figure does not move when the shunt is
-       raised tenfold. R17 corrects the first reading of this finding.
+       deck, and a test requires the figure to move by less than 5 % when the
+       shunt is raised tenfold. R17 corrects the first reading of this
+       finding.
      - The fault ``cascode_gate_open`` with
        ``tests/faults/cascode_gate_open.patch``, caught by the compliance row
        at every corner, and
        ``tests/test_cascode_gate_open.py::test_compliance_holds_when_the_shunt_is_raised_tenfold``
-       (192.8 % with 1e13 ohm, 199.5 % with 1e14 ohm on the patched
-       schematic at tt).
+       (192.8 % with 1e13 ohm and 199.5 % with 1e14 ohm on the patched
+       schematic at tt, as recorded at commit 413125e). The figure moves by
+       3.5 %, inside the 5 % that the test allows.
      - now
    * - R5
      - A wildcard row of the pending list hides the regression of a met item,
@@ -105,7 +111,7 @@ as it did for R12 and R14.
      - The locked wildcards only grant permission. The project's list names
        each failing item by its finest key and is narrowed at every review.
      - ``signoff/pending``, whose rows are all finest keys, and the rule in
-       ``README.md``, section The pending list.
+       the user guide, section The pending list.
      - now
    * - R6
      - A listed miss marked as an expected failure without a type counts a
@@ -161,8 +167,9 @@ as it did for R12 and R14.
        source that holds the output rings from one point to the next while
        every node settles. Every bench that measures a source current uses
        Gear integration.
-     - ``docs/sizing.md``, section Step response at ss_hot (0.85 ns rising
-       and 0.53 ns falling with Gear, run step_ss_hot_gear), and
+     - The dac_unit sizing study, section Step response at ss_hot (0.85 ns
+       rising and 0.53 ns falling with Gear, run step_ss_hot_gear of
+       ``make sizing``), and
        ``benches/unit_step.sp`` with the row ``unit_cell_settling`` on the
        extracted unit.
      - now for the unit, step 6 for the settling row of dac8
@@ -177,10 +184,11 @@ as it did for R12 and R14.
        drivers.
      - ``benches/unit_edges.sp`` with ``pisgrid/measure/edges.py`` and the
        row ``unit_cell_pair_skew`` (+1.0, -0.6 and +1.6 ps on outp of the
-       extracted unit at tt, ss_hot and ff_cold, ``docs/edges.md``).
+       extracted unit at tt, ss_hot and ff_cold in the signoff run at commit
+       b8de803, Switching edges of the unit, section Signed-off figures).
        ``pisgrid/loop/edges.py`` gives -89.7 dBc for 25 ps. The bench did not
        reproduce the figures of the finding, and the first driver gave -17 ps
-       to +25 ps on its schematic.
+       to +25 ps on its schematic (make edges at commit 1814c87).
      - now for the unit, step 6 for the units of dac8
    * - R12
      - signoff gives every run its own folder, so an SNDR bench that reads the
@@ -202,7 +210,7 @@ as it did for R12 and R14.
        simulated netlist.
      - ``pisgrid/measure/dac_dc.py`` with
        ``test_bad_run_fails_without_figures`` and
-       ``test_probes_of_nets_that_exist_pass``, and
+       ``test_probe_file_prints_the_range_and_the_greatest_voltage``, and
        ``tests/faults/cascode_gate_open.patch``.
      - now
    * - R14
@@ -248,10 +256,10 @@ as it did for R12 and R14.
      - high
      - The fault leaves the gate unconnected and the dc deck sets no shunt. R4
        is corrected.
-     - The fault ``cascode_gate_open``, caught at 193.5 %, 137.9 % and
-       186.8 % compliance at tt, ss_hot and ff_cold in the run at a1d1cc1,
-       with ``tests/test_cascode_gate_open.py``. ``docs/sizing.md``, section
-       Compliance, names its vss case a shorted gate.
+     - The fault ``cascode_gate_open``, caught at 192.4 %, 136.9 % and
+       184.8 % compliance at tt, ss_hot and ff_cold in the signoff run at
+       commit 933e521, with ``tests/test_cascode_gate_open.py``. The dac_unit
+       sizing study, section Compliance, names its vss case a shorted gate.
      - now
    * - R18
      - signoff does not run the kit's antenna rules, but zero DRC errors are
@@ -269,8 +277,9 @@ as it did for R12 and R14.
      - dac_array and dac8 are extracted with wire resistance, and the array's
        vdd mesh and vbp lines are fed from both sides.
      - ``benches/array_dc.sp`` with the rows ``array_unit_current`` and
-       ``array_spread`` and ``docs/array.md``, and ``benches/dc.sp`` with
-       the row ``unit_current`` on the rc extraction of dac8.
+       ``array_spread`` and the study of Source array, and
+       ``benches/dc.sp`` with the row ``unit_current`` on the rc extraction
+       of dac8.
      - now
    * - R20
      - The step bench cannot keep its ceiling at the 5 ps step that edge
@@ -292,8 +301,8 @@ as it did for R12 and R14.
      - medium
      - The budget is a schedule on 2 cores with every run type and its count,
        and runs are made cheaper, never fewer.
-     - ``docs/budget.md`` with the measured core seconds of every run built so
-       far and its lines over their ceiling, and ``.ci/run``, which prints the
+     - Run budget, with the measured core seconds of every run built so far
+       and its lines over their ceiling, and ``.ci/run``, which prints the
        time of each stage.
      - now for steps 1 to 5, and each of steps 6 to 15 adds its runs
    * - R22
@@ -342,9 +351,12 @@ as it did for R12 and R14.
        their operating points as one dc sweep, and take their largest step
        only as small as a comparison with 5 ps at one edge needs.
      - ``benches/dc.sp`` takes its 336 points as one nested dc sweep. KLU
-       returns NaN at the first operating point of the extracted dac8, so the
-       deck keeps the default solver and runs 40 s to 108 s a corner against
-       the 60 s ceiling, as ``docs/budget.md`` records in its section Over
+       failed at the first operating point of the first layout's extraction,
+       and on the deck and netlist of the signoff run at commit 933e521 it
+       took 352 s at ff_cold against 76 s with the default solver, so the deck
+       keeps the default solver. In the CI run at commit 60ab801 the bench ran
+       46.7 s, 41.5 s and 61.1 s at tt, ss_hot and ff_cold against the 60 s
+       ceiling, as Run budget records in its sections The dc bench and Over
        the ceiling.
      - now in part for step 5, and steps 6, 7 and 9
    * - R26
@@ -366,10 +378,11 @@ as it did for R12 and R14.
      - The capacitance-only configuration ``signoff/dac_c.toml`` lists dac8
        with parasitics = "c" and includes the locked capacitance-only limits.
        ``signoff/dac.toml`` keeps the rows ``unit_current`` and
-       ``compliance`` on the resistive extraction, and ``docs/dac.md``
-       compares the sixteen unit currents of the dc bench on both
-       extractions. The switching rows move with steps 6 and 9, the mismatch
-       row with step 7, and settling_rc and pair_skew_rc come with step 6.
+       ``compliance`` on the resistive extraction, and Feedback DAC, section
+       Two extractions, compares the sixteen unit currents of the dc bench on
+       both extractions (signoff sim at commit f7ad657). The switching rows
+       move with steps 6 and 9, the mismatch row with step 7, and settling_rc
+       and pair_skew_rc come with step 6.
      - now in part, steps 6, 7 and 9
    * - R27
      - With about 36 ohm from the vdd port to the array sources, a
@@ -390,10 +403,11 @@ as it did for R12 and R14.
        ``tests/test_bus_resistance.py::test_vdd_two_parallel_paths`` and
        ``tests/test_bus_resistance.py::test_vdd_hand_count_of_the_nearest_source``.
        The grid of plates, straps and bands gives 2.97 ohm (signoff run at
-       commit 933e521). ``docs/budget.md`` records the gmin fallbacks and
-       Newton iterations of the dc bench, which still falls back at 0 to 7
-       select changes a corner and runs over its 60 s ceiling at ff_cold and
-       under the opened-cascode fault.
+       commit 933e521). Run budget, section The dc bench, records the gmin
+       fallbacks and Newton iterations of the dc bench. In the CI run at
+       commit 60ab801 it still falls back at 0 to 7 select changes a corner
+       and runs over its 60 s ceiling at ff_cold (61.1 s), and under the
+       opened-cascode fault at tt and ss_hot (81.8 s and 71.2 s).
      - now in part: the grid now, the fallbacks open
    * - R28
      - Each step of the sixteen-configuration sweep turns one unit off and
@@ -472,7 +486,8 @@ as it did for R12 and R14.
        and ideal pulses cannot see it.
      - high
      - The pair skew is measured with the DWA registers' own edges and held
-       to 25 ps, and the SNDR loop adds each unit's edge charges.
+       to 25 ps, and the SNDR loop, which is not written yet, must add each
+       unit's edge charges.
      - ``benches/unit_edges.sp`` with the row ``unit_cell_pair_skew`` on the
        unit.
      - now for the unit, steps 6 and 9 for dac8
@@ -485,8 +500,8 @@ as it did for R12 and R14.
      - A 40 uA sink at each virtual ground in the first integrator, an NMOS
        mirror of the DAC's reference.
      - The first integrator of phase 2 with its sink, open on
-       ``signoff/pending`` as unbuilt:phase2:integrator. The port table of
-       ``docs/dac.md`` names the sink.
+       ``signoff/pending`` as unbuilt:phase2:integrator. Feedback DAC,
+       section Ports of dac8, names the sink.
      - step 15
    * - C3
      - A unit whose outn switch never turns on still gives 10 uA into outp, so

@@ -516,8 +516,12 @@ def write_report(version, sizes, points, compliance, single, finite, samples, mc
     # List the cross-checks
     add("## Cross-checks")
     add("")
-    add("Each kind of figure on this page is compared once with a hand calculation or a second simulation. The ratio "
-        "would show a factor of 2 or a lost sign.")
+    add("The table compares five kinds of figure with a hand calculation or a second simulation: the gm/Id of a "
+        "source segment, the unit current at tt, the compliance, the current mismatch and the settling time at "
+        "ss_hot. A ratio far from 1 would show a factor of 2 or a lost sign. The device voltages of the operating "
+        "points, Vth, Vdsat and the saturation margins of the headroom table are not compared, and neither are the "
+        "figures of the draft and the final source alone, the Monte Carlo mean current and the node changes of the "
+        "step response.")
     add("")
     add("| Figure | Reported | Check | Ratio | How the check was made |")
     add("|---|---|---|---|---|")

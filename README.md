@@ -34,19 +34,19 @@ A few more targets serve the design work:
 | `make layout-check` | runs the layout check on `dac_array`, `unit_array_4x4` and `dac8` |
 | `make pictures` | draws every built layout into `docs/img/` |
 | `make sizing` | runs the sizing study of the unit and writes `docs/sizing.md` |
-| `make edges` | runs the edge bench on every driver of the edge study and prints its tables (`docs/edges.md`) |
+| `make edges` | runs the edge bench on every driver of the edge study and prints its tables (Switching edges of the unit) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
-| `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port and from the vdd port to every source (`docs/bus.md`) |
-| `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (`docs/dwa.md`) |
+| `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port and from the vdd port to every source (Output buses) |
+| `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (DWA pointer logic) |
 | `make dwa-bench` | runs the DWA testbench on the RTL and on the netlist against the Python DWA, with the edge test |
 
 Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml` and `signoff run signoff/dac_c.toml`. The first signs off `dac_unit`, `dac_array` and `dac8` extracted with wire resistance and judges the dc rows, the area, the vdd grid, the layout rows and their faults. The second signs off `dac8` and its three cells extracted with capacitance only and judges the switching and Monte Carlo rows of the specification, whose benches are not built yet. A whole sign-off run takes minutes, so you can start it in the background. Each run empties its folder `build/signoff/dac/` or `build/signoff/dac_c/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
-CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs `signoff run` whole with two jobs (`-j 2`) on `signoff/primitives.toml`, `signoff/dac.toml` and `signoff/dac_c.toml`, and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when a sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time. The run must end within 60 minutes on 2 cores, which is a budget that `docs/budget.md` keeps with the measured stage times, not a check of `.ci/run`. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
+CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs `signoff run` whole with two jobs (`-j 2`) on `signoff/primitives.toml`, `signoff/dac.toml` and `signoff/dac_c.toml`, and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when a sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time. The run must end within 60 minutes on 2 cores. That limit is the budget kept in Run budget with the measured stage times, and `.ci/run` prints the total against it but does not fail on it. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
 
 ## The unit cell
 
-`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. The switch driver has ten devices. An input inverter (XI0) makes seli from `sel`. The selb path, an inverter (XI1) and the selb driver (XI2), drives the gate of the outp switch, and the seld path, a pass gate (XTP and XTN) and the seld driver (XI3), drives the gate of the outn switch. The two paths have equal delay, so that the pulse into each output is as long as the clock says, and `docs/edges.md` describes the driver and the edge bench that holds its pair skew. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
+`dac_unit` sources 10 uA from vdd through four PMOS source segments (W = 10 um in two fingers, L = 2.5 um) in parallel, gated by vbp. A PMOS cascode (64 um / 0.5 um) gated by vbc holds the drain of the segments steady, and a PMOS switch pair (8 um / 0.13 um each) steers the current into `outp` or `outn`. The switch driver has ten devices. An input inverter (XI0) makes seli from `sel`. The selb path, an inverter (XI1) and the selb driver (XI2), drives the gate of the outp switch, and the seld path, a pass gate (XTP and XTN) and the seld driver (XI3), drives the gate of the outn switch. The two paths have equal delay, so that the pulse into each output is as long as the clock says. Switching edges of the unit describes the driver and the edge bench that holds its pair skew. With `sel` at 1 the current flows into `outp`, and with `sel` at 0 into `outn`. Both outputs go to the virtual grounds of the first integrator, held between 0.5 V and 0.7 V. The schematic is `schematics/dac_unit.spice`, and LVS holds the layout to it.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -60,7 +60,7 @@ CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the
 
 The ports are in this order in the schematic and in `signoff/dac.toml`.
 
-The layout is drawn by `python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The generator places every device on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the driver sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the driver sit below that ring, and a ptap ring on vss surrounds the whole cell. The rows are packed as closely as the spacing rules of their shapes allow. The picture was drawn by `make pictures` from the layout of commit a5ae481.
+The layout is drawn by `.venv/bin/python -m pisgrid.blocks.dac_unit build/gds/dac_unit.gds` (`make gds`). The generator places every device on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. The four source segments sit in two rows of four fingers, each row with a dummy finger at both ends, tied to vdd. The cascode, the switch pair and the PMOS of the driver sit below them in the same NWell, which an ntap ring on vdd surrounds. The NMOS of the driver sit below that ring, and a ptap ring on vss surrounds the whole cell. The rows are packed as closely as the spacing rules of their shapes allow. The picture was drawn by `make pictures` from the layout of commit a5ae481.
 
 ![dac_unit](docs/img/dac_unit.png)
 
@@ -75,7 +75,7 @@ The wiring capacitance of the mirrored nets below was extracted by `signoff extr
 
 The two nets of a pair have the same shapes but not the same neighbours. The sources of XI1 run to vdd and vss beside selx, where the pass gate has seli, so selx has 0.07 fF more.
 
-The sizing study in `docs/sizing.md` gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
+The dac_unit sizing study gives the operating point of every device at every corner, the compliance with and without the cascode, the mismatch and the step response, and `make sizing` generates it again.
 
 ## The source array
 
@@ -85,7 +85,7 @@ The sizing study in `docs/sizing.md` gives the operating point of every device a
 
 The pictures of `dac_array`, `dac_bias` and `dac8` were drawn by `make pictures` from the layouts of commit 933e521, and that of `unit_array_4x4` from the layout of commit 6651ee3.
 
-The sources of every row run on two Metal2 plates, one below and one above the drain straps, each joined to every source stripe by a column of Via1 cuts. Wide Metal3 straps between the columns and Metal3 rails on both sides tie the plates together through Via2 arrays, and a Metal4 band over every plate and wide Metal4 rails at the top and the bottom join the straps through Via3 arrays, so vdd reaches every source through a grid of a few ohms (`docs/bus.md`, section vdd grid). The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
+The sources of every row run on two Metal2 plates, one below and one above the drain straps, each joined to every source stripe by a column of Via1 cuts. Wide Metal3 straps between the columns and Metal3 rails on both sides tie the plates together through Via2 arrays, and a Metal4 band over every plate and wide Metal4 rails at the top and the bottom join the straps through Via3 arrays, so vdd reaches every source through a grid of a few ohms (Output buses, section vdd grid). The gate line of every active row runs between two vbp rails, one on each side. Each unit's drain rises on its own Metal3 track to a Metal2 bus below the rings, where d0 to d7 leave the cell. The generator `pisgrid/primitives/unit_array.py` places the segments on the placement grid and draws every wire with laygo2's routing on the named grids of `pisgrid/tech`, so it holds track numbers and no coordinates. It refuses a count that it cannot place common-centroid (an odd number of segments per unit) with a ValueError that names the count. `make build` draws the array with `.venv/bin/python -m pisgrid.blocks.dac_array build/gds/dac_array.gds`, and the second size of the primitive library, `unit_array_4x4` (4 units of 4 segments of 4 um / 1 um in two fingers), with `.venv/bin/python -m pisgrid.primitives.unit_array unit_array_4x4 build/gds/unit_array_4x4.gds`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -94,11 +94,11 @@ The sources of every row run on two Metal2 plates, one below and one above the d
 | vbp | input | gate bias of every segment |
 | d0 to d7 | output | drain of unit 0 to unit 7, to be held by that unit's cascode |
 
-The schematic `schematics/dac_array.spice` lists every segment and every dummy as its own instance. The array is extracted with wire resistance (`parasitics = "rc"`), because 80 uA flows in the shared vdd rail. The array bench `benches/array_dc.sp` holds each drain through a kit cascode of the unit's size at 0.6 V and prints the eight unit currents and their spread, the difference of the largest and the smallest over the mean. The rail drop and the comparison with the schematic are in `docs/array.md`.
+The schematic `schematics/dac_array.spice` lists every segment and every dummy as its own instance. The array is extracted with wire resistance (`parasitics = "rc"`), because 80 uA flows in the shared vdd rail. The array bench `benches/array_dc.sp` holds each drain through a kit cascode of the unit's size at 0.6 V and prints the eight unit currents and their spread, the difference of the largest and the smallest over the mean. The rail drop and the comparison with the schematic are in Source array, section DC figures at tt.
 
 ## The whole DAC
 
-`dac8` places the source array `dac_array` above a row of eight slices `dac_slice`, with the bias mirror `dac_bias` beside the array. `make build` draws the three cells on their own and the block with `python -m pisgrid.blocks.dac8 build/gds/dac8.gds`. The block generator draws the cells flat into its top cell, each with its track origin on a routing track, and wires them on the same grids in track numbers. Its schematic `schematics/dac8.spice` instantiates the three cells, and LVS holds the layout to it with sizes. The design choices are in `docs/dac.md`.
+`dac8` places the source array `dac_array` above a row of eight slices `dac_slice`, with the bias mirror `dac_bias` beside the array. `make build` draws the three cells on their own and the block with `.venv/bin/python -m pisgrid.blocks.dac8 build/gds/dac8.gds`. The block generator draws the cells flat into its top cell, each with its track origin on a routing track, and wires them on the same grids in track numbers. Its schematic `schematics/dac8.spice` instantiates the three cells, and LVS holds the layout to it with sizes. The design choices are in Feedback DAC. The picture below was drawn from the layout of commit 933e521.
 
 ![dac8](docs/img/dac8.png)
 
@@ -110,9 +110,9 @@ The schematic `schematics/dac_array.spice` lists every segment and every dummy a
 | sel0 to sel7 | input | DWA select lines, CMOS levels (1 steers unit k into outp) |
 | outp, outn | output | current outputs into virtual grounds at 0.5 V to 0.7 V |
 
-The slice holds one unit's cascode, switch pair and switch driver, drawn by the generator of `dac_unit` without the source rows, so its devices and wiring are those of the unit. Its ports are vdd, vss, vbc, d (the cascode source, fed by the unit's drain line from the array), sel, outp and outn. The bias mirror makes the cascode bias vbc from the reference current and holds iref at the gate voltage of the source segments through a copy of one unit. Its reference segments sit beside the array and not in it, so an error of the reference moves every unit together as a gain error (`docs/dac.md`, section Bias mirror). The outputs run as two binary trees on Metal4, so every unit reaches its port through the same wire, and the select lines drop straight from each slice's input to the bottom edge.
+The slice holds one unit's cascode, switch pair and switch driver, drawn by the generator of `dac_unit` without the source rows, so its devices and wiring are those of the unit. Its ports are vdd, vss, vbc, d (the cascode source, fed by the unit's drain line from the array), sel, outp and outn. The bias mirror makes the cascode bias vbc from the reference current and holds iref at the gate voltage of the source segments through a copy of one unit. Its reference segments sit beside the array and not in it, so an error of the reference moves every unit together as a gain error (Feedback DAC, section Bias mirror). The outputs run as two binary trees on Metal4, so every unit reaches its port through the same wire, and the select lines drop straight from each slice's input to the bottom edge.
 
-`dac8` is signed off on two extractions of the same layout (`docs/dac.md`, section Two extractions). `signoff/dac.toml` extracts it with wire resistance (`parasitics = "rc"`) for the dc rows, and `signoff/dac_c.toml` with capacitance only for the switching and Monte Carlo rows. The vdd grid joins every source of the array and of the bias mirror to the port, which is labelled on the middle Metal4 band over the array, through Metal2 plates, wide Metal3 straps, Metal4 bands and via arrays, and the row `vdd_grid` holds the largest resistance from the port to a source to 3.6 ohm (`docs/bus.md`, section vdd grid). The dc bench `benches/dc.sp` runs sixteen configurations in one nested dc sweep: unit k into outp with sel k at 1 and every other select at 0, and unit k into outn with sel k at 0 and every other select at 1, each output swept from 0.5 V to 0.7 V with the other held at 0.6 V. Its post script `pisgrid/measure/dac_dc.py` prints the current at 0.6 V and the compliance of each of the sixteen, so the rows unit_current and compliance judge every unit on both outputs. It also fails when the deck probes an inner net that the simulated netlist lacks.
+`dac8` is signed off on two extractions of the same layout (Feedback DAC, section Two extractions). `signoff/dac.toml` extracts it with wire resistance (`parasitics = "rc"`) for the dc rows, and `signoff/dac_c.toml` with capacitance only for the switching and Monte Carlo rows. The vdd grid joins every source of the array and of the bias mirror to the port, which is labelled on the middle Metal4 band over the array, through Metal2 plates, wide Metal3 straps, Metal4 bands and via arrays, and the row `vdd_grid` holds the largest resistance from the port to a source to 3.6 ohm (Output buses, section vdd grid). The dc bench `benches/dc.sp` runs sixteen configurations in one nested dc sweep: unit k into outp with sel k at 1 and every other select at 0, and unit k into outn with sel k at 0 and every other select at 1, each output swept from 0.5 V to 0.7 V with the other held at 0.6 V. Its post script `pisgrid/measure/dac_dc.py` prints the current at 0.6 V and the compliance of each of the sixteen, so the rows unit_current and compliance judge every unit on both outputs. It also fails when the deck probes an inner net that the simulated netlist lacks.
 
 ## The layout check
 
@@ -134,7 +134,7 @@ The slice holds one unit's cascode, switch pair and switch driver, drawn by the 
 
 A segment counts as a neighbour when it overlaps at least half of the side it faces and the gap between them is smaller than the segment itself. A dummy at a corner of the ring touches no active segment on a side, so a missing corner dummy does not count as a gap. Each ring is judged by its own kind and net. An ntap ring is Activ in the NWell without pSD, and a ptap ring is Activ under pSD outside every NWell, so the ptap ring can never stand in for a deleted ntap ring. When no such ring is found, the check takes the PMOS segments of the NWell that holds the most unit segments as the array, so the other figures are still printed.
 
-After them it prints `core_s`, the CPU time of the check, because every bench of the project prints its core seconds (`docs/budget.md`). The simulation benches print theirs as ngspice's analysis time. The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the supply ports, the drain nets (as ports of the array, or as inner nets of a block such as `dac8`) and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array` and the command bench `dac8_layout` on `dac8`, and each is given signoff's extraction in `$SIGNOFF_NETLIST` in that way. `dac8` labels d0 to d7 on the drain lines in its top cell for this.
+After them it prints `core_s`, the CPU time of the check, because every bench of the project prints its core seconds (Run budget). The simulation benches print theirs as ngspice's analysis time. The check prints `layout: FAIL:` and the reason for each figure past its limit, and exits 1. It prints `layout: ERROR:` and exits 2 when it cannot decide: the GDS is missing or cannot be read, the top cell is missing or not unique, a drain label is missing or sits on no metal, there is no PMOS device, two labels share one net, or the unit groups are not as expected. With `--netlist` it also reads the cell's extracted netlist and requires the supply ports, the drain nets (as ports of the array, or as inner nets of a block such as `dac8`) and the same PMOS gate area as in the GDS (to 0.1 %), so its figures belong to the layout that was extracted. In `signoff/dac.toml` the check is the command bench `layout` on `dac_array` and the command bench `dac8_layout` on `dac8`, and each is given signoff's extraction in `$SIGNOFF_NETLIST` in that way. `dac8` labels d0 to d7 on the drain lines in its top cell for this.
 
 Three faults damage a copy of the built `dac_array` with the scripts in `tests/faults/` and run the check on it as their own command, and three more do the same to the array inside `dac8` (named with the prefix `dac8_`). Each script finds the array as the closed ntap ring that encloses the most PMOS segments. `dummy_column_deleted` removes the leftmost column of dummies inside it, `ntap_ring_deleted` removes the diffusion and contacts of that ntap ring, and `ptap_ring_deleted` those of the ptap ring around its NWell. The damaged array no longer matches its schematic, so no bench could run on its extraction, and the check's printed reason is what catches each fault.
 
@@ -176,23 +176,24 @@ The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the
 | Path | Contents |
 |---|---|
 | README.md | this guide |
-| Makefile | setup, build, test and dac |
+| Makefile | setup, build, test, dac and the targets of the design work |
 | pyproject.toml | package pisgrid and its dependencies |
 | .ci/run | the CI script |
 | pisgrid/tech | laygo2 technology for SG13G2 |
 | pisgrid/templates | MOS, tap and via templates |
 | pisgrid/primitives | unit array and guard ring, with the mirror and matched pair to come |
 | pisgrid/blocks | the DAC and later blocks |
-| pisgrid/loop | NTF, continuous-time equivalence, jitter, element selection, SNDR |
+| pisgrid/loop | DWA element selection, the switching-edge harmonic, a second-order test modulator and spectrum readings, with the NTF, continuous-time equivalence, jitter and SNDR loop still to be written |
+| pisgrid/measure | post scripts of the benches and the DWA flow |
 | pisgrid/checks | the antenna check, the layout check and the check of the review table |
 | pisgrid/testing | the pytest plugin that marks listed misses |
 | schematics | SPICE schematics of every signed-off cell |
 | rtl, synth | the DWA logic `rtl/dwa.v` and its Yosys script `synth/dwa.ys`, with the behavioural Verilog to come |
-| benches | ngspice decks, the DWA testbench and the SNDR command |
+| benches | ngspice decks, the study scripts and the DWA testbench, with the SNDR command still to be written |
 | signoff | sign-off configurations, locked copies of the limits and the pending list |
 | tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and fault patches in tests/faults |
 | doc | the design review table, `doc/design_review.rst`, with the severity and cover of every finding |
-| docs | datasheet and short reports |
+| docs | short reports on the design, with the datasheet still to be generated |
 | docs/img | pictures of the built layouts, drawn by `make pictures` |
 | build | build output, never committed |
 
@@ -249,7 +250,7 @@ Every figure below was made by one run, `signoff run signoff/dac.toml -j 2` with
 | array_spread (%) | at most 0.2 | 0.0028 | 0.0023 | 0.0033 |
 | fault outn_gate_on_selb | must fail unit_cell_current | caught (outn carries 5.8e-5 uA at ff_cold) | | |
 
-The same run caught the faults dummy_column_deleted, ntap_ring_deleted and ptap_ring_deleted of the layout check by their printed reasons. `make antenna` at the same commit found no violation of the kit's antenna deck in `dac_unit`, `dac_array` and `unit_array_4x4`. `signoff run signoff/primitives.toml -j 2` at the same commit passed drc, lvs (36 devices and 7 ports) and pex (118.4 fF, 4976 resistors) on `unit_array_4x4`, whose rows stay open until the primitive library has its benches. The extracted array delivers 0.229 % less current than its schematic at tt, which the 163 uV drop of the source rail explains (`docs/array.md`).
+The same run caught the faults dummy_column_deleted, ntap_ring_deleted and ptap_ring_deleted of the layout check by their printed reasons. `make antenna` at the same commit found no violation of the kit's antenna deck in `dac_unit`, `dac_array` and `unit_array_4x4`. `signoff run signoff/primitives.toml -j 2` at the same commit passed drc, lvs (36 devices and 7 ports) and pex (118.4 fF, 4976 resistors) on `unit_array_4x4`, whose rows stay open until the primitive library has its benches. The extracted array delivers 0.229 % less current than its schematic at tt, which the 163 uV drop of the source rail explains (the first layout of the array in Source array, section DC figures at tt).
 
 The layout check was added after that run. `signoff run signoff/dac.toml -j 2` with signoff 1.6c at commit ef3e9a2 on 2026-12-22 ran it as the bench `layout` on `dac_array`, and `make layout-check` at the same commit ran it on both built arrays:
 
@@ -291,14 +292,31 @@ The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make
 | fault cascode_gate_open | must fail compliance | caught: unit 3 carries 0.486 uA, 192.4 %, opened gate 0.91 V to 0.98 V | 0.784 uA, 136.9 %, 0.83 V to 0.90 V | 1.059 uA, 184.8 %, 1.00 V to 1.06 V |
 | faults dac8_dummy_column_deleted, dac8_ntap_ring_deleted, dac8_ptap_ring_deleted | must fail the layout check | caught with "dummy gap", "no closed ntap ring on vdd" and "no closed ptap ring on vss" | | |
 
-The same run caught the four earlier faults again, and the unit rows gave the figures of the table above to within 0.0001 uA, 0.0001 % and 0.01 ps. The array rows changed with the array's new vdd grid, and `docs/array.md` compares the extracted array with its schematic. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt, against 10.0019 uA extracted (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %, with the extracted figures of `signoff sim signoff/dac.toml dc --corner tt` at commit f7ad657). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn (`docs/bus.md`). `make antenna` on the layouts of commit 933e521 found no violation in any of the six.
+The same run caught the four earlier faults again, and the unit rows gave the figures of the table above to within 0.0001 uA, 0.0001 % and 0.01 ps. The array rows changed with the array's new vdd grid, and Source array compares the extracted array with its schematic. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %, as recorded at commit 886814e), against 10.0019 uA extracted (`signoff sim signoff/dac.toml dc --corner tt` at commit f7ad657). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn in the run of `benches/bus_resistance.py` at commit d89431d (Output buses, section Measured resistance), which predates the vdd grid of 933e521. `make antenna` on the layouts of commit 933e521 found no violation in any of the six.
 
 `signoff run signoff/dac_c.toml -j 2` at commit f7ad657 on 2026-12-23, whose layouts are those of 933e521, passed drc, lvs and pex of `dac_array`, `dac_slice`, `dac_bias` and `dac8` with capacitance only and ended SIGNOFF OPEN, with its four binding rows (settling, mismatch, sndr and sndr_mc) open on `signoff/pending` because their benches are not built yet.
 
-The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. `docs/budget.md` gives the measured times and the forms of the bench that were tried.
+The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. Run budget gives the measured times (section The dc bench) and the forms of the bench that were tried (section Over the ceiling).
 
 ### DWA logic
 
-`make dwa-bench` at commit 7132e45 on 2026-12-23 (Yosys 0.69, Icarus Verilog 13.0) synthesised `rtl/dwa.v` into 94 cells of sg13g2_stdcell with 1456.9 um^2 on the typical Liberty, matched the Python DWA in all 10,135 samples on the RTL and on the netlist, and took a code step to sel on the falling edge after its sample on both. The tests catch the three planted DWA faults (`docs/dwa.md`).
+`make dwa-bench` at commit 7132e45 on 2026-12-23 (Yosys 0.69, Icarus Verilog 13.0) synthesised `rtl/dwa.v` into 94 cells of sg13g2_stdcell with 1456.9 um^2 on the typical Liberty, matched the Python DWA in all 10,135 samples on the RTL and on the netlist, and took a code step to sel on the falling edge after its sample on both. The tests catch the three planted DWA faults (DWA pointer logic, section Planted faults).
 
-The rows of the DAC's own specification that are not measured yet (settling, mismatch, sndr and sndr_mc of `signoff/dac_c.toml`) stay open on `signoff/pending`. The pre-layout figures of the sizing study are in `docs/sizing.md`, each with the run that made it.
+### Not measured or not made yet
+
+The parts below are not measured or not made yet. Each open item stands on `signoff/pending` under the key given, and an item without a key fails no check until its bench or row exists.
+
+| Part | State | Key on signoff/pending |
+|---|---|---|
+| rows settling, mismatch, sndr and sndr_mc of `signoff/dac_c.toml` | not measured, because the step, mismatch and sndr benches are not written | dac_c:spec:settling, dac_c:spec:mismatch, dac_c:spec:sndr, dac_c:spec:sndr_mc |
+| random spread of the eight units of `dac8` | not measured. The mismatch row will measure it, and until then the only Monte Carlo figure is that of the single unit before layout in the dac_unit sizing study | dac_c:spec:mismatch |
+| stretch rows inl, glitch and sndr_stretch | not measured. signoff prints a note for each, because the mismatch, step and sndr benches do not exist | none, because a stretch row is printed and gates nothing |
+| project rows dac8_pair_skew, sndr_edge_loss, settling_rc and pair_skew_rc | not written, and they come with the step and sndr benches | none |
+| gain error of `dac8` | not measured. The mismatch bench is to print it | none |
+| SNDR loop and the sndr command | not written. `pisgrid/loop` holds the DWA model, the edge harmonic, a second-order test modulator and spectrum readings only | unbuilt:sndr:bench, unbuilt:loop:direct_path, unbuilt:loop:ntf_butterworth, unbuilt:loop:nrz_second_order, unbuilt:loop:jitter_example, unbuilt:loop:dwa_shaping |
+| faults on the mismatch and sndr_mc rows (width cut and frozen pointer) | no `[[fault]]` entry yet | unbuilt:fault:unit_width_cut_mismatch, unbuilt:fault:unit_width_cut_sndr, unbuilt:fault:dwa_pointer_frozen |
+| xschem symbol, LEF abstract and behavioural Verilog of `dac8` with the DWA | not made | unbuilt:handover:symbol, unbuilt:handover:lef, unbuilt:handover:verilog |
+| datasheet | not generated | unbuilt:handover:datasheet |
+| density rules of the kit's DRC deck | not run. signoff applies them only to a cell marked `density = true`, a finished tile, and no cell of the project is marked, so every drc pass above is without them | none |
+
+The pre-layout figures of the unit are in the dac_unit sizing study, each with the run that made it.

@@ -11,7 +11,7 @@ The rows of the two trees interleave, so the outputs never share a row. The slic
 
 ## Measured resistance
 
-Every figure on this page was made by one run of `.venv/bin/python benches/bus_resistance.py` with signoff 1.6c at commit d89431d on 2026-12-22, with no uncommitted change to `pisgrid/` or `signoff/`. The script runs `signoff extract signoff/dac.toml dac8`, which writes a flat netlist with the wire resistance of the block (`parasitics = "rc"`). For each output it takes the resistor network of the net and finds each unit's leaf as the output terminal of that unit's switch (PMOS 4 um / 0.13 um a finger). It then solves the network for the resistance between each leaf and the port node, with the port grounded and a unit current into the leaf. Magic extracts each switch as two fingers that share one drain node, so both fingers of a unit have the same figure.
+Every figure on this page was made by one run of `.venv/bin/python benches/bus_resistance.py` with signoff 1.6c at commit d89431d on 2026-12-22, with no uncommitted change to `pisgrid/` or `signoff/`. The script runs `signoff extract signoff/dac.toml dac8`, which writes a flat netlist with the wire resistance of the block (`parasitics = "rc"`). For each output it takes the resistor network of the net and finds each unit's leaf as the output terminal of that unit's switch (PMOS 4 um / 0.13 um a finger). It then solves the network for the resistance between each leaf and the port node, with the port grounded and a unit current into the leaf. Magic extracts each switch as two fingers that share one drain node, so both fingers of a unit have the same figure. `make bus-resistance` at commit f7ad657 on 2026-12-23, on the layout with the new vdd grid, gave the same figures to 0.001 ohm (86.522 to 86.524 ohm on outp and 86.707 to 86.708 ohm on outn), because the output trees did not change.
 
 | Unit | outp (ohm) | outn (ohm) |
 |---|---|---|
@@ -28,7 +28,7 @@ Every figure on this page was made by one run of `.venv/bin/python benches/bus_r
 
 The spread is the largest minus the smallest resistance over the mean. The eight units of each output agree to within 2 mOhm.
 
-## Hand calculation
+## Hand calculation of the resistance from a switch to its port
 
 The path from a leaf to the root is counted from the generator's numbers (`TRACK`, `SLICE_PITCH`, `TREE_ROWS` and the wire width of `pisgrid/tech`). The sheet resistance of Metal3 and Metal4 is 88 mOhm/sq and a Via2 or Via3 cut is 9 ohm. These are the typical values of the kit's Magic extraction rules, `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech` (lines `resist (allm3)/metal3 88`, `resist (allm4)/metal4 88`, `contact via2 9000` and `contact via3 9000`, in mOhm), and `libs.tech/parasitics/itf/sg13g2_typ.itf` gives the same (RPSQ=0.088, RPV=9).
 

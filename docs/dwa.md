@@ -6,8 +6,8 @@
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| clk | in | 1 | sampling clock at fs = 3.072 MHz; the flash samples on the rising edge |
-| rst_n | in | 1 | asynchronous reset, active low; clears the pointer and every select line |
+| clk | in | 1 | sampling clock at fs = 3.072 MHz (the flash samples on its rising edge) |
+| rst_n | in | 1 | asynchronous reset, active low, that clears the pointer and every select line |
 | code | in | 8 | thermometer code of the flash, bit k set when the input is above level k |
 | sel | out | 8 | select lines, sel[k] steers unit k to outp |
 
@@ -17,12 +17,12 @@ A code that is not a thermometer code (a bubble) is counted by its ones. The uni
 
 | Edge | Time | What happens |
 |---|---|---|
-| rising edge n | 0 | the flash samples the loop filter; its code n settles after the edge |
+| rising edge n | 0 | the flash samples the loop filter, and its code n settles after the edge |
 | falling edge n | T/2 | sel takes units ptr(n) to ptr(n) + count(n) - 1, and the pointer becomes ptr(n) + count(n), modulo 8 |
 | rising edge n + 1 | T | the flash samples again, while sel still holds sample n |
 | falling edge n + 1 | 3T/2 | sel takes sample n + 1 |
 
-T is 325.52 ns. Both registers take the code on the falling edge, in the middle of the flash's valid window, so neither races the flash's next code. The DAC holds each sample's current from its falling edge to the next one, which is the half-sample latency that the loop of the SNDR bench is computed for (design review, R1).
+T is 325.52 ns. Both registers take the code on the falling edge, in the middle of the flash's valid window, so neither races the flash's next code. The DAC holds each sample's current from its falling edge to the next one. That is the half-sample latency of the plan, and the SNDR loop, which is not written yet, must be computed for it (Design review, row R1).
 
 ## Synthesis
 
@@ -58,4 +58,6 @@ Each patch in `tests/faults/` says in its first lines that it is a deliberate te
 | dwa_one_edge_late.patch | a second falling-edge register after sel | the edge test, on the RTL and on the netlist |
 | dwa_pointer_frozen.patch | the pointer held at its reset value | the comparison with the Python DWA, on the RTL and on the rebuilt netlist |
 
-All three are caught. The rising-edge copy changes sel half a sample late and the second-register copy one sample late, and the frozen pointer differs from the Python DWA at sample 2. The `[[fault]]` entry that holds the frozen pointer against the sndr_mc row needs the loop of the SNDR bench, so it stays on `signoff/pending` until that loop exists.
+All three are caught, as recorded at commit f339206. The rising-edge copy changes sel half a sample late and the second-register copy one sample late, and the frozen pointer differs from the Python DWA at sample 2.
+
+The frozen pointer has no `[[fault]]` entry in a sign-off configuration yet. Its entry must fail the sndr_mc row, which needs the SNDR loop and the sndr command, and neither is written yet. Until then the fault stands on `signoff/pending` as unbuilt:fault:dwa_pointer_frozen, and only `tests/test_dwa.py` catches it.
