@@ -10,13 +10,13 @@ from pathlib import Path
 
 import pytest
 
+from dc_schematic import OSDI, kit
 from pisgrid.measure import LOG, step
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "unit_step.sp"
 CASES = Path(__file__).parent / "cases"
 UNIT = 10e-6
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
 RUN_SECONDS = 300
 
 
@@ -133,16 +133,6 @@ def test_outn_the_wrong_way_fails_on_its_own_name(tmp_path, capsys):
 
 
 # bench on the schematic at tt
-def kit():
-    """Return the ngspice folder of the kit, failing (never skipping) when the simulator or the kit is missing."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for path in [folder / "models" / "cornerMOSlv.lib"] + [folder / "osdi" / name for name in OSDI]:
-        assert path.is_file(), f"{path}: no such file"
-    return folder
-
-
 def replace_line(text, line, new):
     assert text.count(line + "\n") == 1, f"{DECK.name} does not hold {line!r} once"
     return text.replace(line + "\n", new + "\n")
