@@ -54,7 +54,7 @@ The dc bench is one nested sweep of 336 points and prints ngspice's analysis tim
 | cascode_gate_open | ss_hot | 71.2 s | 2503 | 2 |
 | cascode_gate_open | ff_cold | 57.9 s | 1986 | 6 |
 
-With the first grid the bench fell back at 7 or 8 select changes at tt and took 83 s to 154 s there (CI run at 886814e and signoff run at a1d1cc1). With the grid now, tt and ss_hot keep the 60 s ceiling. At ff_cold 7 of the 15 select changes still fall back, and under the opened-cascode fault, whose gate floats on its leakage, 2 to 6 do. `signoff run signoff/dac.toml -j 4` at commit 933e521, with other runs on the machine, gave 49.6 s, 39.7 s and 72.9 s for dc and 79.3 s, 77.2 s and 76.5 s for the fault.
+With the first grid the bench fell back at 7 or 8 select changes at tt and took 83 s to 154 s there (CI run at 886814e and signoff run at a1d1cc1). With the grid now, tt and ss_hot keep the 60 s ceiling. At ff_cold 7 of the 15 select changes still fall back, and under the opened-cascode fault, whose gate floats on its leakage, 2 to 6 do. `signoff run signoff/dac.toml -j 4` at commit 933e521, with other runs on the machine, gave 49.6 s, 39.7 s and 72.9 s for dc and 79.3 s, 77.2 s and 76.5 s for the fault. The fault's cost is not steady from run to run of the same layout. `.ci/run` at commit 419b12f gave the same dc runs (42.7 s, 37.8 s and 61.7 s, with the same iterations), but the fault took 157.1 s and 4514 iterations at tt, 56.3 s and 1760 at ss_hot and 73.0 s and 2042 at ff_cold, with 5, 0 and 6 fallbacks at a select change.
 
 ## Over the ceiling
 
