@@ -11,11 +11,9 @@ from pisgrid.primitives.guard_ring import add_guard_ring
 from pisgrid.templates.geometry import GridWiring, Shapes
 from pisgrid.templates.mos import STRIPE_WIDTH, mos_template
 from pisgrid.templates.tap import TAP_WIDTH
-from pisgrid.tech import PITCH, RULES
+from pisgrid.tech import PITCH, RULES, WIDTH
 
 TRACK = PITCH["Metal2"]
-WIDTH = 200
-
 # tracks from a column's centre to the first track of a vdd strap
 STRAP_GAP = 4
 
@@ -199,7 +197,7 @@ class UnitArray(GridWiring):
             self.wire(self.m34, (m, bottom_vdd[0]), (m, top_vdd[-1]))
         rails = []
         for group in (bottom_vdd, top_vdd):
-            low, high = self.xy(0, group[0])[1] - WIDTH // 2, self.xy(0, group[-1])[1] + WIDTH // 2
+            low, high = self.xy(0, group[0])[1] - WIDTH["Metal4"] // 2, self.xy(0, group[-1])[1] + WIDTH["Metal4"] // 2
             self.rect("Metal4", left, low, right, high)
             rails.append((low, high))
 

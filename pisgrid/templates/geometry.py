@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from pisgrid.tech import RESOLUTION_NM, RULES, load_grids, load_templates, on_grid, snap
+from pisgrid.tech import RESOLUTION_NM, RULES, WIDTH, load_grids, load_templates, on_grid, snap
 
 
 class Shapes:
@@ -120,9 +120,10 @@ class GridWiring:
         centre = np.array([snap((x0 + x1) / 2), snap((y0 + y1) / 2)])
         self.design.place(instance, grid=self.placement, mn=self.placement.mn(centre))
 
-    def track_span(self, m0, m1, width=200):
-        """Return the x extent in nm of a strap that covers the tracks m0 to m1."""
-        return self.xy(m0, 0)[0] - width // 2, self.xy(m1, 0)[0] + width // 2
+    def track_span(self, m0, m1):
+        """Return the x extent in nm of a Metal3 strap that covers the vertical tracks m0 to m1."""
+        half = WIDTH["Metal3"] // 2
+        return self.xy(m0, 0)[0] - half, self.xy(m1, 0)[0] + half
 
     def xy(self, m, n):
         return [int(value) for value in self.m23.abs2phy[m, n]]
