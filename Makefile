@@ -71,3 +71,10 @@ dwa: $(STAMP)
 
 dwa-bench: $(STAMP)
 	$(PY) -m pisgrid.measure.dwa bench
+
+.PHONY: edge-sample
+edge-sample: build
+	signoff sim signoff/dac_c.toml step_sample --corner tt
+	signoff sim signoff/dac_c.toml sndr --corner tt
+	signoff sim signoff/dac_c.toml step --corner tt
+	$(PY) benches/sndr/compare.py

@@ -291,9 +291,14 @@ as it did for R12 and R14.
        transient of the sndr command, and one unit at tt with a one-sample
        window is run once outside CI as its second simulation. R31 sets the
        edges of that transient 40 ns apart.
-     - The step bench, the edge transient of the sndr command and the
-       one-sample comparison.
-     - step 6
+     - ``benches/step.sp`` measures settling and glitch with a largest step
+       of 500 ps and 20 ps marks over the first 1.5 ns after every edge.
+       ``benches/sndr/edges.sp``, run by ``benches/sndr/run.py``, gives the
+       edge charges and dac8_pair_skew with marks of 20 ps over 2 ns and
+       200 ps elsewhere, within 0.2 ps of a 5 ps run at one edge pair.
+       ``make edge-sample`` runs unit 0 over whole samples at 5 ps
+       (``benches/step_sample.sp``) and compares it with the edge transient.
+     - now
    * - R21
      - The budget left out runs that signoff makes, among them the
        re-extraction of each layout fault, the shunt test and a width cut on
@@ -339,9 +344,12 @@ as it did for R12 and R14.
      - The sndr command integrates each edge until the output is within 0.1 %
        of its new level, and exits non-zero, naming the edge, when the next
        edge comes first. The one-sample comparison checks the window once.
-     - The edge transient of the sndr command, with a test of an edge still
-       moving when the next one comes.
-     - step 6
+     - ``benches/sndr/run.py`` fails, naming the unit, output and edge,
+       when an output is not within 0.1 % of its step before the next edge,
+       as test_output_still_moving_at_the_next_edge_fails_named in
+       ``tests/test_sndr_edges.py`` shows, and ``make edge-sample`` compares
+       the 40 ns windows with whole samples.
+     - now
    * - R25
      - The extracted RC network sets the cost of every run on dac8, and the
        ceilings do not hold with the default solver (26.5 ms a point at 5 ps,
@@ -381,9 +389,11 @@ as it did for R12 and R14.
        ``compliance`` on the resistive extraction, and Feedback DAC, section
        Two extractions, compares the sixteen unit currents of the dc bench on
        both extractions (signoff sim at commit f7ad657). The switching rows
-       move with steps 6 and 9, the mismatch row with step 7, and settling_rc
-       and pair_skew_rc come with step 6.
-     - now in part, steps 6, 7 and 9
+       move with steps 6 and 9, and the mismatch row with step 7. The step
+       bench and the edge transient of the sndr command run on the
+       capacitance-only extraction, and ``benches/step_rc.sp`` runs unit 0's
+       edge pair on the resistive one as settling_rc and pair_skew_rc.
+     - now in part, steps 7 and 9
    * - R27
      - With about 36 ohm from the vdd port to the array sources, a
        thermometer sweep of nine codes fell back to gmin stepping at all 8 of
@@ -463,10 +473,11 @@ as it did for R12 and R14.
        (640 ns for sixteen edges), and the largest step comes from the
        one-edge comparison with 5 ps. At 5 ps throughout the transient would
        take about 6 minutes a corner.
-     - The edge transient of the sndr command with its edges 40 ns apart, and
-       a test of a single-pole edge at the settling limit that must come
-       within 0.1 % before the next edge.
-     - step 6
+     - ``benches/sndr/edges.sp`` puts the sixteen edges 40 ns apart, and
+       test_edge_at_the_settling_limit_passes in ``tests/test_sndr_edges.py``
+       holds a single-pole edge at the settling limit, which comes within
+       0.1 % before the next edge.
+     - now
    * - R32
      - The mismatch row takes the mean over its samples, and signoff stops
        such a row when a figure is printed more than once in a sample with

@@ -125,9 +125,17 @@ def settle_times(table, lone):
     found = []
     for (unit, turned_on), window in sorted(lone.items(), key=lambda item: item[1].edge):
         for output, column in OUTPUTS:
-            settle, _ = settling(table["time"], table[column], window.edge, window.stop, band=SETTLE_BAND,
-                                 tail=SETTLE_TAIL, rises=rises(output, turned_on),
-                                 name=edge_label(unit, output, turned_on, window.edge))
+            label = edge_label(unit, output, turned_on, window.edge)
+            try:
+                settle, _ = settling(table["time"], table[column], window.edge, window.stop, band=SETTLE_BAND,
+                                     tail=SETTLE_TAIL, rises=rises(output, turned_on), name=label)
+            except MeasureError as error:
+                if label in str(error):
+                    raise
+                if "outside the band at the end" in str(error):
+                    raise MeasureError(f"{label}: the output is not within {SETTLE_BAND * 100:g} % of its step when "
+                                       f"the next edge comes at {window.stop * 1e9:.2f} ns") from None
+                raise MeasureError(f"{label}: {error}") from None
             found.append((unit, output, turned_on, window.edge, settle))
     return found
 

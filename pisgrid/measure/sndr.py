@@ -119,3 +119,19 @@ def report(pairs, checks, seconds):
         print(f"pair_skew_ps = {pair.pair_skew * 1e12:.6g}")
     print("sndr: ngspice analysis time of the edge transient on one thread")
     print(f"core_s = {seconds!r}")
+
+
+def glitch_from_charges(charges, rose, fell):
+    """Return the charge in C of outp minus outn beyond its settled value when the units rose turn on and
+    the units fell turn off at one edge, from the charges that read_charges gives of each unit alone.
+    """
+    total = 0.0
+    for unit in rose:
+        on_short, _, _ = charges[unit, "outp"]
+        _, off_beyond, _ = charges[unit, "outn"]
+        total += -on_short - off_beyond
+    for unit in fell:
+        _, off_beyond, _ = charges[unit, "outp"]
+        on_short, _, _ = charges[unit, "outn"]
+        total += off_beyond + on_short
+    return total

@@ -37,6 +37,7 @@ A few more targets serve the design work:
 | `make edges` | runs the edge bench on every driver of the edge study and prints its tables (Switching edges of the unit) |
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
 | `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port and from the vdd port to every source (Output buses) |
+| `make edge-sample` | runs unit 0's edge pair over whole samples at 5 ps on the capacitance-only `dac8`, the edge transient and the step bench at tt, and compares their charges (Switching edges of the unit, section Edges of dac8) |
 | `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (DWA pointer logic) |
 | `make dwa-bench` | runs the DWA testbench on the RTL and on the netlist against the Python DWA, with the edge test |
 
@@ -294,7 +295,16 @@ The rows of `unit_array_4x4` are not in `signoff/primitives.toml`, so only `make
 
 The same run caught the four earlier faults again, and the unit rows gave the figures of the table above to within 0.0001 uA, 0.0001 % and 0.01 ps. The array rows changed with the array's new vdd grid, and Source array compares the extracted array with its schematic. The same bench on the schematic of `dac8` gives 10.0021 uA for unit 0 on outp at tt (test_extracted_unit_matches_schematic in tests/test_measure_dac_dc.py, which holds the two to 1 %, as recorded at commit 886814e), against 10.0019 uA extracted (`signoff sim signoff/dac.toml dc --corner tt` at commit f7ad657). The outputs' bus resistance is 86.52 ohm for every unit on outp and 86.71 ohm on outn in the run of `benches/bus_resistance.py` at commit d89431d (Output buses, section Measured resistance), which predates the vdd grid of 933e521. `make antenna` on the layouts of commit 933e521 found no violation in any of the six.
 
-`signoff run signoff/dac_c.toml -j 2` at commit f7ad657 on 2026-12-23, whose layouts are those of 933e521, passed drc, lvs and pex of `dac_array`, `dac_slice`, `dac_bias` and `dac8` with capacitance only and ended SIGNOFF OPEN, with its four binding rows (settling, mismatch, sndr and sndr_mc) open on `signoff/pending` because their benches are not built yet.
+`signoff run signoff/dac_c.toml -j 2` at commit cc98d46 on 2026-12-23, whose layouts are those of 933e521, passed drc, lvs and pex of `dac_array`, `dac_slice`, `dac_bias` and `dac8` with capacitance only, and measured the switching edges of `dac8` with every select driven from its own kit flip-flop (Switching edges of the unit, section Edges of dac8). It ended SIGNOFF OPEN, with the rows mismatch, sndr and sndr_mc open on `signoff/pending`. The step bench prints 32 settling times at each corner (eight units, turn-on and turn-off, outp and outn), and the sndr command prints the pair skew of every unit on both outputs.
+
+| Row or figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| settling (ns), least to greatest | at most 30 | 0.441 to 0.895 | 0.677 to 1.202 | 0.347 to 0.669 |
+| glitch (fC), mid-scale change and back, stretch | printed | +0.058, +0.071 | -0.082, -0.069 | +0.076, +0.090 |
+| dac8_pair_skew (ps), least to greatest | -25 to 25 | -0.61 to +0.70 | -0.84 to +1.56 | -0.94 to +0.93 |
+| step.core_s and sndr.core_s (s) | | 69.1, 85.3 | 68.9, 86.0 | 72.9, 86.4 |
+
+In `signoff/dac.toml` the same edge pair of unit 0 runs on the resistive extraction at tt. `signoff sim signoff/dac.toml step_rc --corner tt` at the state of commit cc98d46 gave settling of 0.54 ns to 0.91 ns (settling_rc, at most 30 ns) and pair skews of +3.88 ps and -3.16 ps (pair_skew_rc, -25 ps to +25 ps), against +0.50 ps and -0.34 ps with capacitance only.
 
 The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. Run budget gives the measured times (section The dc bench) and the forms of the bench that were tried (section Over the ceiling).
 
@@ -308,12 +318,13 @@ The parts below are not measured or not made yet. Each open item stands on `sign
 
 | Part | State | Key on signoff/pending |
 |---|---|---|
-| rows settling, mismatch, sndr and sndr_mc of `signoff/dac_c.toml` | not measured, because the step, mismatch and sndr benches are not written | dac_c:spec:settling, dac_c:spec:mismatch, dac_c:spec:sndr, dac_c:spec:sndr_mc |
+| rows mismatch, sndr and sndr_mc of `signoff/dac_c.toml` | not measured. The mismatch bench is not written, and the sndr command runs only its edge transient, so it prints no sndr_db and exits non-zero in a Monte Carlo sample | dac_c:spec:mismatch, dac_c:spec:sndr, dac_c:spec:sndr_mc |
 | random spread of the eight units of `dac8` | not measured. The mismatch row will measure it, and until then the only Monte Carlo figure is that of the single unit before layout in the dac_unit sizing study | dac_c:spec:mismatch |
-| stretch rows inl, glitch and sndr_stretch | not measured. signoff prints a note for each, because the mismatch, step and sndr benches do not exist | none, because a stretch row is printed and gates nothing |
-| project rows dac8_pair_skew, sndr_edge_loss, settling_rc and pair_skew_rc | not written, and they come with the step and sndr benches | none |
+| stretch rows inl and sndr_stretch | not measured. signoff prints a note for each, because the mismatch bench and the loop of the sndr command do not exist | none, because a stretch row is printed and gates nothing |
+| project row sndr_edge_loss | not written, and it comes with the loop of the sndr command | none |
+| settling time of an edge near the 30 ns limit | the step bench reads a single-pole edge that settles in exactly 30 ns as 27.92 ns, because it takes the final level from the last 10 ns of a 40 ns window. The edges of `dac8` settle in under 1.3 ns, where this does not matter | miss:tests/test_sndr_edges.py::test_step_bench_reads_the_edge_at_the_settling_limit_at_30_ns[outp-True] and [outn-False] |
 | gain error of `dac8` | not measured. The mismatch bench is to print it | none |
-| SNDR loop and the sndr command | not written. `pisgrid/loop` holds the DWA model, the edge harmonic, a second-order test modulator and spectrum readings only | unbuilt:sndr:bench, unbuilt:loop:direct_path, unbuilt:loop:ntf_butterworth, unbuilt:loop:nrz_second_order, unbuilt:loop:jitter_example, unbuilt:loop:dwa_shaping |
+| SNDR loop | not written. The sndr command runs the edge transient and writes the charge pairs, and `pisgrid/loop` holds the DWA model, the edge harmonic, a second-order test modulator and spectrum readings only | unbuilt:sndr:bench, unbuilt:loop:direct_path, unbuilt:loop:ntf_butterworth, unbuilt:loop:nrz_second_order, unbuilt:loop:jitter_example, unbuilt:loop:dwa_shaping |
 | faults on the mismatch and sndr_mc rows (width cut and frozen pointer) | no `[[fault]]` entry yet | unbuilt:fault:unit_width_cut_mismatch, unbuilt:fault:unit_width_cut_sndr, unbuilt:fault:dwa_pointer_frozen |
 | xschem symbol, LEF abstract and behavioural Verilog of `dac8` with the DWA | not made | unbuilt:handover:symbol, unbuilt:handover:lef, unbuilt:handover:verilog |
 | datasheet | not generated | unbuilt:handover:datasheet |

@@ -11,13 +11,13 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | grid, the vdd study on the extraction | rc | 1 | | | 0.8 core s |
 | dc, sixteen operating points and sixteen sweeps | rc | 3 | 1 min | 3 | 46.7 s (tt), 41.5 s (ss_hot), 61.1 s (ff_cold): 2.5 core minutes, over the ceiling at ff_cold |
 | cascode_gate_open: extraction of the patched copy and dc | rc | 1 + 3 | 1 min | 4 | dc 81.8 s (tt), 71.2 s (ss_hot), 57.9 s (ff_cold): 3.5 core minutes and the extraction, over the ceiling at tt and ss_hot |
-| settling_rc and pair_skew_rc | rc | 1 | 5 min | 5 | not built |
+| settling_rc and pair_skew_rc, unit 0's edge pair at tt | rc | 1 | 5 min | 5 | 123.7 s at the state of cc98d46 (section Edges of dac8) |
 | layout check on `dac8` and its three faults | | 4 | | 0.1 | under 1 s of check a run |
-| step, thirty-two edges and the glitch at 50 ps | c | 3 | 1.5 min | 4.5 | not built |
-| sndr at the corners | c | 3 | 3.5 min | 10.5 | not built |
+| step, thirty-two edges and the glitch, marks of 20 ps and 500 ps elsewhere | c | 3 | 1.5 min | 4.5 | 69.1 s (tt), 68.9 s (ss_hot), 72.9 s (ff_cold): 3.5 core minutes |
+| sndr at the corners | c | 3 | 3.5 min | 10.5 | edge transient 85.3 s (tt), 86.0 s (ss_hot), 86.4 s (ff_cold): 4.3 core minutes; the operating points and loops are not built |
 | mismatch | c | 40 | 4 s | 2.7 | not built |
 | unit_width_cut_mismatch: extraction and mismatch | c | 1 + 40 | 4 s | 3 | not built |
-| sndr_mc | c | 40 | 12 s | 8 | not built |
+| sndr_mc | c | 40 | 12 s | 8 | the command exits at once in a sample until the loop is built; sndr_stretch runs the same 40 samples |
 | unit_width_cut_sndr: extraction and sndr_mc | c | 1 + 40 | 12 s | 8.5 | not built |
 | dwa_pointer_frozen: RTL rebuild and sndr_mc | c | 40 | 12 s | 8 | not built |
 | the width cut on sndr_stretch | c | 1 + 40 | 12 s | 8.5 | not built |
@@ -73,3 +73,19 @@ The dc bench at ff_cold and the opened-cascode fault at tt and ss_hot run over 6
 None of them meets the ceiling, so the bench keeps its nested sweep. The path that changes one select line at a time falls back as often as the bench, so the number of lines that flip at once is not the cause. The first operating point at ff_cold takes 45 iterations and 1.75 s, so a nodeset of the labelled nets could save at most that much, and it was not tried in the deck. `.options rshunt` is not used to help convergence, because the opened-cascode fault needs the opened gate to float on its own leakage. The ceiling of the dc bench at ff_cold and of the fault stays open here until a deck is found that changes the select lines without a fallback.
 
 The mismatch bench of step 7 runs on the capacitance-only extraction, where the nine thermometer codes took 0.41 s at review (design review, fourth round, R28), so the 151 s that sixteen operating points took on the first layout's resistive netlist no longer bear on it.
+
+## Edges of dac8
+
+The edge figures above come from `signoff run signoff/dac_c.toml -j 2` at commit cc98d46, which shared the machine with another sign-off run and with diagnostic runs, so a run alone is faster. That run's spec check took 206 s of wall time. One time point of the eight flip-flops and the capacitance-only `dac8` costs about 6 ms at tt, and a point of the resistive netlist about 80 ms.
+
+| Run | Time points | Newton iterations | Analysis time |
+|---|---|---|---|
+| step at a uniform 50 ps, default solver, first stimulus | 15,939 | 33,987 | 95.4 s |
+| the same with KLU, beside five other runs | 15,982 | 54,399 | 139.2 s |
+| step with the marks, tt | 8,545 | 20,644 | 69.1 s |
+| sndr edge transient, tt | 11,086 | 25,105 | 85.3 s |
+| step_rc, resistive, tt | 1,487 | 3,626 | 123.7 s |
+| step_rc, capacitance only, tt | 1,487 | 3,536 | 9.1 s |
+| step_sample, unit 0 over whole samples at 5 ps, capacitance only, tt (`make edge-sample`, outside CI, beside other runs) | 134,147 | 268,985 | 764.5 s |
+
+A uniform step of 50 ps would put the step bench over its 90 s ceiling, and a uniform step does not give the edge charges to 0.5 ps, so both benches land on marks near the edges instead (Switching edges of the unit, section Time step).
