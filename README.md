@@ -304,7 +304,7 @@ The same run caught the four earlier faults again, and the unit rows gave the fi
 | dac8_pair_skew (ps), least to greatest | -25 to 25 | -0.61 to +0.70 | -0.84 to +1.56 | -0.94 to +0.93 |
 | step.core_s and sndr.core_s (s) | | 69.1, 85.3 | 68.9, 86.0 | 72.9, 86.4 |
 
-In `signoff/dac.toml` the same edge pair of unit 0 runs on the resistive extraction at tt. `signoff sim signoff/dac.toml step_rc --corner tt` at the state of commit cc98d46 gave settling of 0.54 ns to 0.91 ns (settling_rc, at most 30 ns) and pair skews of +3.88 ps and -3.16 ps (pair_skew_rc, -25 ps to +25 ps), against +0.50 ps and -0.34 ps with capacitance only.
+In `signoff/dac.toml` the same edge pair of unit 0 runs on the resistive extraction at tt. `signoff run signoff/dac.toml -j 2` at commit cc98d46 ended SIGNOFF PASS with every row above and settling of 0.54 ns to 0.91 ns (settling_rc, at most 30 ns) and pair skews of +3.88 ps and -3.15 ps (pair_skew_rc, -25 ps to +25 ps), in 132.2 s of analysis, against +0.50 ps and -0.34 ps with capacitance only.
 
 The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. Run budget gives the measured times (section The dc bench) and the forms of the bench that were tried (section Over the ceiling).
 

@@ -11,7 +11,7 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | grid, the vdd study on the extraction | rc | 1 | | | 0.8 core s |
 | dc, sixteen operating points and sixteen sweeps | rc | 3 | 1 min | 3 | 46.7 s (tt), 41.5 s (ss_hot), 61.1 s (ff_cold): 2.5 core minutes, over the ceiling at ff_cold |
 | cascode_gate_open: extraction of the patched copy and dc | rc | 1 + 3 | 1 min | 4 | dc 81.8 s (tt), 71.2 s (ss_hot), 57.9 s (ff_cold): 3.5 core minutes and the extraction, over the ceiling at tt and ss_hot |
-| settling_rc and pair_skew_rc, unit 0's edge pair at tt | rc | 1 | 5 min | 5 | 123.7 s at the state of cc98d46 (section Edges of dac8) |
+| settling_rc and pair_skew_rc, unit 0's edge pair at tt | rc | 1 | 5 min | 5 | 132.2 s in `signoff run signoff/dac.toml -j 2` at cc98d46, 123.7 s in `signoff sim` (section Edges of dac8) |
 | layout check on `dac8` and its three faults | | 4 | | 0.1 | under 1 s of check a run |
 | step, thirty-two edges and the glitch, marks of 20 ps and 500 ps elsewhere | c | 3 | 1.5 min | 4.5 | 69.1 s (tt), 68.9 s (ss_hot), 72.9 s (ff_cold): 3.5 core minutes |
 | sndr at the corners | c | 3 | 3.5 min | 10.5 | edge transient 85.3 s (tt), 86.0 s (ss_hot), 86.4 s (ff_cold): 4.3 core minutes; the operating points and loops are not built |
@@ -23,9 +23,9 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | the width cut on sndr_stretch | c | 1 + 40 | 12 s | 8.5 | not built |
 | primitive library when complete | | | | 10 | not built |
 | the DWA block of step 13 | | | | 6 | not built |
-| signoff in all | | | | 94, 47 minutes on 2 cores | 502 s of wall time: `primitives.toml` 8 s, `dac.toml` 483 s (spec 245 s, faults 238 s), `dac_c.toml` 11 s |
+| signoff in all | | | | 94, 47 minutes on 2 cores | 502 s of wall time at 60ab801: `primitives.toml` 8 s, `dac.toml` 483 s (spec 245 s, faults 238 s), `dac_c.toml` 11 s. 750 s at 4cce531: `primitives.toml` 7 s, `dac.toml` 543 s (spec 316 s, faults 226 s), `dac_c.toml` 200 s (spec 199 s) |
 | install, build, antenna deck and tests, serial | | | | 7 | 180 s (packages and tools 2 s, setup 17 s, build 11 s, antenna 27 s, layout check 12 s, tests 112 s) |
-| CI in all | | | | about 54 minutes on 2 cores | 683 s, 11.4 minutes |
+| CI in all | | | | about 54 minutes on 2 cores | 683 s (11.4 minutes) at 60ab801; 952 s (15.9 minutes) at 4cce531, with tests 136 s |
 
 The DWA logic of step 8 runs inside `make test`. `make dwa-bench` (synthesis, 10,135 samples on the RTL and on the netlist, and the edge test) took 1.9 core s at commit 7132e45, and the whole of `tests/test_dwa.py`, which also runs the three patched copies, about 7 s.
 
@@ -87,5 +87,7 @@ The edge figures above come from `signoff run signoff/dac_c.toml -j 2` at commit
 | step_rc, resistive, tt | 1,487 | 3,626 | 123.7 s |
 | step_rc, capacitance only, tt | 1,487 | 3,536 | 9.1 s |
 | step_sample, unit 0 over whole samples at 5 ps, capacitance only, tt (`make edge-sample`, outside CI, beside other runs) | 134,147 | 268,985 | 764.5 s |
+
+`.ci/run` at commit 4cce531 in a fresh clone with an empty home, alone on the machine, gave step.core_s of 52.7 s (tt), 54.0 s (ss_hot) and 51.9 s (ff_cold), sndr.core_s of 63.1 s, 64.7 s and 63.1 s, and step_rc.core_s of 123.4 s, so every run keeps its ceiling.
 
 A uniform step of 50 ps would put the step bench over its 90 s ceiling, and a uniform step does not give the edge charges to 0.5 ps, so both benches land on marks near the edges instead (Switching edges of the unit, section Time step).

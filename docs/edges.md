@@ -125,7 +125,7 @@ One transient of the eight flip-flops and `dac8` costs about 6 ms a time point a
 
 The solver was chosen by one run of the whole step deck at a largest step of 50 ps: ngspice's default solver took 95.4 s and 33,987 Newton iterations, and KLU 139.2 s and 54,399 iterations (the KLU run shared the machine with five others, so its iterations are the fairer figure). The benches use the default solver.
 
-A uniform largest step does not serve the edge charges, because nearly all of their error arises in the first nanosecond after the edge, where the gate feedthrough spikes. At 100 ps the charge of unit 0's turn-on on outp was 0.36 fC off the 5 ps run by 1 ns after the edge and did not move after that. The benches therefore add a source `VMARK` with a corner every 20 ps over the first 1.5 ns (step) or 2 ns (sndr) after every clock edge, on which the simulator must land, and take a larger step elsewhere.
+A uniform largest step does not serve the edge charges, because nearly all of their error arises in the first nanosecond after the edge, where the gate feedthrough spikes. At a uniform 100 ps, with the first stimulus, the charge of unit 0's turn-on on outp was 0.36 fC off the 5 ps run by 1 ns after the edge and did not move after that. The benches therefore add a source `VMARK` with a corner every 20 ps over the first 1.5 ns (step) or 2 ns (sndr) after every clock edge, on which the simulator must land, and take a larger step elsewhere.
 
 | Form | Time points to 140 ns | settle_ns of unit 0 (outp on, outn on, outp off, outn off) | pair skew of unit 0, outp and outn (ps) |
 |---|---|---|---|
@@ -173,3 +173,32 @@ The glitch of the step bench is compared in the same run with the sum of the eig
 | units 0 to 3 on and 4 to 7 off | +0.0707 fC | +0.0558 fC |
 
 The eight charges add up to about 51 fC on each output, of which all but 0.03 fC to 0.06 fC cancels, and the two figures agree to 0.025 fC. The rest comes from the four units that switch at once, which the charges of single units do not hold, or from the coarser marks of the step bench; this comparison does not tell the two apart.
+
+The nets that make the difference were found by joining the pieces of one net or group at a time in a copy of the resistive netlist and deck of that `signoff sim` run, run with ngspice-45 and the same post script (diagnostic runs outside the repository, at the state of commit cc98d46). Joining every net gives +0.50 ps and -0.34 ps, the capacitance-only figures, so the joins remove only the wire resistance.
+
+| Resistance kept only in | outp shift (ps) | outn shift (ps) |
+|---|---|---|
+| outp and outn | +5.36 | -5.21 |
+| vdd | -1.15 | +1.59 |
+| every other net | -0.80 | +0.77 |
+| sum of the three | +3.41 | -2.85 |
+| every net (the resistive run) | +3.38 | -2.82 |
+
+The shift comes from the two output trees. Resistance on outn alone moves the outp skew by +9.4 ps and resistance on outp alone by -4.2 ps, +5.4 ps together, and the vdd grid and the other nets (mostly vss, vbc and the cascode node of slice 0) take about 2 ps of it back. Nearly all of the output part sits in the branch of slices 0 to 3, and joining only its two trunk resistors (30.2 ohm each, Rw39 on outp and Rw25 on outn in signoff's netlist) leaves -0.22 ps and +0.90 ps. The select line sel0, the five driver nets of slice 0, d0 and iref each move the skew by less than 0.1 ps.
+
+| Net or group joined | outp (ps) | outn (ps) |
+|---|---|---|
+| nothing (the resistive run) | +3.88 | -3.16 |
+| outp | +7.89 | -7.69 |
+| outn | -5.51 | +6.45 |
+| outp and outn | -1.37 | +1.99 |
+| the trunk resistors of slices 0 to 3 on outp and outn | -0.22 | +0.90 |
+| the output branches of slices 4 to 7 | +3.89 | -3.15 |
+| vdd | +5.07 | -4.78 |
+| vss | +4.17 | -3.45 |
+| vbc | +4.21 | -3.22 |
+| sel0 | +3.82 | -3.10 |
+| the nets of slice 0 (seli, selx, selb, seld, sely, ncas and d0) | +4.24 | -3.55 |
+| every net | +0.50 | -0.34 |
+
+The edge charges therefore depend on the impedance that each output sees through its wire, which the capacitance-only extraction leaves out, and the select wiring does not bear on them. The second part of step 9 decides from this which extraction the loop's edge charges need. Note that in the converter the virtual grounds of the first integrator add their own impedance at the ports. Every figure here is far inside the 25 ps of the pair-skew rows.
