@@ -6,6 +6,14 @@ from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+def spiceinit(pdk_root):
+    """Return the .spiceinit of a run: one thread and the kit's compiled models."""
+    folder = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    return "\n".join(lines + [f"osdi {folder / name}" for name in OSDI]) + "\n"
 
 
 def number(text):

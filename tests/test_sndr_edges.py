@@ -340,7 +340,7 @@ def test_spiceinit_loads_the_compiled_models_on_one_thread(tmp_path, monkeypatch
     lines = command.spiceinit().splitlines()
     assert "set num_threads=1" in lines
     models = [line for line in lines if line.startswith("osdi ")]
-    assert [Path(line.split(" ", 1)[1]).name for line in models] == list(command.OSDI)
+    assert [Path(line.split(" ", 1)[1]).name for line in models] == list(command.spice.OSDI)
     assert all(line.startswith(f"osdi {tmp_path}/") for line in models)
 
 

@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from pisgrid.measure import MeasureError  # noqa: E402
 from pisgrid.measure import sndr  # noqa: E402
+from pisgrid import spice  # noqa: E402
 
 DECK = Path(__file__).with_name("edges.sp")
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 def environment(name):
@@ -24,10 +24,7 @@ def environment(name):
 
 
 def spiceinit():
-    """Return the .spiceinit of a run: one thread and the kit's compiled models."""
-    folder = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    return "\n".join(lines + [f"osdi {folder / name}" for name in OSDI]) + "\n"
+    return spice.spiceinit(environment("PDK_ROOT"))
 
 
 def edge_deck(header, netlist):
