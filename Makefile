@@ -78,3 +78,11 @@ edge-sample: build
 	signoff sim signoff/dac_c.toml sndr --corner tt
 	signoff sim signoff/dac_c.toml step --corner tt
 	$(PY) benches/sndr/compare.py
+
+.PHONY: mismatch-forms
+mismatch-forms: build
+	$(PY) benches/mismatch_forms.py
+
+.PHONY: loop
+loop: $(STAMP)
+	$(PY) -m pisgrid.loop.study

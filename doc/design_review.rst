@@ -63,9 +63,18 @@ as it did for R12 and R14.
        ``test_code_step_reaches_sel_on_the_falling_edge`` in
        ``tests/test_dwa.py`` runs one code step on the RTL and on the
        synthesised netlist and requires sel to change on the falling edge
-       after its sample. The loop of the SNDR bench at that latency comes
-       with step 9.
-     - now in part for step 8, and step 9
+       after its sample. ``pisgrid/loop/ct.py`` synthesises the loop for a
+       DAC pulse from half a sample to one and a half samples with a direct
+       path around the quantizer, and
+       ``tests/test_loop_ct.py::test_synthesised_loop_matches_the_loop_filter_over_64_samples``
+       holds it to L(z) within 1e-9.
+       ``tests/test_loop_ct.py::test_whole_sample_delay_without_the_direct_path_diverges``
+       and ``tests/test_loop_ct.py::test_input_just_past_the_largest_stable_amplitude_overloads``
+       cover the delay and the stability, and the ideal loop runs at 94.10 dB
+       at -3 dBFS with a largest stable amplitude of -0.3 dBFS (``make loop``
+       at commit 477e4cc). The sndr command that runs the loop on the
+       extracted dac8 comes with step 9.
+     - now in part for steps 8 and 9, and step 9
    * - R2
      - A Python loop that copies the latency of the RTL changes with it, so a
        wrong DWA edge passes the comparison.
@@ -84,9 +93,14 @@ as it did for R12 and R14.
        the 0.25 %^2 row.
      - high
      - Divisor 7, as the locked row states.
-     - Tests of the mismatch post script with eight written-out currents at a
-       sigma of exactly 0.5 % and just past it, and with divisor 8.
-     - step 7
+     - ``pisgrid/measure/mismatch.py`` takes divisor 7. Eight written-out
+       currents at a sigma of exactly 0.5 % read 0.25 %^2 and 1.002 times
+       that sigma reads over it
+       (``tests/test_measure_mismatch.py::test_half_percent_with_divisor_seven_reads_exactly_the_limit``,
+       ``tests/test_measure_mismatch.py::test_just_past_half_percent_reads_over_the_limit``),
+       and divisor 8 gives 7/8 of the printed figure
+       (``tests/test_measure_mismatch.py::test_divisor_eight_gives_a_different_figure_from_the_printed_one``).
+     - now
    * - R4
      - Whether the opened-cascode fault fails the compliance row depends on
        the shunt. With 1e10 ohm the opened gate sits low, the cascode
@@ -146,7 +160,7 @@ as it did for R12 and R14.
        its figure, and an entry on sndr_stretch is tried.
      - The width-cut patch of the mismatch fault, applied again on sndr_mc
        with the loop of the SNDR bench.
-     - steps 7 and 9
+     - step 9
    * - R9
      - The first order of work put the technology, the templates, CI and the
        unit cell into one step, which was days of work at 46 s or more of DRC
@@ -392,8 +406,14 @@ as it did for R12 and R14.
        move with steps 6 and 9, and the mismatch row with step 7. The step
        bench and the edge transient of the sndr command run on the
        capacitance-only extraction, and ``benches/step_rc.sp`` runs unit 0's
-       edge pair on the resistive one as settling_rc and pair_skew_rc.
-     - now in part, steps 7 and 9
+       edge pair on the resistive one as settling_rc and pair_skew_rc. The
+       mismatch bench ``benches/mismatch.sp`` runs its 40 samples on the
+       capacitance-only extraction in 0.45 s to 0.49 s of analysis each
+       (signoff run at commit bb2ddd6), and the fault
+       ``unit_width_cut_mismatch`` extracts its patched copy with
+       capacitance only and fails the mismatch row at 46.27 %^2 in the same
+       run. The sndr rows come with step 9.
+     - now in part, step 9
    * - R27
      - With about 36 ohm from the vdd port to the array sources, a
        thermometer sweep of nine codes fell back to gmin stepping at all 8 of
@@ -430,10 +450,15 @@ as it did for R12 and R14.
        fall of the outn current at step k give unit k on each output, and the
        unit sums give the INL directly. The sixteen-configuration form is the
        second simulation on one sample.
-     - The thermometer sweep of the mismatch bench on the capacitance-only
-       extraction, and its comparison with the sixteen configurations on one
-       sample.
-     - step 7
+     - ``benches/mismatch.sp`` sweeps the nine thermometer codes on the
+       capacitance-only extraction as the bench of the row ``mismatch``.
+       ``make mismatch-forms`` runs ``benches/mismatch16.sp`` under the
+       header, seed and cells of sample 1 and compares the sixteen currents,
+       which agreed within 0.00103 % of a unit at commit bb2ddd6 (0.453 s
+       against 0.852 s of analysis), and
+       ``tests/test_measure_mismatch.py::test_the_written_forms_of_one_sample_agree_within_a_hundredth_of_a_percent``
+       holds the result files of that run to 0.01 %.
+     - now
    * - R29
      - The width cut on sndr_mc was listed as dac:faults:unit_width_cut_sndr,
        but the capacitance-only configuration runs it and its report names
@@ -444,10 +469,10 @@ as it did for R12 and R14.
      - Every row and fault of the capacitance-only configuration is keyed
        dac_c, on the pending list and in the examples of the plan.
      - ``signoff/pending`` keys the open rows of the capacitance-only
-       configuration as dac_c:spec:settling, dac_c:spec:mismatch,
-       dac_c:spec:sndr and dac_c:spec:sndr_mc. Its faults come with steps 7
-       and 9.
-     - now in part, steps 7 and 9
+       configuration as dac_c:spec:sndr and dac_c:spec:sndr_mc. The fault
+       ``unit_width_cut_mismatch`` of ``signoff/dac_c.toml`` is caught there,
+       and the faults on sndr_mc come with step 9.
+     - now in part, step 9
    * - R30
      - Any change of the DAC values flips a later quantizer decision, and two
        closed-loop runs then carry different noise. In a loop model errors of
@@ -487,9 +512,13 @@ as it did for R12 and R14.
      - high
      - The larger variance is printed under mismatch.unit_variance_pct2, and
        the variance of each output under a name of its own.
-     - The post script of the mismatch bench, with a test that feeds a sample
-       with unequal outputs in both orders.
-     - step 7
+     - ``pisgrid/measure/mismatch.py`` prints
+       mismatch.outp_variance_pct2, mismatch.outn_variance_pct2 and the
+       larger once as mismatch.unit_variance_pct2 for the row ``mismatch``,
+       and
+       ``tests/test_measure_mismatch.py::test_the_worse_output_is_printed_once_as_the_unit_variance``
+       feeds a sample with the worse output first and last.
+     - now
    * - C1
      - A skew between a unit's on and off edges adds a charge at every DWA
        transition that follows the rectified signal, so 1 ns gives -58 dBc at
@@ -523,8 +552,11 @@ as it did for R12 and R14.
      - ``benches/unit_dc.sp`` with the rows ``unit_cell_current`` and
        ``unit_cell_compliance``, the fault ``outn_gate_on_selb``, and
        ``benches/dc.sp`` with the rows ``unit_current`` and ``compliance``
-       for every unit of dac8 at both outputs.
-     - now for the unit and dac8's dc bench, steps 7 and 9 for mismatch and
+       for every unit of dac8 at both outputs. ``benches/mismatch.sp`` takes
+       every unit into outn as well as into outp, and
+       ``pisgrid/measure/mismatch.py`` fails when an output current moves
+       the wrong way at a code step.
+     - now for the unit, dac8's dc bench and the mismatch bench, step 9 for
        SNDR
 
 Switching-edge errors under DWA
@@ -580,5 +612,7 @@ copy, and ``unit_cell_current`` catches it, because the current into outn with
 ``sel`` at 0 drops from 10 uA to below 1 nA. The dc bench of ``dac8`` measures
 each of its eight units into outn with every other select at 1 and its own at
 0, as well as into outp, and the rows ``unit_current`` and ``compliance`` hold
-all sixteen. The mismatch and SNDR benches are not built yet, and their open
-items carry the same rule.
+all sixteen. The mismatch bench takes every unit's current into outn from the
+fall of the outn current at its code step, as well as into outp, and the row
+takes the larger variance of the two outputs. The SNDR bench is not built yet,
+and its open item carries the same rule.

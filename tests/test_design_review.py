@@ -109,8 +109,8 @@ def test_planned_cover_may_name_what_is_not_built(tmp_path):
 
 def test_cover_of_a_row_now_in_part_is_checked(tmp_path):
     path = cases.write(tmp_path / "review.rst",
-                       replaced("R9", cover="``benches/mismatch.sp``", state="now in part, and step 7"))
-    with pytest.raises(review_table.ReviewError, match="names benches/mismatch.sp"):
+                       replaced("R9", cover="``benches/crossings.sp``", state="now in part, and step 14"))
+    with pytest.raises(review_table.ReviewError, match="names benches/crossings.sp"):
         check(path)
 
 

@@ -29,11 +29,16 @@ def pointers(codes, start=0):
     return (start + np.concatenate(([0], np.cumsum(codes)[:-1]))) % UNITS
 
 
+def block(code, pointer):
+    """Return sel of one sample as UNITS booleans: code units from the pointer on, unit 0 after the last."""
+    return tuple((unit - pointer) % UNITS < code for unit in range(UNITS))
+
+
 def selects(codes, start=0):
     """Return sel of every unit in every sample, an array of (samples, UNITS) booleans."""
     codes = check_codes(codes)
-    offsets = (np.arange(UNITS)[None, :] - pointers(codes, start)[:, None]) % UNITS
-    return offsets < codes[:, None]
+    rows = [block(code, pointer) for code, pointer in zip(codes.tolist(), pointers(codes, start).tolist())]
+    return np.array(rows, dtype=bool).reshape(-1, UNITS)
 
 
 def per_unit(edges):

@@ -59,3 +59,21 @@ def floor_dbc(samples, tone_bin, centre, span, carrier=None):
             raise ValueError(f"bin {index} touches DC or a harmonic of bin {tone_bin}")
     highest = max(group(power, index) for index in bins)
     return -np.inf if highest == 0 else 10 * np.log10(highest / tone)
+
+
+def inband_sndr_db(samples, tone_bin, band_bins):
+    """Return the SNDR of samples in dB over bins 0 to band_bins under a Hann window.
+
+    The tone is the group of tone_bin and its two neighbours. The noise and distortion are every other
+    bin from 2 to band_bins, because the window spreads what is left of DC into bins 0 and 1.
+    """
+    power = powers(samples)
+    if not isinstance(band_bins, (int, np.integer)) or not 2 < band_bins < power.size:
+        raise ValueError(f"band edge bin {band_bins!r} lies outside the spectrum of {power.size} bins")
+    if not 3 <= tone_bin <= band_bins - 1:
+        raise ValueError(f"tone bin {tone_bin} and its neighbours must lie inside bins 2 to {band_bins}")
+    tone = group(power, tone_bin)
+    if tone == 0:
+        raise ValueError(f"no tone at bin {tone_bin}")
+    noise = power[2:band_bins + 1].sum() - tone
+    return np.inf if noise <= 0 else 10 * np.log10(tone / noise)

@@ -38,10 +38,12 @@ A few more targets serve the design work:
 | `make array-drop` | compares the extracted array with its schematic at tt and prints the source-rail drop |
 | `make bus-resistance` | extracts `dac8` and prints the resistance from each unit's switch to its output port and from the vdd port to every source (Output buses) |
 | `make edge-sample` | runs unit 0's edge pair over whole samples at 5 ps on the capacitance-only `dac8`, the edge transient and the step bench at tt, and compares their charges (Switching edges of the unit, section Edges of dac8) |
+| `make mismatch-forms` | runs one Monte Carlo sample of the mismatch bench at tt and the sixteen-configuration sweep under the same seed, and compares the sixteen unit currents (Mismatch of dac8) |
+| `make loop` | designs the NTF, synthesises the continuous-time loop and prints the loop study (Loop of the SNDR bench) |
 | `make dwa` | synthesises the DWA logic on sg13g2_stdcell into `build/dwa/` and prints its cell count and area (DWA pointer logic) |
 | `make dwa-bench` | runs the DWA testbench on the RTL and on the netlist against the Python DWA, with the edge test |
 
-Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml` and `signoff run signoff/dac_c.toml`. The first signs off `dac_unit`, `dac_array` and `dac8` extracted with wire resistance and judges the dc rows, the area, the vdd grid, the layout rows and their faults. The second signs off `dac8` and its three cells extracted with capacitance only and judges the switching and Monte Carlo rows of the specification, whose benches are not built yet. A whole sign-off run takes minutes, so you can start it in the background. Each run empties its folder `build/signoff/dac/` or `build/signoff/dac_c/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
+Each command installs what it needs into `.venv` on first use (`make setup`, which runs `pip install -e .[test]`), and again whenever `pyproject.toml` changes. `make dac` builds every layout into `build/gds/` and then runs `signoff run signoff/dac.toml` and `signoff run signoff/dac_c.toml`. The first signs off `dac_unit`, `dac_array` and `dac8` extracted with wire resistance and judges the dc rows, the area, the vdd grid, the layout rows and their faults. The second signs off `dac8` and its three cells extracted with capacitance only and judges the switching and Monte Carlo rows of the specification, of which the SNDR rows are not built yet. A whole sign-off run takes minutes, so you can start it in the background. Each run empties its folder `build/signoff/dac/` or `build/signoff/dac_c/` first and leaves `report.json` and the log of each tool there. Run it only in your own clone, because the next run empties that folder again.
 
 CI runs `.ci/run` in a fresh clone with an empty home directory. It installs the Debian packages it calls, checks that the tools above exist (Yosys and Icarus Verilog among them), runs `make setup`, `make build`, `make antenna`, `make layout-check` and `make test`, runs `signoff run` whole with two jobs (`-j 2`) on `signoff/primitives.toml`, `signoff/dac.toml` and `signoff/dac_c.toml`, and prints `signoff/pending`. It fails when a tool is missing, when pytest runs no test, and when a sign-off exits non-zero or its last line is anything but SIGNOFF PASS or SIGNOFF OPEN. Each stage prints its time. The run must end within 60 minutes on 2 cores. That limit is the budget kept in Run budget with the measured stage times, and `.ci/run` prints the total against it but does not fail on it. The logs of the antenna, layout check, test and sign-off stages are kept in `build/ci/`.
 
@@ -184,7 +186,7 @@ The ideal DAC with the same codes has its second harmonic at -154.5 dBc, and the
 | pisgrid/templates | MOS, tap and via templates |
 | pisgrid/primitives | unit array and guard ring, with the mirror and matched pair to come |
 | pisgrid/blocks | the DAC and later blocks |
-| pisgrid/loop | DWA element selection, the switching-edge harmonic, a second-order test modulator and spectrum readings, with the NTF, continuous-time equivalence, jitter and SNDR loop still to be written |
+| pisgrid/loop | DWA element selection, the switching-edge harmonic, a second-order test modulator, spectrum readings and the in-band SNDR, the Butterworth NTF, the continuous-time loop with its direct path, the behavioural loop and its study, with the jitter example still to be written |
 | pisgrid/measure | post scripts of the benches and the DWA flow |
 | pisgrid/checks | the antenna check, the layout check and the check of the review table |
 | pisgrid/testing | the pytest plugin that marks listed misses |
@@ -304,9 +306,34 @@ The same run caught the four earlier faults again, and the unit rows gave the fi
 | dac8_pair_skew (ps), least to greatest | -25 to 25 | -0.61 to +0.70 | -0.84 to +1.56 | -0.94 to +0.93 |
 | step.core_s and sndr.core_s (s) | | 69.1, 85.3 | 68.9, 86.0 | 72.9, 86.4 |
 
+`signoff run signoff/dac_c.toml -j 2` at commit bb2ddd6 added the mismatch bench, which steps through the thermometer codes 0 to 8 on one sample of the capacitance-only `dac8` and takes each unit's current into outp and into outn from the change of the output currents at its code step (Mismatch of dac8). It ran the 40 Monte Carlo samples at tt and ended SIGNOFF OPEN with only sndr and sndr_mc open.
+
+| Row or figure | Limit | Mean of 40 samples | Worst sample |
+|---|---|---|---|
+| mismatch (%^2), pooled variance of the eight units, larger output | mean at most 0.25 | 0.0837 (sigma(I)/I = 0.289 %) | 0.1565 (sample 31) |
+| inl (LSB), largest \|INL\| from the unit sums, stretch | printed | 0.0056 | 0.0109 (sample 14) |
+| gain error (%), mean unit current against 10 uA | printed | -0.024 (0.265 rms) | +0.459 (sample 35) |
+| mismatch.core_s (s) | | 0.460 | 0.487 (sample 9) |
+| fault unit_width_cut_mismatch | must fail mismatch | caught: 46.27 %^2, unit 3 at 0.812 of the others | 49.23 (sample 27) |
+
 In `signoff/dac.toml` the same edge pair of unit 0 runs on the resistive extraction at tt. `signoff run signoff/dac.toml -j 2` at commit cc98d46 ended SIGNOFF PASS with every row above and settling of 0.54 ns to 0.91 ns (settling_rc, at most 30 ns) and pair skews of +3.88 ps and -3.15 ps (pair_skew_rc, -25 ps to +25 ps), in 132.2 s of analysis, against +0.50 ps and -0.34 ps with capacitance only.
 
 The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corner at tt and ss_hot and run over it at ff_cold, and the fault over it at every corner in this run on a loaded machine. Run budget gives the measured times (section The dc bench) and the forms of the bench that were tried (section Over the ceiling).
+
+### Loop study
+
+`make loop` at commit 477e4cc (42 core s) designed the NTF, synthesised the loop and ran the study of Loop of the SNDR bench. The NTF is the Butterworth high-pass of the reference at 1/8 of Nyquist, the loop three integrators with c1 = 0.779065, c2 = 0.255579, c3 = 0.042403 and a direct path k0 = 0.358468 for the half sample of latency, and its sampled response matches L(z) within 7.9e-12 over 64 samples.
+
+| Case, -3 dBFS at 937.5 Hz, OSR 64 | SNDR |
+|---|---|
+| ideal DAC, 2^14 and 2^16 samples | 94.10 dB, 93.48 dB |
+| sigma(I)/I = 0.5 %, 20 draws, DWA | mean 94.36 dB, least 93.62 dB |
+| sigma(I)/I = 0.5 %, 20 draws, fixed mapping | mean 58.32 dB, least 51.84 dB |
+| sigma(I)/I = 0.5 %, 20 draws, random selection | mean 68.82 dB, least 65.04 dB |
+| unit 3 at 0.8, DWA and fixed mapping | 84.79 dB, 34.70 dB |
+| DWA pointer held at 0 | 62.55 dB |
+
+The largest stable amplitude is -0.3 dBFS. The sndr command does not run this loop yet, so no row of `dac8` takes these figures.
 
 ### DWA logic
 
@@ -318,14 +345,12 @@ The parts below are not measured or not made yet. Each open item stands on `sign
 
 | Part | State | Key on signoff/pending |
 |---|---|---|
-| rows mismatch, sndr and sndr_mc of `signoff/dac_c.toml` | not measured. The mismatch bench is not written, and the sndr command runs only its edge transient, so it prints no sndr_db and exits non-zero in a Monte Carlo sample | dac_c:spec:mismatch, dac_c:spec:sndr, dac_c:spec:sndr_mc |
-| random spread of the eight units of `dac8` | not measured. The mismatch row will measure it, and until then the only Monte Carlo figure is that of the single unit before layout in the dac_unit sizing study | dac_c:spec:mismatch |
-| stretch rows inl and sndr_stretch | not measured. signoff prints a note for each, because the mismatch bench and the loop of the sndr command do not exist | none, because a stretch row is printed and gates nothing |
+| rows sndr and sndr_mc of `signoff/dac_c.toml` | not measured. The sndr command runs only its edge transient, so it prints no sndr_db and exits non-zero in a Monte Carlo sample | dac_c:spec:sndr, dac_c:spec:sndr_mc |
+| stretch row sndr_stretch | not measured. signoff prints a note, because the loop of the sndr command does not exist | none, because a stretch row is printed and gates nothing |
 | project row sndr_edge_loss | not written, and it comes with the loop of the sndr command | none |
 | settling time of an edge near the 30 ns limit | the step bench reads a single-pole edge that settles in exactly 30 ns as 27.92 ns, because it takes the final level from the last 10 ns of a 40 ns window. The edges of `dac8` settle in under 1.3 ns, where this does not matter | miss:tests/test_sndr_edges.py::test_step_bench_reads_the_edge_at_the_settling_limit_at_30_ns[outp-True] and [outn-False] |
-| gain error of `dac8` | not measured. The mismatch bench is to print it | none |
-| SNDR loop | not written. The sndr command runs the edge transient and writes the charge pairs, and `pisgrid/loop` holds the DWA model, the edge harmonic, a second-order test modulator and spectrum readings only | unbuilt:sndr:bench, unbuilt:loop:direct_path, unbuilt:loop:ntf_butterworth, unbuilt:loop:nrz_second_order, unbuilt:loop:jitter_example, unbuilt:loop:dwa_shaping |
-| faults on the mismatch and sndr_mc rows (width cut and frozen pointer) | no `[[fault]]` entry yet | unbuilt:fault:unit_width_cut_mismatch, unbuilt:fault:unit_width_cut_sndr, unbuilt:fault:dwa_pointer_frozen |
+| SNDR bench | the behavioural loop of `pisgrid/loop` is built and studied (Loop of the SNDR bench), but the sndr command does not run it yet, the direct path exists only in the model, and the jitter example and the in-band error slopes of the selection methods are not computed | unbuilt:sndr:bench, unbuilt:loop:direct_path, unbuilt:loop:jitter_example, unbuilt:loop:dwa_shaping |
+| faults on the sndr_mc row (width cut and frozen pointer) | no `[[fault]]` entry yet. The width-cut patch is built and caught on the mismatch row | unbuilt:fault:unit_width_cut_sndr, unbuilt:fault:dwa_pointer_frozen |
 | xschem symbol, LEF abstract and behavioural Verilog of `dac8` with the DWA | not made | unbuilt:handover:symbol, unbuilt:handover:lef, unbuilt:handover:verilog |
 | datasheet | not generated | unbuilt:handover:datasheet |
 | density rules of the kit's DRC deck | not run. signoff applies them only to a cell marked `density = true`, a finished tile, and no cell of the project is marked, so every drc pass above is without them | none |
