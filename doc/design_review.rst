@@ -72,7 +72,7 @@ as it did for R12 and R14.
        and ``tests/test_loop_ct.py::test_input_just_past_the_largest_stable_amplitude_overloads``
        cover the delay and the stability, and the ideal loop runs at 94.10 dB
        at -3 dBFS with a largest stable amplitude of -0.3 dBFS (``make loop``
-       at commit 477e4cc). The sndr command that runs the loop on the
+       at commit 317efcb). The sndr command that runs the loop on the
        extracted dac8 comes with step 9.
      - now in part for steps 8 and 9, and step 9
    * - R2
@@ -408,8 +408,8 @@ as it did for R12 and R14.
        capacitance-only extraction, and ``benches/step_rc.sp`` runs unit 0's
        edge pair on the resistive one as settling_rc and pair_skew_rc. The
        mismatch bench ``benches/mismatch.sp`` runs its 40 samples on the
-       capacitance-only extraction in 0.45 s to 0.49 s of analysis each
-       (signoff run at commit bb2ddd6), and the fault
+       capacitance-only extraction in 0.47 s to 0.75 s of analysis each
+       (CI run of commit 317efcb), and the fault
        ``unit_width_cut_mismatch`` extracts its patched copy with
        capacitance only and fails the mismatch row at 46.27 %^2 in the same
        run. The sndr rows come with step 9.
@@ -454,8 +454,8 @@ as it did for R12 and R14.
        capacitance-only extraction as the bench of the row ``mismatch``.
        ``make mismatch-forms`` runs ``benches/mismatch16.sp`` under the
        header, seed and cells of sample 1 and compares the sixteen currents,
-       which agreed within 0.00103 % of a unit at commit bb2ddd6 (0.453 s
-       against 0.852 s of analysis), and
+       which agreed within 0.00103 % of a unit at commit 317efcb (0.553 s
+       against 1.064 s of analysis), and
        ``tests/test_measure_mismatch.py::test_the_written_forms_of_one_sample_agree_within_a_hundredth_of_a_percent``
        holds the result files of that run to 0.01 %.
      - now

@@ -306,14 +306,14 @@ The same run caught the four earlier faults again, and the unit rows gave the fi
 | dac8_pair_skew (ps), least to greatest | -25 to 25 | -0.61 to +0.70 | -0.84 to +1.56 | -0.94 to +0.93 |
 | step.core_s and sndr.core_s (s) | | 69.1, 85.3 | 68.9, 86.0 | 72.9, 86.4 |
 
-`signoff run signoff/dac_c.toml -j 2` at commit bb2ddd6 added the mismatch bench, which steps through the thermometer codes 0 to 8 on one sample of the capacitance-only `dac8` and takes each unit's current into outp and into outn from the change of the output currents at its code step (Mismatch of dac8). It ran the 40 Monte Carlo samples at tt and ended SIGNOFF OPEN with only sndr and sndr_mc open.
+`signoff run signoff/dac_c.toml -j 2` in the CI run of commit 317efcb ran the mismatch bench, which steps through the thermometer codes 0 to 8 on one sample of the capacitance-only `dac8` and takes each unit's current into outp and into outn from the change of the output currents at its code step (Mismatch of dac8). It ran the 40 Monte Carlo samples at tt and ended SIGNOFF OPEN with only sndr and sndr_mc open.
 
 | Row or figure | Limit | Mean of 40 samples | Worst sample |
 |---|---|---|---|
 | mismatch (%^2), pooled variance of the eight units, larger output | mean at most 0.25 | 0.0837 (sigma(I)/I = 0.289 %) | 0.1565 (sample 31) |
 | inl (LSB), largest \|INL\| from the unit sums, stretch | printed | 0.0056 | 0.0109 (sample 14) |
-| gain error (%), mean unit current against 10 uA | printed | -0.024 (0.265 rms) | +0.459 (sample 35) |
-| mismatch.core_s (s) | | 0.460 | 0.487 (sample 9) |
+| gain error (%), mean unit current against 10 uA | printed | -0.024 (0.265 rms about the mean) | +0.459 (sample 35) |
+| mismatch.core_s (s) | | 0.510 | 0.754 (sample 32) |
 | fault unit_width_cut_mismatch | must fail mismatch | caught: 46.27 %^2, unit 3 at 0.812 of the others | 49.23 (sample 27) |
 
 In `signoff/dac.toml` the same edge pair of unit 0 runs on the resistive extraction at tt. `signoff run signoff/dac.toml -j 2` at commit cc98d46 ended SIGNOFF PASS with every row above and settling of 0.54 ns to 0.91 ns (settling_rc, at most 30 ns) and pair skews of +3.88 ps and -3.15 ps (pair_skew_rc, -25 ps to +25 ps), in 132.2 s of analysis, against +0.50 ps and -0.34 ps with capacitance only.
@@ -322,7 +322,7 @@ The dc bench and the opened-cascode fault keep the plan's ceiling of 60 s a corn
 
 ### Loop study
 
-`make loop` at commit 477e4cc (42 core s) designed the NTF, synthesised the loop and ran the study of Loop of the SNDR bench. The NTF is the Butterworth high-pass of the reference at 1/8 of Nyquist, the loop three integrators with c1 = 0.779065, c2 = 0.255579, c3 = 0.042403 and a direct path k0 = 0.358468 for the half sample of latency, and its sampled response matches L(z) within 7.9e-12 over 64 samples.
+`make loop` at commit 317efcb (50.3 core s) designed the NTF, synthesised the loop and ran the study of Loop of the SNDR bench. The NTF is the Butterworth high-pass of the reference at 1/8 of Nyquist, the loop three integrators with c1 = 0.779065, c2 = 0.255579, c3 = 0.042403 and a direct path k0 = 0.358468 for the half sample of latency, and its sampled response matches L(z) within 7.9e-12 over 64 samples.
 
 | Case, -3 dBFS at 937.5 Hz, OSR 64 | SNDR |
 |---|---|

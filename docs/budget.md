@@ -15,17 +15,17 @@ Core times come from each bench's own `core_s` (ngspice's analysis time on its o
 | layout check on `dac8` and its three faults | | 4 | | 0.1 | under 1 s of check a run |
 | step, thirty-two edges and the glitch, marks of 20 ps and 500 ps elsewhere | c | 3 | 1.5 min | 4.5 | 69.1 s (tt), 68.9 s (ss_hot), 72.9 s (ff_cold): 3.5 core minutes |
 | sndr at the corners | c | 3 | 3.5 min | 10.5 | edge transient 85.3 s (tt), 86.0 s (ss_hot), 86.4 s (ff_cold): 4.3 core minutes; the operating points and loops are not built |
-| mismatch | c | 40 | 4 s | 2.7 | 0.451 s to 0.494 s a sample, 18.3 core s for the 40 (0.3 core minutes), in `signoff run signoff/dac_c.toml -j 2` at bb2ddd6 |
-| unit_width_cut_mismatch: extraction and mismatch | c | 1 + 40 | 4 s | 3 | same run: `make gds` of the copy 14.7 s, extraction of `dac8` 1.2 s, samples 0.490 s to 0.783 s, 29.1 core s for the 40; the fault check took 47.7 s of wall time |
+| mismatch | c | 40 | 4 s | 2.7 | 0.469 s to 0.754 s a sample, 20.4 core s for the 40 (0.34 core minutes), in the CI run of 317efcb (`signoff run signoff/dac_c.toml -j 2`) |
+| unit_width_cut_mismatch: extraction and mismatch | c | 1 + 40 | 4 s | 3 | same run: `make gds` of the copy 14.7 s, extraction of `dac8` 1.5 s, samples 0.521 s to 1.303 s, 33.8 core s for the 40; the fault check took 54 s of wall time |
 | sndr_mc | c | 40 | 12 s | 8 | the command exits at once in a sample until the loop is built; sndr_stretch runs the same 40 samples |
 | unit_width_cut_sndr: extraction and sndr_mc | c | 1 + 40 | 12 s | 8.5 | not built |
 | dwa_pointer_frozen: RTL rebuild and sndr_mc | c | 40 | 12 s | 8 | not built |
 | the width cut on sndr_stretch | c | 1 + 40 | 12 s | 8.5 | not built |
 | primitive library when complete | | | | 10 | not built |
 | the DWA block of step 13 | | | | 6 | not built |
-| signoff in all | | | | 94, 47 minutes on 2 cores | 502 s of wall time at 60ab801: `primitives.toml` 8 s, `dac.toml` 483 s (spec 245 s, faults 238 s), `dac_c.toml` 11 s. 750 s at 4cce531: `primitives.toml` 7 s, `dac.toml` 543 s (spec 316 s, faults 226 s), `dac_c.toml` 200 s (spec 199 s). `dac_c.toml` alone at bb2ddd6: 290 s (spec 242 s, faults 48 s). 976 s at a44c234: `primitives.toml` 7 s, `dac.toml` 680 s (spec 319 s, faults 360 s), `dac_c.toml` 289 s (spec 245 s, faults 44 s) |
+| signoff in all | | | | 94, 47 minutes on 2 cores | 502 s of wall time at 60ab801: `primitives.toml` 8 s, `dac.toml` 483 s (spec 245 s, faults 238 s), `dac_c.toml` 11 s. 750 s at 4cce531: `primitives.toml` 7 s, `dac.toml` 543 s (spec 316 s, faults 226 s), `dac_c.toml` 200 s (spec 199 s). 1068 s at 317efcb: `primitives.toml` 10 s, `dac.toml` 709 s (spec 396 s, faults 311 s), `dac_c.toml` 349 s (spec 294 s, faults 54 s) |
 | install, build, antenna deck and tests, serial | | | | 7 | 180 s (packages and tools 2 s, setup 17 s, build 11 s, antenna 27 s, layout check 12 s, tests 112 s) |
-| CI in all | | | | about 54 minutes on 2 cores | 683 s (11.4 minutes) at 60ab801; 952 s (15.9 minutes) at 4cce531, with tests 136 s; 1189 s (19.8 minutes) at a44c234, with setup 17 s, build 11 s, antenna 26 s, layout check 12 s and tests 145 s |
+| CI in all | | | | about 54 minutes on 2 cores | 683 s (11.4 minutes) at 60ab801; 952 s (15.9 minutes) at 4cce531, with tests 136 s; 1328 s (22.1 minutes) at 317efcb, with packages 3 s, setup 21 s, build 12 s, antenna 35 s, layout check 13 s and tests 175 s |
 
 The DWA logic of step 8 runs inside `make test`. `make dwa-bench` (synthesis, 10,135 samples on the RTL and on the netlist, and the edge test) took 1.9 core s at commit 7132e45, and the whole of `tests/test_dwa.py`, which also runs the three patched copies, about 7 s.
 
@@ -76,11 +76,11 @@ The mismatch bench runs on the capacitance-only extraction, so the 151 s that si
 
 ## Loop of the SNDR bench
 
-The behavioural loop of `pisgrid/loop` runs on Python floats. One run of 2^14 samples and its 1024 settling samples took 0.27 core s, and one of 2^16 samples 1.04 core s, in `make loop` at commit 477e4cc, whose whole study took 42 core s. `tests/test_loop_ct.py` runs in about 5 s inside `make test`. The sndr command does not run the loop yet, so the sndr and sndr_mc lines above carry no loop time.
+The behavioural loop of `pisgrid/loop` runs on Python floats. One run of 2^14 samples and its 1024 settling samples took 0.30 core s, and one of 2^16 samples 1.15 core s, in `make loop` at commit 317efcb, whose whole study took 50.3 core s. `tests/test_loop_ct.py` runs in about 5 s inside `make test`. The sndr command does not run the loop yet, so the sndr and sndr_mc lines above carry no loop time.
 
 ## Mismatch of dac8
 
-A sample of the mismatch bench is one dc sweep of nine points, 383 Newton iterations in every clean sample, and takes 0.45 s to 0.49 s of analysis at tt, against 0.41 s and 282 iterations at review. The first operating point falls back to gmin stepping, and no code step does. Under the width-cut fault 37 of the 40 samples fall back once more at a code step, and a sample takes 0.49 s to 0.78 s. `make mismatch-forms` at bb2ddd6 gave 0.453 s for the thermometer sweep of sample 1 and 0.852 s for the sixteen configurations on the same sample (Mismatch of dac8, section Two forms of the sweep). The fault's extraction time is read from the time stamps of its run folder in the run at bb2ddd6, from the extraction script to the extracted netlist.
+A sample of the mismatch bench is one dc sweep of nine points, 383 Newton iterations in every clean sample, and takes 0.47 s to 0.75 s of analysis at tt in the CI run of 317efcb (35 of the 40 under 0.54 s), against 0.41 s and 282 iterations at review. The first operating point falls back to gmin stepping, and no code step does. Under the width-cut fault 37 of the 40 samples fall back once more at a code step, and a sample takes 0.52 s to 1.30 s. `make mismatch-forms` at 317efcb gave 0.553 s for the thermometer sweep of sample 1 and 1.064 s for the sixteen configurations on the same sample (Mismatch of dac8, section Two forms of the sweep). The fault's extraction time is read from the time stamps of its run folder in the CI run of 317efcb, from the extraction script to the extracted netlist.
 
 ## Edges of dac8
 

@@ -1,6 +1,6 @@
 # Loop of the SNDR bench
 
-The SNDR rows of `dac8` are judged on a behavioural model of the converter's loop: a third-order continuous-time loop filter, a 9-level quantizer, and the DAC with its eight units selected by DWA. The loop is simulated exactly at the sampling instants, so its figures depend only on the NTF, the DAC's latency, the unit currents and the edge charges. `make loop` (`pisgrid/loop/study.py`) prints every figure on this page. The figures come from `make loop` at commit 477e4cc, which took 42 core s.
+The SNDR rows of `dac8` are judged on a behavioural model of the converter's loop: a third-order continuous-time loop filter, a 9-level quantizer, and the DAC with its eight units selected by DWA. The loop is simulated exactly at the sampling instants, so its figures depend only on the NTF, the DAC's latency, the unit currents and the edge charges. `make loop` (`pisgrid/loop/study.py`) prints every figure on this page. The figures come from `make loop` at commit 317efcb, which took 50.3 core s.
 
 ## NTF
 
@@ -19,7 +19,7 @@ For the project's loop (order 3, 9 levels, OSR 64) the cutoff is chosen by the r
 | 7/64 | 1.412 | 90.13 dB, 88.86 dB | -0.3 dBFS |
 | 8/64 | 1.485 | 94.10 dB, 93.48 dB | -0.3 dBFS |
 
-The loop takes 8/64 of Nyquist (192 kHz at 3.072 MHz), which is the reference's example itself. A cutoff is judged on the lower SNDR of the short form (2^14 output codes) and the long form (2^16), because a reading moves by a few tenths of a dB when the loop changes by a rounding error. At 7/64 the short form read 89.99 dB with the coefficients computed by scipy's `expm` (commit 503cd52) and 90.13 dB with the project's own matrix exponential, whose results differ by about 1e-15, so a choice on one reading would have flipped. The largest stable amplitude is the highest on a grid of 0.1 dB up from -3 dBFS below the first one that overloads the quantizer in a run of 2^14 samples. The 93.5 dB to 94.1 dB of the ideal loop lies 19 dB above the sndr row and 9 dB above the stretch row, so the loop does not limit the DAC's rows.
+The loop takes 8/64 of Nyquist (192 kHz at 3.072 MHz), which is the reference's example itself. A cutoff is judged on the lower SNDR of the short form (2^14 output codes) and the long form (2^16), because a reading moves by a few tenths of a dB when the loop changes by a rounding error. At 7/64 the short form read 90.13 dB with the project's own matrix exponential and 89.97 dB with scipy's `expm` put in its place, whose results differ by about 1e-15, so a choice on one reading would have flipped. That second reading comes from a scratch run at commit 317efcb that set `pisgrid.loop.ct.exponential = scipy.linalg.expm` before the synthesis and the run; the script is not kept in the repository. The largest stable amplitude is the highest on a grid of 0.1 dB up from -3 dBFS below the first one that overloads the quantizer in a run of 2^14 samples. The 93.5 dB to 94.1 dB of the ideal loop lies 19 dB above the sndr row and 9 dB above the stretch row, so the loop does not limit the DAC's rows.
 
 | NTF | z^0 | z^-1 | z^-2 | z^-3 |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Without the direct path the delayed loop does not realise the NTF. At half a sam
 
 ## Behavioural loop
 
-`pisgrid/loop/sim.py` runs the loop on a sine at -3 dBFS of the DAC's full scale (2.832 LSB against the outer levels of 4 LSB), at 937.5 Hz, bin 5 of 2^14 samples at 3.072 MHz. The sine starts at phase 0 and 1024 settling samples are dropped. The filter and the sine are states of one linear system, which is carried across the two halves of every sample by the matrix exponential, because the DAC level changes at half a sample. The DAC level of a sample is the sum of the currents into outp of the selected units less the sum of the currents into outn of the others, over twice the mean of the sixteen currents, so equal units give the code less 4. An edge charge of a unit (turn-on short of an ideal step, turn-off beyond it, on each output, as the sndr command writes them) can be added as an impulse at the unit's transition. `Dac.from_mismatch_run` takes the sixteen currents from a run of the mismatch bench (mismatch.txt), and `Dac.from_charge_file` takes the edge charges and unit currents from the edge_charges.csv of the sndr command. The level is taken over twice the mean current, not over the mean alone, so that one code step is one level of the quantizer. Units are selected by DWA, by a fixed thermometer mapping, by random selection with a fixed seed, or by DWA with its pointer held at 0. A quantizer input more than half an LSB beyond the outer levels stops the run with the overload reason, and no figure is given. A run of 2^14 samples took 0.27 core s and one of 2^16 samples 1.04 core s. The matrix exponential is a scaled and squared Taylor series of 24 terms (`pisgrid/loop/ct.py`), held to scipy's `expm` within 1e-12 by a test, because each call of `expm` left OpenBLAS threads spinning on the other cores for a good part of a second, which tripled the core time of a run.
+`pisgrid/loop/sim.py` runs the loop on a sine at -3 dBFS of the DAC's full scale (2.832 LSB against the outer levels of 4 LSB), at 937.5 Hz, bin 5 of 2^14 samples at 3.072 MHz. The sine starts at phase 0 and 1024 settling samples are dropped. The filter and the sine are states of one linear system, which is carried across the two halves of every sample by the matrix exponential, because the DAC level changes at half a sample. The DAC level of a sample is the sum of the currents into outp of the selected units less the sum of the currents into outn of the others, over twice the mean of the sixteen currents, so equal units give the code less 4. An edge charge of a unit (turn-on short of an ideal step, turn-off beyond it, on each output, as the sndr command writes them) can be added as an impulse at the unit's transition. `Dac.from_mismatch_run` takes the sixteen currents from a run of the mismatch bench (mismatch.txt), and `Dac.from_charge_file` takes the edge charges and unit currents from the edge_charges.csv of the sndr command. The level is taken over twice the mean current, not over the mean alone, so that one code step is one level of the quantizer. Units are selected by DWA, by a fixed thermometer mapping, by random selection with a fixed seed, or by DWA with its pointer held at 0. A quantizer input more than half an LSB beyond the outer levels stops the run with the overload reason, and no figure is given. A run of 2^14 samples took 0.30 core s and one of 2^16 samples 1.15 core s in that run. The matrix exponential is a scaled and squared Taylor series of 24 terms (`pisgrid/loop/ct.py`), held to scipy's `expm` within 1e-12 by a test, because each call of `expm` left OpenBLAS threads spinning on the other cores for a good part of a second, which tripled the core time of a run.
 
 The SNDR is that of the output codes in band, up to fs/128 (24 kHz, bin 128 of 2^14), under a Hann window. The tone is the group of its bin and the two beside it, as in `pisgrid/loop/spectrum.py`, and the noise and distortion are the other bins from 2 to the band edge.
 

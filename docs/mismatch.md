@@ -18,7 +18,7 @@ The INL is taken from the unit sums, so the leakage of the off switches at code 
 
 ## Results
 
-`signoff run signoff/dac_c.toml -j 2` at commit bb2ddd6 gave these figures over the 40 samples at tt.
+`signoff run signoff/dac_c.toml -j 2` in the CI run of commit 317efcb gave these figures over the 40 samples at tt.
 
 | Figure | Mean | Worst | Worst sample |
 |---|---|---|---|
@@ -27,9 +27,9 @@ The INL is taken from the unit sums, so the leakage of the off switches at code 
 | outn_variance_pct2 | 0.08368 %^2 | 0.15648 %^2 | 31 |
 | inl_lsb | 0.00559 LSB | 0.01089 LSB | 14 |
 | gain_error_pct | -0.024 % | +0.459 % | 35 |
-| core_s | 0.460 s | 0.487 s | 9 |
+| core_s | 0.510 s | 0.754 s | 32 |
 
-The mismatch row passes with a mean of 0.0837 %^2 against 0.25 %^2, which is a pooled sigma(I)/I of 0.289 % against 0.5 %. The gain error spreads by 0.265 % rms over the samples.
+The mismatch row passes with a mean of 0.0837 %^2 against 0.25 %^2, which is a pooled sigma(I)/I of 0.289 % against 0.5 %. The gain error spreads by 0.265 % rms about its mean over the samples.
 
 ## Hand calculation
 
@@ -52,7 +52,7 @@ The gain error takes the mismatch of the reference's own four segments against t
 
 ## Two forms of the sweep
 
-The sixteen-configuration form of the dc bench steers each unit alone into outp (sel k at 1, every other select at 0) and then alone into outn (sel k at 0, every other select at 1). `make mismatch-forms` runs `benches/mismatch_forms.py`, which runs the mismatch bench for sample 1 under `signoff sim` and then `benches/mismatch16.sp` under the same header, seed and extracted cells, and compares the sixteen currents. The forms must agree within 0.01 % of a unit. At commit bb2ddd6 they gave:
+The sixteen-configuration form of the dc bench steers each unit alone into outp (sel k at 1, every other select at 0) and then alone into outn (sel k at 0, every other select at 1). `make mismatch-forms` runs `benches/mismatch_forms.py`, which runs the mismatch bench for sample 1 under `signoff sim` and then `benches/mismatch16.sp` under the same header, seed and extracted cells, and compares the sixteen currents. The forms must agree within 0.01 % of a unit. `benches/mismatch_forms.py --write-cases` at commit 317efcb gave:
 
 | Unit | Output | Thermometer codes (uA) | Sixteen configurations (uA) | Difference (%) |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The sixteen-configuration form of the dc bench steers each unit alone into outp 
 | 6 | outn | 10.008514 | 10.008525 | -0.00010 |
 | 7 | outn | 10.055827 | 10.055837 | -0.00010 |
 
-The largest difference is 0.00103 % of a unit (unit 2 into outp). The thermometer sweep took 0.453 s of analysis and the sixteen configurations 0.852 s. `tests/test_measure_mismatch.py` holds the comparison to 0.01 % on the two result files of this run, which `benches/mismatch_forms.py --write-cases` copied to tests/cases. The run folders are in build/mismatch_forms and are not kept.
+The largest difference is 0.00103 % of a unit (unit 2 into outp). The thermometer sweep took 0.553 s of analysis and the sixteen configurations 1.064 s. `tests/test_measure_mismatch.py` holds the comparison to 0.01 % on the two result files of this run, which `benches/mismatch_forms.py --write-cases` copied to tests/cases. The run folders are in build/mismatch_forms and are not kept.
 
 ## Width-cut fault
 
