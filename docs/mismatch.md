@@ -87,6 +87,6 @@ With one unit at a fraction r of the others, the eight currents have a variance 
 | measured, mean of 40 samples | 0.812 (0.807 to 0.819) | 46.27 %^2 (43.14 to 49.23) |
 | hand, r from the measured ratio | 0.812 | 46.18 + 0.08 = 46.3 %^2 |
 
-The measured figure is 0.88 of the hand figure for the width alone. The narrow segment carries more than 0.8 of a full one, because the kit's model does not scale the current exactly with W at 4 um a finger. A pair of single segments, 10 um and 8 um in two fingers, at the same gate and drain voltages gave 0.809 to 0.810 over gate voltages from 0.55 V to 0.75 V, in a scratch run at tt that is not kept in the repository. The fault is caught by a factor of 185 over the limit. The gain error falls to -2.37 % on average, and the INL rises to 0.096 LSB.
+The measured figures come from the fault's run in the CI run of commit 317efcb. The measured figure is 0.88 of the hand figure for the width alone. The narrow segment carries more than 0.8 of a full one, because the kit's model does not scale the current exactly with W at 4 um a finger. A pair of single segments, 10 um and 8 um in two fingers, at the same gate and drain voltages gave 0.809 to 0.810 over gate voltages from 0.55 V to 0.75 V, in a scratch run at tt that is not kept in the repository. The fault is caught by a factor of 185 over the limit. The gain error falls to -2.37 % on average, and the INL rises to 0.096 LSB.
 
 `tests/test_unit_width_cut.py` applies the patch to a copy of the generator and the schematics, checks that it applies without fuzz or offset, and builds `dac_array` from the copy. Every layer that changes does so within 1 um of unit 3's segments, each of the four loses exactly a fifth of its diffusion, and no other segment loses any. The fault's entry on the sndr_mc row uses the same patch and comes with the loop of the SNDR bench.
