@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from pisgrid.measure import MeasureError, finite_number, ngspice_version, records  # noqa: E402
 from pisgrid.measure.array import DATA, UNITS, read_currents  # noqa: E402
-from pisgrid.spice import net_of  # noqa: E402
+from pisgrid import spice  # noqa: E402
+from pisgrid.spice import OSDI, net_of  # noqa: E402
 
 BENCH = ROOT / "benches" / "array_dc.sp"
 SCHEMATIC = ROOT / "schematics" / "dac_array.spice"
@@ -27,7 +28,6 @@ SECTION = "mos_tt"
 TEMP = 27
 SEGMENT = "@n.xdut.xu0s0.nsg13_lv_pmos"
 QUANTITIES = ("gm", "gds", "ids")
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 RATIO = (0.8, 1.25)
 
 
@@ -229,16 +229,16 @@ def simulate(name, text, spiceinit):
     return folder
 
 
-def spiceinit(models):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    return "\n".join(lines + [f"osdi {models / 'osdi' / name}" for name in OSDI]) + "\n"
+def spiceinit():
+    """Return the .spiceinit of the project's runs, with ten digits in the written data."""
+    return spice.spiceinit(os.environ["PDK_ROOT"]) + "set numdgt=10\n"
 
 
 def main():
     models = kit()
     version = ngspice_version()
     print(f"array drop study with {version} at commit {commit()} in {BUILD.relative_to(ROOT)}")
-    init = spiceinit(models)
+    init = spiceinit()
 
     # extract the array and find the source of every active segment
     netlist = extract()

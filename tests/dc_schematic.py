@@ -7,12 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pisgrid import spice
 from pisgrid.measure import dac_dc
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dc.sp"
 SCHEMATICS = ("dac8", "dac_bias", "dac_array", "dac_slice")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
 RUN_SECONDS = 300
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -22,7 +22,7 @@ def kit():
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    for path in [folder / "models" / "cornerMOSlv.lib"] + [folder / "osdi" / name for name in OSDI]:
+    for path in [folder / "models" / "cornerMOSlv.lib"] + [folder / "osdi" / name for name in spice.OSDI]:
         assert path.is_file(), f"{path}: no such file"
     return folder
 
@@ -56,8 +56,7 @@ def run(folder, root=ROOT, options=""):
         assert text.count(line) == 1, f"dc.sp does not include {cell} once"
         text = text.replace(line, f".include {dac_dc.CELLS}\n" if cell == "dac8" else "")
     (folder / dac_dc.DECK).write_text(text)
-    osdi = "".join(f"osdi {models}/osdi/{name}\n" for name in OSDI)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n{osdi}")
+    (folder / ".spiceinit").write_text(spice.spiceinit(os.environ["PDK_ROOT"]))
 
     # simulate on one thread
     print(f"running dc.sp on the schematic at tt in {folder}")

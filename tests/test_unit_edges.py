@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from pisgrid import spice
 from pisgrid.measure import edges
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "unit_edges.sp"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi")
 # the first clock edge through half the swing: the pulse starts at 20 ns and rises in 50 ps
 FIRST_EDGE = 20.025e-9
 # sel from a source in place of the register, its 60 ps edges centred 150 ps after the first clock edge and
@@ -36,7 +36,7 @@ def kit():
     for path in [folder / "libs.tech/ngspice/models/cornerMOSlv.lib",
                  folder / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]:
         assert path.is_file(), f"{path}: no such file"
-    for name in OSDI:
+    for name in spice.OSDI:
         assert (folder / "libs.tech/ngspice/osdi" / name).is_file(), f"{name}: no such model in the kit"
     return folder
 
@@ -64,8 +64,7 @@ def write_deck(folder, kit_folder, pwl_sel):
                             f"VSEL sel vss pwl(0 0 {rise:.6e} 0 {rise + SEL_EDGE:.6e} {{vdd}} "
                             f"{{ts+{fall:.6e}}} {{vdd}} {{ts+{fall + SEL_EDGE:.6e}}} 0)")
     (folder / "run.sp").write_text(text)
-    osdi = "".join(f"osdi {kit_folder}/libs.tech/ngspice/osdi/{name}\n" for name in OSDI)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n{osdi}")
+    (folder / ".spiceinit").write_text(spice.spiceinit(os.environ["PDK_ROOT"]))
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from dc_schematic import OSDI, kit
+from dc_schematic import kit
+from pisgrid import spice
 from pisgrid.measure import LOG, step
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,8 +148,7 @@ def test_schematic_at_tt_switches_and_meets_the_row(tmp_path, limits):
     text = replace_line(text, ".include ../schematics/dac_unit.spice", f".include {ROOT}/schematics/dac_unit.spice")
     text = replace_line(text, ".include unit_bias.spi", f".include {ROOT}/benches/unit_bias.spi")
     (tmp_path / "run.sp").write_text(text)
-    osdi = "".join(f"osdi {models}/osdi/{name}\n" for name in OSDI)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n{osdi}")
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit(os.environ["PDK_ROOT"]))
 
     # simulate, then run the post script as signoff does
     print(f"running {DECK.name} on the schematic at tt in {tmp_path}")
